@@ -1,0 +1,42 @@
+# SEMPER-GAIN: benches, logic and sign-off
+CONFIG  := signoff/semper_gain.toml
+BENCHES := sparam codes noise wake trim powerdown dac_loop iip3
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+BENCH   ?=
+CORNER  ?= tt
+
+.PHONY: all rtl codes sim signoff test test-rtl pending clean
+
+all: rtl
+
+include mk/rtl.mk
+
+# whole LNA at typical over codes 0 to 31
+codes:
+	signoff sim $(CONFIG) codes --corner tt > build/codes.log 2>&1 || { cat build/codes.log; exit 1; }
+	@printf '%-5s %-9s %-12s %s\n' code vctrl_V s21_2g3_dB s11_worst_dB
+	@awk '/^code [0-9]+ vctrl/ {printf "%-5s %-9.4f %-12.3f %.3f\n", $$2, $$4, $$6, $$8}' \
+		build/signoff/semper_gain.sim.codes/spec/codes/tt/run.log | tee build/codes.table
+	@test "$$(wc -l < build/codes.table)" -eq 32 || { echo "codes: expected 32 codes in the table"; exit 1; }
+	@grep -E '^(range_db|least_step_db|s11_max_db|gain_min_code) =' build/signoff/semper_gain.sim.codes/spec/codes/tt/run.log
+
+# one bench at one corner
+sim: rtl
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+test: rtl test-rtl test-make signoff
+
+test-make:
+	@$(MAKE) --no-print-directory sim BENCH=nobench >/dev/null 2>&1 && { echo "make sim accepted an unknown bench"; exit 1; } || echo "make sim refuses an unknown bench"
+	@$(MAKE) --no-print-directory sim BENCH=codes CORNER=nokit_corner >/dev/null 2>&1 && { echo "make sim accepted an unknown corner"; exit 1; } || echo "make sim refuses an unknown corner"
+
+clean:
+	rm -rf build

@@ -1,0 +1,169 @@
+DAC amplifier loop gain at codes 0, 15 and 31 with the GCT gate filter as load
+
+* supply
+vdd vdd 0 {vdd}
+
+* code and power-down, through the output resistance of a kit buffer
+.param code=0
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+vb4 b4_drive 0 {vdd*bit4}
+vb3 b3_drive 0 {vdd*bit3}
+vb2 b2_drive 0 {vdd*bit2}
+vb1 b1_drive 0 {vdd*bit1}
+vb0 b0_drive 0 {vdd*bit0}
+vpd pd_drive 0 0
+rb4 b4_drive b4 1k
+rb3 b3_drive b3 1k
+rb2 b2_drive b2 1k
+rb1 b1_drive b1 1k
+rb0 b0_drive b0 1k
+rpd pd_drive pd 1k
+
+* chip reference: 50 uA sourced into iref by a PMOS mirror on its own supply
+vref_supply ref_supply 0 {vdd}
+iset ref_gate 0 50u
+xref_diode ref_gate ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10
+xref_out ref_out ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10
+viref ref_out iref 0
+
+* bias generator at trim code 8
+vt3_drive t3_drive 0 {vdd}
+vt2_drive t2_drive 0 0
+vt1_drive t1_drive 0 0
+vt0_drive t0_drive 0 0
+rt3 t3_drive t3 1k
+rt2 t2_drive t2 1k
+rt1 t1_drive t1 1k
+rt0 t0_drive t0 1k
+vddbias vdd vdd_bias 0
+xbias iref pd t3 t2 t1 t0 ib1 ib3 ibuf string_feed rep_feed amp_feed vdd_bias 0 lna_bias
+vistring string_feed idac_string 0
+virep rep_feed idac_rep 0
+viamp amp_feed idac_amp 0
+
+* stage bias lines end in their replica diodes
+xload_ib1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xload_ib3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+
+* block under test
+vdddac vdd vdd_dac 0
+xdut b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd_dac 0 lna_dac
+
+* GCT gate filter in the gain stage
+xrfilter vctrl gct_gate 0 rppd w=0.5u l=39.1u
+xcfilter gct_gate 0 cap_cmim w=25.8u l=25.8u
+xcwire vctrl 0 cparasitic c=40f
+
+* loop break at the amplifier's inverting input
+* vloop sits across the test-point resistor, which it shorts, so one run
+* injects a voltage (vloop) and the other a current (iloop) at the same point
+vloop xdut.inn xdut.fb dc 0 ac 1
+iloop 0 xdut.inn dc 0 ac 0
+
+.control
+set noaskquit
+let pm_code = vector(3)
+let ugf_code = vector(3)
+let bw_code = vector(3)
+let vctrl_code = vector(3)
+let idd_code = vector(3)
+let ifeed_code = vector(3)
+let ok_code = vector(3)
+let k = 0
+
+foreach c 0 15 31
+  alterparam code = $c
+  reset
+  op
+  set opplot = $curplot
+
+  * voltage injection
+  alter @vloop[acmag] = 1
+  alter @iloop[acmag] = 0
+  ac dec 40 10 1g
+  set vplot = $curplot
+  let tv = -v(xdut.fb)/v(xdut.inn)
+
+  * current injection
+  alter @vloop[acmag] = 0
+  alter @iloop[acmag] = 1
+  ac dec 40 10 1g
+  set iplot = $curplot
+  let ti = i(vloop)/(1 - i(vloop))
+
+  * Middlebrook's combination of the two
+  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  let t_db = db(t)
+  let t_deg = 180/pi*cph(t)
+  let h_db = db(t/(1 + t)) - db(t[0]/(1 + t[0]))
+
+  * sentinels show a measure that did not run
+  let loop_ugf_hz = -1
+  let loop_phase_deg = -1e3
+  let loop_bw_hz = -1
+  meas ac loop_ugf_hz when t_db=0 fall=1
+  meas ac loop_phase_deg find t_deg when t_db=0 fall=1
+  meas ac loop_bw_hz when h_db=-3 fall=1
+
+  * negative feedback: real, positive and above 10 at low frequency
+  let ok = (real(t[0]) gt 10) and (abs(t_deg[0]) lt 20) and (loop_ugf_hz gt 0) and (loop_phase_deg gt -900) and (loop_bw_hz gt 0)
+
+  setplot const
+  let pm_code[k] = 180 + {$iplot}.loop_phase_deg
+  let ugf_code[k] = {$iplot}.loop_ugf_hz
+  let bw_code[k] = {$iplot}.loop_bw_hz
+  let ok_code[k] = {$iplot}.ok
+  let vctrl_code[k] = {$opplot}.v(vctrl)
+  let idd_code[k] = {$opplot}.i(vdddac)
+  let ifeed_code[k] = {$opplot}.i(vistring) + {$opplot}.i(virep) + {$opplot}.i(viamp)
+  if ok_code[k] eq 0
+    echo "dac_loop: no valid loop gain at code $c"
+  end
+  let k = k + 1
+end
+
+* worst code, printed only when all three ran
+setplot const
+if (ok_code[0] eq 1) and (ok_code[1] eq 1) and (ok_code[2] eq 1)
+  let worst = 0
+  if pm_code[1] lt pm_code[worst]
+    let worst = 1
+  end
+  if pm_code[2] lt pm_code[worst]
+    let worst = 2
+  end
+  let pm_code0 = pm_code[0]
+  let pm_code15 = pm_code[1]
+  let pm_code31 = pm_code[2]
+  let pm_worst = pm_code[worst]
+  let ugf_worst = ugf_code[worst]
+  let bw_worst = vecmin(bw_code)
+  let vctrl0 = vctrl_code[0]
+  let vctrl15 = vctrl_code[1]
+  let vctrl31 = vctrl_code[2]
+  let lsb_mv = 1000*(vctrl0 - vctrl31)/31
+  let idd_ua = 1e6*idd_code[0]
+  let ifeed_ua = 1e6*ifeed_code[0]
+  echo "pm_code0 = $&pm_code0"
+  echo "pm_code15 = $&pm_code15"
+  echo "pm_code31 = $&pm_code31"
+  echo "phase_margin_deg = $&pm_worst"
+  echo "unity_gain_hz = $&ugf_worst"
+  echo "closed_loop_bw_hz = $&bw_worst"
+  echo "vctrl_code0_v = $&vctrl0"
+  echo "vctrl_code15_v = $&vctrl15"
+  echo "vctrl_code31_v = $&vctrl31"
+  echo "lsb_mv = $&lsb_mv"
+  echo "idd_dac_ua = $&idd_ua"
+  echo "idac_feed_ua = $&ifeed_ua"
+else
+  echo "dac_loop: a loop-gain measure failed, no figures printed"
+end
+.endc
+
+.end

@@ -1,0 +1,86 @@
+SEMPER-GAIN wake-up with the sequencer in the loop, then a 2.3 GHz tone
+.include ../circuit/lna_core.sp
+.include ../circuit/semper_gain.sp
+.include fixture.inc
+.include sequencer_harness.inc
+.param trim=8
+* tone: available power, start after the ramp has settled
+.param tone_dbm=-40
+.param t_tone=2.9u
+
+xdut rfin rfout iref pd b4 b3 b2 b1 b0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+
+vtone tone 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))} 2.3e9 {t_tone})
+rsource tone rfin 50
+rload rfout 0 50
+
+.csparam t_enable={t_enable}
+.csparam tone_dbm={tone_dbm}
+.csparam t_tone={t_tone}
+.csparam vdd_value={vdd}
+.save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b0) i(vsupply)
+.save @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xbuf.xm5.nsg13_lv_nmos[ids]
+
+.control
+set noaskquit
+tran 0.2n 3.1u
+let t_check = t_enable + 1u
+let t_vctrl = t_enable + 2u
+let t_hold = t_enable + 560n
+
+* drain currents, settled value taken just before the tone
+let i1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]
+let i3 = @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]
+let i5 = @n.xdut.xcore.xbuf.xm5.nsg13_lv_nmos[ids]
+meas tran i1_final avg i1 from=2.7u to=2.9u
+meas tran i3_final avg i3 from=2.7u to=2.9u
+meas tran i5_final avg i5 from=2.7u to=2.9u
+meas tran i1_check find i1 at=$&t_check
+meas tran i3_check find i3 at=$&t_check
+meas tran i5_check find i5 at=$&t_check
+let err1 = abs(i1_check/i1_final - 1)*100
+let err3 = abs(i3_check/i3_final - 1)*100
+let err5 = abs(i5_check/i5_final - 1)*100
+let bias_error_pct = max(err1, max(err3, err5))
+echo "m1_error_pct = $&err1"
+echo "m3_error_pct = $&err3"
+echo "m5_error_pct = $&err5"
+echo "bias_error_pct = $&bias_error_pct"
+
+* control voltage against one LSB of this corner; code 0 is held before the ramp
+meas tran vctrl_code0 find v(xdut.vctrl) at=$&t_hold
+meas tran vctrl_final avg v(xdut.vctrl) from=2.7u to=2.9u
+meas tran vctrl_2us find v(xdut.vctrl) at=$&t_vctrl
+let lsb = (vctrl_code0 - vctrl_final)/31
+let vctrl_error_lsb = abs(vctrl_2us - vctrl_final)/lsb
+let lsb_mv = lsb*1e3
+echo "lsb_mv = $&lsb_mv"
+echo "vctrl_error_lsb = $&vctrl_error_lsb"
+
+* lowest vctrl while any stage carries more than 10 % of its final current, up to the end of the hold
+let awake = (i1 gt 0.1*i1_final) or (i3 gt 0.1*i3_final) or (i5 gt 0.1*i5_final)
+let before_ramp = time lt t_hold
+let watched = awake and before_ramp
+let vctrl_watched = v(xdut.vctrl)*watched + 10*(1 - watched)
+let hold_low = vecmin(vctrl_watched)
+let hold_margin_mv = (hold_low - vctrl_code0)*1e3
+echo "hold_margin_mv = $&hold_margin_mv"
+
+* supply power at code 31, settled
+meas tran idd_final avg i(vsupply) from=2.7u to=2.9u
+let power_mw = abs(idd_final)*vdd_value*1e3
+echo "power_mw = $&power_mw"
+
+* tone gain: one 100 ns window at 2.3 GHz, a whole number of periods
+linearize v(rfout)
+let t = time
+let w = 2*pi*2.3e9
+let window = (t ge 3.0u) and (t lt 3.1u)
+let share = mean(window)
+let re = 2*mean(v(rfout)*cos(w*t)*window)/share
+let im = 2*mean(v(rfout)*sin(w*t)*window)/share
+let p_out_dbm = 10*log10((re^2 + im^2)/100/1e-3)
+let gain_db = p_out_dbm - tone_dbm
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,170 @@
+* Gain-control DAC: 32-tap string, switch tree, Miller buffer and GCT replica
+.subckt lna_dac b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd vss
+
+* bit and power-down complements
+xinv4 b4_n b4 vdd vss sg13g2_inv_1
+xinv3 b3_n b3 vdd vss sg13g2_inv_1
+xinv2 b2_n b2 vdd vss sg13g2_inv_1
+xinv1 b1_n b1 vdd vss sg13g2_inv_1
+xinv0 b0_n b0 vdd vss sg13g2_inv_1
+xinvpd pd_n pd vdd vss sg13g2_inv_1
+
+* string, fed at the top (tap 31) by idac_string
+* The span is set so that vctrl at code 0 stays under 0.9 V at ss_cold and 1.08 V,
+* where the replica's Vgs with body effect is 0.57 V. About 4.1 mV a tap at tt.
+xrs31 idac_string tap30 vss rppd w=2u l=2.83u $ 400 ohm, 2 um wide for matching
+xrs30 tap30 tap29 vss rppd w=2u l=2.83u
+xrs29 tap29 tap28 vss rppd w=2u l=2.83u
+xrs28 tap28 tap27 vss rppd w=2u l=2.83u
+xrs27 tap27 tap26 vss rppd w=2u l=2.83u
+xrs26 tap26 tap25 vss rppd w=2u l=2.83u
+xrs25 tap25 tap24 vss rppd w=2u l=2.83u
+xrs24 tap24 tap23 vss rppd w=2u l=2.83u
+xrs23 tap23 tap22 vss rppd w=2u l=2.83u
+xrs22 tap22 tap21 vss rppd w=2u l=2.83u
+xrs21 tap21 tap20 vss rppd w=2u l=2.83u
+xrs20 tap20 tap19 vss rppd w=2u l=2.83u
+xrs19 tap19 tap18 vss rppd w=2u l=2.83u
+xrs18 tap18 tap17 vss rppd w=2u l=2.83u
+xrs17 tap17 tap16 vss rppd w=2u l=2.83u
+xrs16 tap16 tap15 vss rppd w=2u l=2.83u
+xrs15 tap15 tap14 vss rppd w=2u l=2.83u
+xrs14 tap14 tap13 vss rppd w=2u l=2.83u
+xrs13 tap13 tap12 vss rppd w=2u l=2.83u
+xrs12 tap12 tap11 vss rppd w=2u l=2.83u
+xrs11 tap11 tap10 vss rppd w=2u l=2.83u
+xrs10 tap10 tap9 vss rppd w=2u l=2.83u
+xrs9 tap9 tap8 vss rppd w=2u l=2.83u
+xrs8 tap8 tap7 vss rppd w=2u l=2.83u
+xrs7 tap7 tap6 vss rppd w=2u l=2.83u
+xrs6 tap6 tap5 vss rppd w=2u l=2.83u
+xrs5 tap5 tap4 vss rppd w=2u l=2.83u
+xrs4 tap4 tap3 vss rppd w=2u l=2.83u
+xrs3 tap3 tap2 vss rppd w=2u l=2.83u
+xrs2 tap2 tap1 vss rppd w=2u l=2.83u
+xrs1 tap1 tap0 vss rppd w=2u l=2.83u
+xrsbot tap0 string_leg vss rppd w=2u l=14.2u $ tap 0 near 22 mV, so the buffer output sits near 44 mV at code 31
+xmsleg string_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the string in power-down
+xcstring idac_string vss cparasitic c=20f
+
+* switch tree, b0 at the taps and b4 at the output
+* A tap whose index has bit k set passes when code bit k is low, so code 0 selects tap 31.
+xt0a sel0_0 b0 tap0 vss sg13_lv_nmos w=1u l=0.13u
+xt0b sel0_0 b0_n tap1 vss sg13_lv_nmos w=1u l=0.13u
+xt1a sel0_1 b0 tap2 vss sg13_lv_nmos w=1u l=0.13u
+xt1b sel0_1 b0_n tap3 vss sg13_lv_nmos w=1u l=0.13u
+xt2a sel0_2 b0 tap4 vss sg13_lv_nmos w=1u l=0.13u
+xt2b sel0_2 b0_n tap5 vss sg13_lv_nmos w=1u l=0.13u
+xt3a sel0_3 b0 tap6 vss sg13_lv_nmos w=1u l=0.13u
+xt3b sel0_3 b0_n tap7 vss sg13_lv_nmos w=1u l=0.13u
+xt4a sel0_4 b0 tap8 vss sg13_lv_nmos w=1u l=0.13u
+xt4b sel0_4 b0_n tap9 vss sg13_lv_nmos w=1u l=0.13u
+xt5a sel0_5 b0 tap10 vss sg13_lv_nmos w=1u l=0.13u
+xt5b sel0_5 b0_n tap11 vss sg13_lv_nmos w=1u l=0.13u
+xt6a sel0_6 b0 tap12 vss sg13_lv_nmos w=1u l=0.13u
+xt6b sel0_6 b0_n tap13 vss sg13_lv_nmos w=1u l=0.13u
+xt7a sel0_7 b0 tap14 vss sg13_lv_nmos w=1u l=0.13u
+xt7b sel0_7 b0_n tap15 vss sg13_lv_nmos w=1u l=0.13u
+xt8a sel0_8 b0 tap16 vss sg13_lv_nmos w=1u l=0.13u
+xt8b sel0_8 b0_n tap17 vss sg13_lv_nmos w=1u l=0.13u
+xt9a sel0_9 b0 tap18 vss sg13_lv_nmos w=1u l=0.13u
+xt9b sel0_9 b0_n tap19 vss sg13_lv_nmos w=1u l=0.13u
+xt10a sel0_10 b0 tap20 vss sg13_lv_nmos w=1u l=0.13u
+xt10b sel0_10 b0_n tap21 vss sg13_lv_nmos w=1u l=0.13u
+xt11a sel0_11 b0 tap22 vss sg13_lv_nmos w=1u l=0.13u
+xt11b sel0_11 b0_n tap23 vss sg13_lv_nmos w=1u l=0.13u
+xt12a sel0_12 b0 tap24 vss sg13_lv_nmos w=1u l=0.13u
+xt12b sel0_12 b0_n tap25 vss sg13_lv_nmos w=1u l=0.13u
+xt13a sel0_13 b0 tap26 vss sg13_lv_nmos w=1u l=0.13u
+xt13b sel0_13 b0_n tap27 vss sg13_lv_nmos w=1u l=0.13u
+xt14a sel0_14 b0 tap28 vss sg13_lv_nmos w=1u l=0.13u
+xt14b sel0_14 b0_n tap29 vss sg13_lv_nmos w=1u l=0.13u
+xt15a sel0_15 b0 tap30 vss sg13_lv_nmos w=1u l=0.13u
+xt15b sel0_15 b0_n idac_string vss sg13_lv_nmos w=1u l=0.13u
+
+xt16a sel1_0 b1 sel0_0 vss sg13_lv_nmos w=1u l=0.13u
+xt16b sel1_0 b1_n sel0_1 vss sg13_lv_nmos w=1u l=0.13u
+xt17a sel1_1 b1 sel0_2 vss sg13_lv_nmos w=1u l=0.13u
+xt17b sel1_1 b1_n sel0_3 vss sg13_lv_nmos w=1u l=0.13u
+xt18a sel1_2 b1 sel0_4 vss sg13_lv_nmos w=1u l=0.13u
+xt18b sel1_2 b1_n sel0_5 vss sg13_lv_nmos w=1u l=0.13u
+xt19a sel1_3 b1 sel0_6 vss sg13_lv_nmos w=1u l=0.13u
+xt19b sel1_3 b1_n sel0_7 vss sg13_lv_nmos w=1u l=0.13u
+xt20a sel1_4 b1 sel0_8 vss sg13_lv_nmos w=1u l=0.13u
+xt20b sel1_4 b1_n sel0_9 vss sg13_lv_nmos w=1u l=0.13u
+xt21a sel1_5 b1 sel0_10 vss sg13_lv_nmos w=1u l=0.13u
+xt21b sel1_5 b1_n sel0_11 vss sg13_lv_nmos w=1u l=0.13u
+xt22a sel1_6 b1 sel0_12 vss sg13_lv_nmos w=1u l=0.13u
+xt22b sel1_6 b1_n sel0_13 vss sg13_lv_nmos w=1u l=0.13u
+xt23a sel1_7 b1 sel0_14 vss sg13_lv_nmos w=1u l=0.13u
+xt23b sel1_7 b1_n sel0_15 vss sg13_lv_nmos w=1u l=0.13u
+
+xt24a sel2_0 b2 sel1_0 vss sg13_lv_nmos w=1u l=0.13u
+xt24b sel2_0 b2_n sel1_1 vss sg13_lv_nmos w=1u l=0.13u
+xt25a sel2_1 b2 sel1_2 vss sg13_lv_nmos w=1u l=0.13u
+xt25b sel2_1 b2_n sel1_3 vss sg13_lv_nmos w=1u l=0.13u
+xt26a sel2_2 b2 sel1_4 vss sg13_lv_nmos w=1u l=0.13u
+xt26b sel2_2 b2_n sel1_5 vss sg13_lv_nmos w=1u l=0.13u
+xt27a sel2_3 b2 sel1_6 vss sg13_lv_nmos w=1u l=0.13u
+xt27b sel2_3 b2_n sel1_7 vss sg13_lv_nmos w=1u l=0.13u
+
+xt28a sel3_0 b3 sel2_0 vss sg13_lv_nmos w=1u l=0.13u
+xt28b sel3_0 b3_n sel2_1 vss sg13_lv_nmos w=1u l=0.13u
+xt29a sel3_1 b3 sel2_2 vss sg13_lv_nmos w=1u l=0.13u
+xt29b sel3_1 b3_n sel2_3 vss sg13_lv_nmos w=1u l=0.13u
+
+xt30a tree_out b4 sel3_0 vss sg13_lv_nmos w=1u l=0.13u
+xt30b tree_out b4_n sel3_1 vss sg13_lv_nmos w=1u l=0.13u
+xctree tree_out vss cparasitic c=20f
+
+* amplifier bias: idac_amp diode, halved into a PMOS diode of two 2.5 uA fingers
+xbias_diode idac_amp idac_amp vss vss sg13_lv_nmos w=4u l=2u ng=2 $ receives 10 uA
+xbias_mirror pbias idac_amp vss vss sg13_lv_nmos w=2u l=2u $ 5 uA
+xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xpbias_off pbias pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcpbias pbias vss cparasitic c=10f
+
+* input stage
+* The pair's body is on VDD. Its Vgs of 0.49 to 0.59 V then leaves at least 0.17 V
+* across each input device with the taps near 20 mV. With the body on the tail it
+* sat at the edge of triode at code 31.
+xtail tail pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ 10 uA
+xinput_n load inn tail vdd sg13_lv_pmos w=20u l=2u ng=4 $ weak inversion for gm
+xinput_p stage1 tree_out tail vdd sg13_lv_pmos w=20u l=2u ng=4
+xload_diode load load vss vss sg13_lv_nmos w=8u l=4u ng=2 $ long for gain, short enough to keep the mirror pole clear
+xload_mirror stage1 load vss vss sg13_lv_nmos w=8u l=4u ng=2
+xstage1_off stage1 pd vss vss sg13_lv_nmos w=0.5u l=0.5u
+xctail tail vss cparasitic c=10f
+xcload load vss cparasitic c=10f
+xcstage1 stage1 vss cparasitic c=10f
+
+* output stage
+* The output device runs in triode at code 31 (38 to 50 mV). At 0.2 um its threshold keeps
+* its gate within reach of the load mirror's drain at every corner, while the width
+* keeps it in weak inversion, where its gain in triode stays above 1.2.
+xoutput out stage1 vss vss sg13_lv_nmos w=24u l=0.2u ng=8
+xoutput_source out pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ 5 uA
+xrz stage1 comp vss rppd w=0.5u l=40u $ 20 kohm puts the zero under the output pole
+xcc comp out cap_cmim w=23u l=23u $ 0.8 pF, loop crossover 3.5 to 9 MHz
+xccomp comp vss cparasitic c=20f
+xcout out vss cparasitic c=20f
+
+* feedback divider, gain 2 from two 50 kohm units
+* Gain 2 rather than 3, so the loop keeps a gain of 14 at code 31 with the output stage in triode.
+xrf1 out fb vss rppd w=0.5u l=100u
+xrf2 fb divider_leg vss rppd w=0.5u l=100u
+xmdleg divider_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the divider in power-down
+xcfb fb vss cparasitic c=10f
+
+* loop test point
+* The loop-gain bench places its injection source across this resistor.
+xrloop fb inn vss rppd w=0.5u l=1u
+
+* GCT replica, which lifts vctrl above the buffer output by the GCT threshold
+* idac_rep and vctrl are one net. The stub joins the two pins.
+xrrep idac_rep vctrl vss rsil w=2u l=2u
+xreplica vctrl vctrl out vss sg13_lv_nmos w=2u l=0.13u ng=1 $ the GCT's L and finger width
+xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filter to VDD in power-down
+xcvctrl vctrl vss cparasitic c=10f
+
+.ends lna_dac

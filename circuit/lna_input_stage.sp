@@ -1,0 +1,30 @@
+* Cascode input stage with inductive degeneration
+.subckt lna_input_stage gate src out ib1 vdd vss
+
+* gain device, 74 fingers of 2 um: 3.3 mA at gm/Id near 10 from 50 uA in the replica
+* (74 rather than 66 because the replica sits at a lower drain voltage)
+xm1 drain1 g1 src vss sg13_lv_nmos w=148u l=0.13u ng=74
+* cascode, half the width of M1: its source node stays low-capacitance
+xm2 out vdd drain1 vss sg13_lv_nmos w=74u l=0.13u ng=37
+
+* gate bias: replica of M1 (same L and finger), drawn beside it
+xm1r ib1 ib1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 10 kohm keeps its noise 20 dB under the source's while the gate node settles in about 30 ns
+xrb ib1 g1 vss rppd w=0.5u l=19u b=0
+
+* stage-1 load de-Q, 600 ohm across Ld1: loaded Q near 2.5
+xrq vdd out vss rppd w=2u l=4.6u b=0
+
+* DC block: 3 pF is 23 ohm at 2.3 GHz, small beside the 50 ohm match
+xcb gate g1 cap_cmim w=44.7u l=44.7u
+* 600 fF across gate-source: Lg comes down to 7 nH and the input Q to about 1.2, so S11 holds over the band
+xcx g1 src cap_cmim w=20u l=20u
+
+* wire loads
+xpg gate vss cparasitic c=20f
+xpg1 g1 vss cparasitic c=15f
+xps src vss cparasitic c=15f
+xpd drain1 vss cparasitic c=10f
+xpo out vss cparasitic c=20f
+xpb ib1 vss cparasitic c=5f
+.ends lna_input_stage

@@ -1,0 +1,21 @@
+* Source-follower output buffer into 50 ohm
+.subckt lna_output_buffer in out ibuf vdd vss
+
+* follower, 3.5 mA: about 40 mS so the output sits near 25 ohm before the match
+xm5 vdd gf src vss sg13_lv_nmos w=100u l=0.13u ng=50
+* series gate resistor against follower peaking, 100 ohm
+xrg in gf vss rppd w=2u l=0.7u b=0
+
+* current sink, 70 copies of the 4 um, L = 0.5 um diode: long for power-down leakage
+xm6 src ibuf vss vss sg13_lv_nmos w=280u l=0.5u ng=140
+xm6r ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+
+* output DC block, 5 pF
+xco src out cap_cmim w=57.7u l=57.7u
+
+* wire loads
+xpf gf vss cparasitic c=10f
+xps src vss cparasitic c=30f
+xpo out vss cparasitic c=20f
+xpb ibuf vss cparasitic c=10f
+.ends lna_output_buffer
