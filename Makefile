@@ -1,18 +1,20 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake trim powerdown dac_loop iip3
+BENCHES := sparam codes noise wake trim powerdown dac_loop iip3 kick bias_check sequencer_cosim
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
 
-.PHONY: all rtl codes sim signoff test test-rtl pending clean
+.PHONY: all codes sim signoff test test-make pending clean
 
 all: rtl
 
 include mk/rtl.mk
+include mk/tests.mk
 
 # whole LNA at typical over codes 0 to 31
 codes:
+	@mkdir -p build
 	signoff sim $(CONFIG) codes --corner tt > build/codes.log 2>&1 || { cat build/codes.log; exit 1; }
 	@printf '%-5s %-9s %-12s %s\n' code vctrl_V s21_2g3_dB s11_worst_dB
 	@awk '/^code [0-9]+ vctrl/ {printf "%-5s %-9.4f %-12.3f %.3f\n", $$2, $$4, $$6, $$8}' \
@@ -32,11 +34,13 @@ signoff: rtl
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-make signoff
+test: rtl test-rtl test-measures test-make signoff
 
 test-make:
-	@$(MAKE) --no-print-directory sim BENCH=nobench >/dev/null 2>&1 && { echo "make sim accepted an unknown bench"; exit 1; } || echo "make sim refuses an unknown bench"
-	@$(MAKE) --no-print-directory sim BENCH=codes CORNER=nokit_corner >/dev/null 2>&1 && { echo "make sim accepted an unknown corner"; exit 1; } || echo "make sim refuses an unknown corner"
+	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \
+		&& echo "make sim refuses an unknown bench" || { echo "make sim did not refuse an unknown bench"; exit 1; }
+	@$(MAKE) --no-print-directory sim BENCH=codes CORNER=nokit_corner 2>&1 | grep -q "unknown corner 'nokit_corner'" \
+		&& echo "make sim refuses an unknown corner" || { echo "make sim did not refuse an unknown corner"; exit 1; }
 
 clean:
 	rm -rf build

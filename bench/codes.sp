@@ -11,9 +11,9 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set noaskquit
-let s21_all = vector(32)
-let s11_all = vector(32)
-let vctrl_all = vector(32)
+let s21_all = vector(32)*0
+let s11_all = vector(32)*0
+let vctrl_all = vector(32)*0
 
 * 2.3 GHz is point 4 of the nine
 let k = 0

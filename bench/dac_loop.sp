@@ -41,6 +41,8 @@ rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 vddbias vdd vdd_bias 0
 xbias iref pd t3 t2 t1 t0 ib1 ib3 ibuf string_feed rep_feed amp_feed vdd_bias 0 lna_bias
+
+* DAC feed lines, through ammeters
 vistring string_feed idac_string 0
 virep rep_feed idac_rep 0
 viamp amp_feed idac_amp 0
@@ -54,7 +56,7 @@ xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 vdddac vdd vdd_dac 0
 xdut b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd_dac 0 lna_dac
 
-* GCT gate filter in the gain stage
+* GCT gate filter in the gain stage: 20 kohm, 1 pF and 40 fF of wire
 xrfilter vctrl gct_gate 0 rppd w=0.5u l=39.1u
 xcfilter gct_gate 0 cap_cmim w=25.8u l=25.8u
 xcwire vctrl 0 cparasitic c=40f

@@ -11,7 +11,7 @@ SEMPER-GAIN two-tone IIP3 at code 31
 
 xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
 
-* tones at 2.30 and 2.35 GHz: every product lies on the 50 MHz grid, so 20 ns windows are exact
+* tones at 2.30 and 2.35 GHz: every product lies on the 50 MHz grid, so each 20 ns of record holds whole periods
 vtone1 s1 0 dc 0 sin(0 {vtone} 2.30e9)
 vtone2 s2 s1 dc 0 sin(0 {vtone} 2.35e9)
 rsource s2 rfin 50
@@ -27,10 +27,13 @@ let w1 = 2*pi*2.30e9
 let w2 = 2*pi*2.35e9
 let w3l = 2*w1 - w2
 let w3h = 2*w2 - w1
-let a1 = sqrt((2*mean(v*cos(w1*t)))^2 + (2*mean(v*sin(w1*t)))^2)
-let a2 = sqrt((2*mean(v*cos(w2*t)))^2 + (2*mean(v*sin(w2*t)))^2)
-let a3l = sqrt((2*mean(v*cos(w3l*t)))^2 + (2*mean(v*sin(w3l*t)))^2)
-let a3h = sqrt((2*mean(v*cos(w3h*t)))^2 + (2*mean(v*sin(w3h*t)))^2)
+* The record holds both ends of 40 ns, so the last sample is left out to keep whole periods.
+let whole = t lt 59.999n
+let share = mean(whole)
+let a1 = sqrt((2*mean(v*cos(w1*t)*whole)/share)^2 + (2*mean(v*sin(w1*t)*whole)/share)^2)
+let a2 = sqrt((2*mean(v*cos(w2*t)*whole)/share)^2 + (2*mean(v*sin(w2*t)*whole)/share)^2)
+let a3l = sqrt((2*mean(v*cos(w3l*t)*whole)/share)^2 + (2*mean(v*sin(w3l*t)*whole)/share)^2)
+let a3h = sqrt((2*mean(v*cos(w3h*t)*whole)/share)^2 + (2*mean(v*sin(w3h*t)*whole)/share)^2)
 let p1 = 10*log10(a1^2/100/1e-3)
 let p2 = 10*log10(a2^2/100/1e-3)
 let p3 = 10*log10(max(a3l, a3h)^2/100/1e-3)

@@ -15,6 +15,14 @@ rload rfout 0 50 noisy=0
 
 .control
 set noaskquit
+* A dead output would make the input-referred noise huge but finite, so the gain is checked first.
+ac lin 41 2.1e9 2.5e9
+let gain_min = vecmin(mag(v(rfout)))
+if gain_min lt 0.01
+  echo "error: no signal reaches rfout (gain $&gain_min)"
+  quit 1
+end
+
 noise v(rfout) vsource lin 41 2.1e9 2.5e9
 setplot noise1
 let f = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)

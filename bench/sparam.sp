@@ -11,7 +11,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set noaskquit
-let mu_all = vector(32)
+let mu_all = vector(32)*0 + 1e9
 
 * band at code 31
 alterparam code=31

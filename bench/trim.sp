@@ -11,7 +11,7 @@ rload rfout 0 50
 
 .control
 set noaskquit
-let idd_all = vector(16)
+let idd_all = vector(16)*0
 let target = 8.5e-3
 
 * Each operating point is checked by a short transient started from it: a false

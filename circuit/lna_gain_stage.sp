@@ -1,8 +1,8 @@
 * Common-source second stage with the gain-control branch
 .subckt lna_gain_stage in out vctrl ib3 pd vdd vss
 
-* gain device, 40 fingers of 2 um: 1.4 mA and gm near 17 mS from 25 uA in the replica
-xm3 out g3 vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+* gain device, 42 fingers of 2 um: 1.45 mA and gm near 16 mS from 25 uA in the replica
+xm3 out g3 vss vss sg13_lv_nmos w=84u l=0.13u ng=42
 
 * gate bias: replica of M3 (same L and finger), drawn beside it
 xm3r ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -19,8 +19,8 @@ xcc in g3 cap_cmim w=36.5u l=36.5u
 xcf1 g3 cha cap_cmim w=51.6u l=51.6u
 * GCT, 12 fingers of 2 um: Rch near 60 ohm at 0.85 V on the gate, tens of kohm below threshold
 xgct cha gg chb vss sg13_lv_nmos w=24u l=0.13u ng=12
-* 14 ohm series (2 squares of rsil) limits the branch at full turn-on
-xrs chb chc vss rsil w=2u l=4u b=0
+* 20 ohm series (2.85 squares of rsil) limits the branch at full turn-on, below the turnover
+xrs chb chc vss rsil w=2u l=5.7u b=0
 xcf2 chc out cap_cmim w=51.6u l=51.6u
 
 * channel held at ground: 10 kohm against 4 pF keeps both nodes near 40 ns

@@ -1,11 +1,11 @@
 * Cascode input stage with inductive degeneration
 .subckt lna_input_stage gate src out ib1 vdd vss
 
-* gain device, 74 fingers of 2 um: 3.3 mA at gm/Id near 10 from 50 uA in the replica
-* (74 rather than 66 because the replica sits at a lower drain voltage)
-xm1 drain1 g1 src vss sg13_lv_nmos w=148u l=0.13u ng=74
+* gain device, 77 fingers of 2 um: 3.3 mA at gm/Id near 10 from 50 uA in the replica
+* (77 rather than 66 because M1's drain sits lower than the replica's, and to centre the supply at trim 8)
+xm1 drain1 g1 src vss sg13_lv_nmos w=154u l=0.13u ng=77
 * cascode, half the width of M1: its source node stays low-capacitance
-xm2 out vdd drain1 vss sg13_lv_nmos w=74u l=0.13u ng=37
+xm2 out vdd drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 
 * gate bias: replica of M1 (same L and finger), drawn beside it
 xm1r ib1 ib1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -107,3 +107,55 @@ First review (R1 to R14)
        at the highest gain.
      - Code 0 selects the top tap, the lowest gain.
      - The codes bench prints gain_min_code. Rows control_range and monotonic.
+
+Second review (cases S1 to S4)
+------------------------------
+
+The second review read the plan and the specification and ran nothing. Each case was then checked
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by, and status
+   * - S1
+     - high
+     - The specification binds S21, control range with monotonicity, noise figure and S11 on the
+       extracted core at every corner, but the plan gave the drawn core's configuration one row.
+       Extraction can add 0.5 dB of NF and move the match while every schematic row still passes.
+     - The drawn core's configuration must run sparam, codes and noise on the extracted netlist at
+       all five corners, with every binding extracted-core row, and its run time is budgeted.
+     - Not built yet. The drawn core stands on the pending list with this rule in its reason.
+   * - S2
+     - high
+     - mu at the outer ports is close to 1/abs(S22) and cannot see an oscillation of the loop that
+       M3's tuned gate and drain close through Cgd and the GCT branch. The cascode and the follower
+       hide that loop from both ports.
+     - The kick bench applies a 50 ps kick at the input, which reaches M3's gate through stage 1,
+       at every code, and the ringing 7 to 12 ns later must be under a hundredth of the first
+       response.
+     - Project row inner_stability at every corner. The mu figure stays as it was, since its row
+       is locked.
+   * - S3
+     - high
+     - ngspice runs the 50 ohm source at the corner's temperature, so total noise over the source's
+       own noise divides by a source 1.235 times too noisy at 85 C, and the hot corner reads about
+       0.5 dB low.
+     - The noise bench makes the source and load resistors noiseless and forms F as 1 plus the
+       amplifier's input-referred noise over 4kT0R with T0 = 290 K, at every corner. The model
+       must use the same definition when it is built.
+     - Row noise_figure at every corner. Handled in the bench from the start.
+   * - S4
+     - medium
+     - During a wake gm3 starts at zero, so with M1 awake and M3 barely on the GCT branch feeds
+       stage 1 straight to the output, and the gain can sit several dB above the code-0 level
+       while vctrl is still at VDD. A check on vctrl alone passes.
+     - Not done. The wake bench would need the 2.3 GHz tone throughout the wake, with the output
+       envelope held at or below the code-0 level until the ramp starts, and M3 should settle
+       before M1. A tone over the whole 3 us costs about ten times the present wake run.
+     - Still open, on the pending list.

@@ -1,0 +1,544 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the figures that the benches compute, run on ideal stand-ins."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+BENCH = ROOT / "bench"
+CASES = TESTS / "cases"
+BUILD = ROOT / "build" / "tests"
+KNOWN_MISSES = CASES / "known_misses.txt"
+
+CIRCUIT_LINES = (".include ../circuit/lna_core.sp", ".include ../circuit/semper_gain.sp")
+MODEL_LIBS = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
+OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
+WORKERS = 2
+
+# figures that each bench must print for a run to count as complete
+FIGURES = {
+    "sparam": ("s21_min_db", "s22_max_db", "s11_code31_max_db", "mu_min"),
+    "noise": ("nf_max_db", "nf_2g3_db"),
+    "codes": ("range_db", "least_step_db", "s11_max_db", "gain_min_code"),
+    "iip3": ("tone_gain_db", "im3_dbm", "iip3_dbm"),
+    "trim": ("idd_ma", "idd_untrimmed_ma", "trim_code"),
+    "kick": ("ringing_ratio_max",),
+}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|fatal", re.IGNORECASE)
+
+Z0 = 50.0
+HOLD = 1e6
+T0 = 290.0
+KELVIN = 273.15
+
+
+class SetupError(Exception):
+    pass
+
+
+class Run:
+    def __init__(self, bench, returncode, output):
+        self.bench = bench
+        self.returncode = returncode
+        self.output = output
+        self.figures = {}
+        self.errors = []
+        for line in output.splitlines():
+            if ERROR_LINE.search(line):
+                self.errors.append(line.strip())
+            match = FIGURE_LINE.match(line)
+            if match:
+                self.figures[match.group(1)] = match.group(2)
+
+    def value(self, name):
+        """The figure as a finite float, or None when it is absent or garbled."""
+        text = self.figures.get(name)
+        if not text:
+            return None
+        try:
+            number = float(text)
+        except ValueError:
+            return None
+        return number if math.isfinite(number) else None
+
+    def failure(self):
+        """Why the run counts as failed, or None for a clean run with every figure."""
+        if self.returncode != 0:
+            return f"ngspice exit {self.returncode}"
+        if self.errors:
+            return f"error line '{self.errors[0]}'"
+        for name in FIGURES[self.bench]:
+            if self.value(name) is None:
+                return f"{name} = '{self.figures.get(name, '')}' (absent or not a finite number)"
+        return None
+
+
+# run copies of the benches
+
+def kit_paths():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SetupError("PDK_ROOT is not set")
+    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    libs = [(models / name, section) for name, section in MODEL_LIBS]
+    compiled = [osdi / name for name in OSDI]
+    for path in [path for path, _ in libs] + compiled:
+        if not path.is_file():
+            raise SetupError(f"kit file {path} is missing")
+    return libs, compiled
+
+
+def write_deck(bench, standin, temp_c, folder):
+    source = BENCH / f"{bench}.sp"
+    if not source.is_file():
+        raise SetupError(f"{source} is missing")
+    lines = source.read_text().splitlines()
+    title, body = lines[0], lines[1:]
+
+    found = {line: 0 for line in CIRCUIT_LINES}
+    deck_body = []
+    for line in body:
+        stripped = line.strip()
+        if stripped in found:
+            found[stripped] += 1
+            if stripped == CIRCUIT_LINES[0]:
+                deck_body.append(f".include {standin}")
+            else:
+                deck_body.append("* circuit replaced by the stand-in above")
+            continue
+        include = re.match(r"^(\.include\s+)(\S+)\s*$", stripped, re.IGNORECASE)
+        if include and not include.group(2).startswith(("/", "$")):
+            deck_body.append(include.group(1) + str((BENCH / include.group(2)).resolve()))
+            continue
+        deck_body.append(line)
+    for line, count in found.items():
+        if count != 1:
+            raise SetupError(f"bench/{bench}.sp holds '{line}' {count} times, expected once")
+
+    libs, _ = kit_paths()
+    header = [f"* known-answer run of bench/{bench}.sp on tests/cases/{standin.name}"]
+    header += [f".lib {path} {section}" for path, section in libs]
+    header += [f".temp {temp_c}", ".param vdd=1.2", f"* {title}"]
+    deck = folder / "run.sp"
+    deck.write_text("\n".join(header + deck_body) + "\n")
+    return deck
+
+
+def write_spiceinit(folder):
+    _, compiled = kit_paths()
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in compiled]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_bench(bench, standin, folder, temp_c=27):
+    """Runs a copy of bench/BENCH.sp with the circuit swapped for a stand-in."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SetupError("ngspice is not on PATH")
+    standin_path = CASES / standin if isinstance(standin, str) else standin
+    folder.mkdir(parents=True)
+    deck = write_deck(bench, standin_path.resolve(), temp_c, folder)
+    write_spiceinit(folder)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=env,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / "run.log").write_text(result.stdout)
+    return Run(bench, result.returncode, result.stdout)
+
+
+# two-port algebra for the expected S-parameters
+
+def parallel(*resistors):
+    return 1 / sum(1 / r for r in resistors)
+
+
+def inverse(m):
+    (a, b), (c, d) = m
+    det = a * d - b * c
+    return [[d / det, -b / det], [-c / det, a / det]]
+
+
+def product(m, n):
+    return [[sum(m[i][k] * n[k][j] for k in range(2)) for j in range(2)] for i in range(2)]
+
+
+def s_from_y(y):
+    """S = (1 + Z0 Y)^-1 (1 - Z0 Y), both ports referred to 50 ohm."""
+    plus = [[(i == j) + Z0 * y[i][j] for j in range(2)] for i in range(2)]
+    minus = [[(i == j) - Z0 * y[i][j] for j in range(2)] for i in range(2)]
+    return product(inverse(plus), minus)
+
+
+def with_holds(y):
+    return [[y[0][0] + 1 / HOLD, y[0][1]], [y[1][0], y[1][1] + 1 / HOLD]]
+
+
+def tee_pad(series, shunt):
+    z = [[series + shunt, shunt], [shunt, series + shunt]]
+    return s_from_y(with_holds(inverse(z)))
+
+
+def series_element(z):
+    return s_from_y(with_holds([[1 / z, -1 / z], [-1 / z, 1 / z]]))
+
+
+def mu(s):
+    (s11, s12), (s21, s22) = s
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
+
+
+def db(x):
+    return 20 * math.log10(abs(x))
+
+
+PAD_6DB = (50 / 3, 200 / 3)
+PAD_10DB = (50 * (math.sqrt(10) - 1) / (math.sqrt(10) + 1), 100 * math.sqrt(10) / 9)
+
+# 100 ohm behind 0.2*v(rfout) at the input, 25 ohm behind 4*v(rfin) at the output
+UNEQUAL = s_from_y(with_holds([[1 / 100, -0.2 / 100], [-4 / 25, 1 / 25]]))
+
+
+# checks
+
+class Outcome:
+    def __init__(self):
+        self.items = []
+        self.ok = True
+
+    def note(self, ok, text):
+        self.items.append(text)
+        self.ok = self.ok and ok
+
+    def close(self, run, name, expected, tolerance):
+        seen = run.value(name)
+        ok = seen is not None and abs(seen - expected) <= tolerance
+        shown = f"{seen:.4g}" if seen is not None else repr(run.figures.get(name, "absent"))
+        self.note(ok, f"{name} {shown} (expected {expected:.4g} +- {tolerance:g})")
+
+    def below(self, run, name, limit):
+        seen = run.value(name)
+        ok = seen is not None and seen < limit
+        shown = f"{seen:.4g}" if seen is not None else repr(run.figures.get(name, "absent"))
+        self.note(ok, f"{name} {shown} (expected below {limit:g})")
+
+
+def clean(run, outcome):
+    reason = run.failure()
+    if reason:
+        outcome.note(False, f"run failed: {reason}")
+        return False
+    return True
+
+
+def sparam_case(expected_s21_band, expected_mu, band_s=None):
+    """Band figures at code 31 from band_s(f) when given, else a flat S21, and mu over codes."""
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "s21_min_db", expected_s21_band, 0.01)
+            outcome.close(run, "mu_min", expected_mu, 0.005 * expected_mu)
+            if band_s:
+                sweep = [band_s(2.1e9 + 0.01e9 * k) for k in range(41)]
+                outcome.close(run, "s11_code31_max_db", max(db(s[0][0]) for s in sweep), 0.01)
+                outcome.close(run, "s22_max_db", max(db(s[1][1]) for s in sweep), 0.01)
+        return outcome
+    return check
+
+
+def noise_factor_db(temp_c, extra):
+    """NF over a 290 K source when the circuit's own noise is extra * kT/kT0 of the source's."""
+    return 10 * math.log10(1 + extra * (temp_c + KELVIN) / T0)
+
+
+def noise_case(expected_max_db, expected_mid_db):
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "nf_max_db", expected_max_db, 0.01)
+            outcome.close(run, "nf_2g3_db", expected_mid_db, 0.01)
+        return outcome
+    return check
+
+
+def shunt_branch_nf_db(reactance):
+    """Series R and X across the input, sensed by a unity VCVS: F = 1 + Rs R / |R + jX|^2 at 290 K."""
+    def nf(f):
+        branch = complex(50, reactance(f))
+        return 10 * math.log10(1 + Z0 * 50 / abs(branch) ** 2)
+    sweep = [nf(2.1e9 + 0.01e9 * k) for k in range(41)]
+    return max(sweep), nf(2.3e9)
+
+
+CODE_LINE = re.compile(r"^code (\d+) vctrl \S+ s21_db (\S+) s11_max_db \S+\s*$", re.MULTILINE)
+
+
+def codes_case(gain_db, input_ohm=50, coil=None):
+    """Gain of 2*10^(g/20) behind 50 ohm, and with a coil also the S21 at 2.3 GHz of every code."""
+    gains = [gain_db(code) for code in range(32)]
+    steps = [gains[k + 1] - gains[k] for k in range(31)]
+    lowest = min(gains)
+    zin = parallel(input_ohm, HOLD)
+    s11_db = db((zin - Z0) / (zin + Z0))
+
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "range_db", gains[31] - gains[0], 0.01)
+            outcome.close(run, "least_step_db", min(steps), 0.01)
+            outcome.close(run, "gain_min_code", gains.index(lowest), 0)
+            if input_ohm == 50:
+                outcome.below(run, "s11_max_db", -60)
+            else:
+                outcome.close(run, "s11_max_db", s11_db, 0.01)
+            if coil:
+                load = parallel(Z0, HOLD)
+                path = 2 * zin / (zin + Z0) * 2 * load / complex(load + 50, 2 * math.pi * 2.3e9 * coil)
+                seen = {int(code): float(value) for code, value in CODE_LINE.findall(run.output)}
+                worst = max((abs(seen[code] - gains[code] - db(path)) for code in seen), default=None)
+                ok = len(seen) == 32 and worst <= 0.01
+                outcome.note(ok, f"s21_db at 2.3 GHz on {len(seen)} of 32 codes, worst error "
+                             f"{worst if worst is None else f'{worst:.4f}'} dB (expected g(code) {db(path):+.4f} dB +- 0.01)")
+        return outcome
+    return check
+
+
+def bench_param(bench, name):
+    text = (BENCH / f"{bench}.sp").read_text()
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise SetupError(f"bench/{bench}.sp sets no .param {name}")
+    return float(match.group(1))
+
+
+def iip3_case(a1, a3, tone1=0.0, tone2=0.0, lower=0.0, upper=0.0, coil=0.0):
+    """Two tones of A each at rfin into a1*v + a3*v^3, plus in-phase terms at the output and a series coil."""
+    def check(run):
+        outcome = Outcome()
+        pin_dbm = bench_param("iip3", "pin_dbm")
+        vtone = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+        rin = parallel(50, HOLD)
+        amplitude = vtone * rin / (50 + rin)
+        load = parallel(50, HOLD)
+
+        def scale(f):
+            return abs(2 * load / complex(50 + load, 2 * math.pi * f * coil))
+        fundamental = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3
+        product3 = 3 / 4 * a3 * amplitude ** 3
+        out1 = abs(fundamental + tone1) * scale(2.30e9)
+        out2 = abs(fundamental + tone2) * scale(2.35e9)
+        low = abs(product3 + lower) * scale(2.25e9)
+        high = abs(product3 + upper) * scale(2.40e9)
+
+        def dbm(peak):
+            return 10 * math.log10(peak ** 2 / 100 / 1e-3)
+        if clean(run, outcome):
+            outcome.close(run, "tone_gain_db", dbm(out1) - pin_dbm, 0.01)
+            outcome.close(run, "im3_dbm", dbm(max(low, high)), 0.05)
+            outcome.close(run, "iip3_dbm", pin_dbm + (dbm(min(out1, out2)) - dbm(max(low, high))) / 2, 0.03)
+        return outcome
+    return check
+
+
+def trim_case(current):
+    currents = [current(t) for t in range(16)]
+    best = min(range(16), key=lambda t: (abs(currents[t] - 8.5e-3), t))
+
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "trim_code", best, 0)
+            outcome.close(run, "idd_ma", currents[best] * 1e3, 1e-3)
+            outcome.close(run, "idd_untrimmed_ma", currents[8] * 1e3, 1e-3)
+        return outcome
+    return check
+
+
+def trim_drift_fails(run):
+    outcome = Outcome()
+    stopped = run.returncode != 0 or bool(run.errors)
+    outcome.note(stopped, f"exit {run.returncode}, error lines {len(run.errors)}"
+                 + (f" ('{run.errors[0]}')" if run.errors else ""))
+    outcome.note("idd_ma" not in run.figures, f"idd_ma {run.figures.get('idd_ma', 'absent')} (expected absent)")
+    return outcome
+
+
+def kick_case(expected=None, tolerance=None, limit=None):
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            if expected is not None:
+                outcome.close(run, "ringing_ratio_max", expected, tolerance)
+            else:
+                outcome.below(run, "ringing_ratio_max", limit)
+        return outcome
+    return check
+
+
+def must_fail(run):
+    outcome = Outcome()
+    reason = run.failure()
+    seen = ", ".join(f"{name} = '{run.figures.get(name, 'absent')}'" for name in FIGURES[run.bench])
+    outcome.note(reason is not None, f"run failed ({reason}) with {seen}" if reason else f"run passed as clean: {seen}")
+    return outcome
+
+
+# A tank of 1 nH and C at 2.3 GHz with -1 kohm grows as exp(t/(2RC)); the bench
+# takes the late peak near 12 ns over the early one near 5.5 ns.
+TANK_C = 4.78834e-12
+GROWTH = math.exp(6.5e-9 / (2 * 1000 * TANK_C))
+
+CASES_LIST = [
+    # S-parameters and mu
+    ("sparam_pad_6db", "sparam", "pad_6db.sp", 27,
+     sparam_case(db(tee_pad(*PAD_6DB)[1][0]), mu(tee_pad(*PAD_6DB)), lambda f: tee_pad(*PAD_6DB))),
+    ("sparam_pad_10db", "sparam", "pad_10db.sp", 27,
+     sparam_case(db(tee_pad(*PAD_10DB)[1][0]), mu(tee_pad(*PAD_10DB)), lambda f: tee_pad(*PAD_10DB))),
+    ("sparam_unequal_ports", "sparam", "twoport_unequal.sp", 27,
+     sparam_case(db(UNEQUAL[1][0]), mu(UNEQUAL), lambda f: UNEQUAL)),
+    ("sparam_worst_mu_code0", "sparam", "pad_6db_code0.sp", 27,
+     sparam_case(db(tee_pad(*PAD_10DB)[1][0]), mu(tee_pad(*PAD_6DB)))),
+    ("sparam_worst_mu_code31", "sparam", "pad_6db_code31.sp", 27,
+     sparam_case(db(tee_pad(*PAD_6DB)[1][0]), mu(tee_pad(*PAD_6DB)))),
+    ("sparam_band_falling", "sparam", "series_inductor.sp", 27,
+     sparam_case(db(series_element(complex(0, 2 * math.pi * 2.5e9 * 2e-9))[1][0]), 1.0,
+                 lambda f: series_element(complex(0, 2 * math.pi * f * 2e-9)))),
+    ("sparam_band_rising", "sparam", "series_capacitor.sp", 27,
+     sparam_case(db(series_element(complex(0, -1 / (2 * math.pi * 2.1e9 * 1e-12)))[1][0]), 1.0,
+                 lambda f: series_element(complex(0, -1 / (2 * math.pi * f * 1e-12))))),
+    ("sparam_open_output", "sparam", "open_output.sp", 27, must_fail),
+    ("sparam_missing_standin", "sparam", "no_such_standin.sp", 27, must_fail),
+
+    # noise figure against a 290 K source
+    ("noise_pad_290k", "noise", "pad_6db.sp", 16.85,
+     noise_case(noise_factor_db(16.85, 3), noise_factor_db(16.85, 3))),
+    ("noise_pad_85c", "noise", "pad_6db.sp", 85,
+     noise_case(noise_factor_db(85, 3), noise_factor_db(85, 3))),
+    ("noise_worst_high_end", "noise", "shunt_rc.sp", 16.85,
+     noise_case(*shunt_branch_nf_db(lambda f: -1 / (2 * math.pi * f * 1e-12)))),
+    ("noise_worst_low_end", "noise", "shunt_rl.sp", 16.85,
+     noise_case(*shunt_branch_nf_db(lambda f: 2 * math.pi * f * 4e-9))),
+    ("noise_open_output", "noise", "open_output.sp", 27, must_fail),
+    ("noise_missing_port", "noise", "missing_port.sp", 27, must_fail),
+
+    # gain against code
+    ("codes_ramp", "codes", "gain_ramp.sp", 27, codes_case(lambda c: -10 + 0.8 * c)),
+    ("codes_dip_late", "codes", "gain_dip.sp", 27,
+     codes_case(lambda c: 0.25 * abs(c - 7) - 0.55 * (c >= 21))),
+    ("codes_dip_early", "codes", "gain_rise.sp", 27,
+     codes_case(lambda c: 0.25 * abs(c - 24) + 0.55 * (c <= 10))),
+    ("codes_input_100ohm", "codes", "gain_ramp_100ohm.sp", 27,
+     codes_case(lambda c: -10 + 0.8 * c, input_ohm=100)),
+    ("codes_tilt", "codes", "gain_ramp_tilt.sp", 27, codes_case(lambda c: -10 + 0.8 * c, coil=10e-9)),
+    ("codes_open_output", "codes", "open_output.sp", 27, must_fail),
+
+    # two-tone IIP3
+    ("iip3_cubic", "iip3", "cubic.sp", 27, iip3_case(2, -20)),
+    ("iip3_cubic_4x", "iip3", "cubic_strong.sp", 27, iip3_case(2, -80)),
+    ("iip3_tone1_upper", "iip3", "cubic_tone1_upper.sp", 27,
+     iip3_case(2, -20, tone1=35.5656e-3, upper=-84.351e-6)),
+    ("iip3_tone2_lower", "iip3", "cubic_tone2_lower.sp", 27,
+     iip3_case(2, -20, tone2=35.5656e-3, lower=-84.351e-6)),
+    ("iip3_coil", "iip3", "cubic_coil.sp", 27, iip3_case(2, -20, coil=10e-9)),
+    ("iip3_open_output", "iip3", "open_output.sp", 27, must_fail),
+
+    # trim search
+    ("trim_rising", "trim", "trim_rising.sp", 27, trim_case(lambda t: 8.62e-3 + (t - 5) * 0.3e-3)),
+    ("trim_falling", "trim", "trim_falling.sp", 27, trim_case(lambda t: 8.38e-3 - (t - 11) * 0.3e-3)),
+    ("trim_drift_held", "trim", "trim_drift_small.sp", 27, trim_case(lambda t: 8.62e-3 + (t - 5) * 0.3e-3)),
+    ("trim_drift_caught", "trim", "trim_drift.sp", 27, trim_drift_fails),
+
+    # kicked transient
+    ("kick_damped", "kick", "tank_damped.sp", 27, kick_case(limit=0.01)),
+    ("kick_growing_code0", "kick", "tank_growing_code0.sp", 27, kick_case(GROWTH, 0.05 * GROWTH)),
+    ("kick_growing_code31", "kick", "tank_growing_code31.sp", 27, kick_case(GROWTH, 0.05 * GROWTH)),
+    ("kick_open_output", "kick", "open_output.sp", 27, must_fail),
+]
+
+
+def read_known_misses():
+    if not KNOWN_MISSES.is_file():
+        raise SetupError(f"{KNOWN_MISSES.relative_to(ROOT)} is missing")
+    misses = {}
+    for line in KNOWN_MISSES.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        misses[name] = reason.strip() or "no reason given"
+    return misses
+
+
+def run_case(case, scratch):
+    name, bench, standin, temp_c, check = case
+    try:
+        run = run_bench(bench, standin, scratch / name, temp_c)
+        outcome = check(run)
+        return outcome.ok, "; ".join(outcome.items)
+    except (SetupError, OSError) as error:
+        return False, f"could not run: {error}"
+    except Exception as error:
+        return False, f"check crashed: {type(error).__name__}: {error}"
+
+
+def main(selected):
+    cases = [case for case in CASES_LIST if not selected or case[0] in selected]
+    unknown = sorted(set(selected) - {case[0] for case in CASES_LIST})
+    BUILD.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix="measures-", dir=BUILD))
+    passed = failed = 0
+    misses_seen = []
+
+    try:
+        misses = read_known_misses()
+    except SetupError as error:
+        print(f"FAIL known_misses: {error}")
+        misses, failed = {}, 1
+
+    names = {case[0] for case in CASES_LIST}
+    for name in sorted(set(misses) - names):
+        print(f"FAIL known_misses: '{name}' names no test")
+        failed += 1
+    for name in unknown:
+        print(f"FAIL {name}: no such test")
+        failed += 1
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = pool.map(lambda case: run_case(case, scratch), cases)
+        for case, (ok, detail) in zip(cases, results):
+            name = case[0]
+            if name in misses:
+                if ok:
+                    print(f"FAIL {name}: listed as a known miss but passes: {detail}")
+                    failed += 1
+                else:
+                    misses_seen.append(f"KNOWN MISS {name}: {misses[name]}: {detail}")
+                continue
+            print(f"{'PASS' if ok else 'FAIL'} {name}: {detail}")
+            passed += ok
+            failed += not ok
+
+    for line in misses_seen:
+        print(line)
+    if failed == 0:
+        shutil.rmtree(scratch)
+    else:
+        print(f"run folders kept in {scratch.relative_to(ROOT)}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

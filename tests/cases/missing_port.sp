@@ -1,0 +1,21 @@
+* Stand-in: matched 6.02 dB T pad on a subcircuit that lacks the trim0 port
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 vdd vss
+rseries_in rfin middle 16.6666667
+rseries_out middle rfout 16.6666667
+rshunt middle vss 66.6666667
+
+* DC paths for the pins
+riref iref vss 10k
+rhold_rfin rfin vss 1meg
+rhold_rfout rfout vss 1meg
+rhold_pd pd vss 1meg
+rhold_code4 code4 vss 1meg
+rhold_code3 code3 vss 1meg
+rhold_code2 code2 vss 1meg
+rhold_code1 code1 vss 1meg
+rhold_code0 code0 vss 1meg
+rhold_trim3 trim3 vss 1meg
+rhold_trim2 trim2 vss 1meg
+rhold_trim1 trim1 vss 1meg
+rhold_vdd vdd vss 1meg
+.ends semper_gain
