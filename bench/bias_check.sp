@@ -31,7 +31,8 @@ xdut iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp vdd_bias 0 l
 * receiving diodes
 * Each diode's source and body sit on a bench source that reads the line current
 * and lifts the diode for the compliance runs.
-xload_ib1 ib1 ib1 ib1_foot ib1_foot sg13_lv_nmos w=2u l=0.13u ng=1
+xload_ib1 ib1_mid ib1 ib1_foot ib1_foot sg13_lv_nmos w=8u l=0.13u ng=4
+xload_ib1_cascode ib1 vdd ib1_mid ib1_foot sg13_lv_nmos w=4u l=0.13u ng=2
 vib1 ib1_foot 0 0
 xload_ib3 ib3 ib3 ib3_foot ib3_foot sg13_lv_nmos w=2u l=0.13u ng=1
 vib3 ib3_foot 0 0

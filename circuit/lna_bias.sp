@@ -19,8 +19,9 @@ xmaster_low master_mid master vss vss sg13_lv_nmos w=25u l=4u ng=50 $ 100 um2, s
 xmaster_off master pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * trim legs
-xfixed fixed_drain master fixed_mid vss sg13_lv_nmos w=168u l=0.5u ng=42 $ 84 %
-xfixed_low fixed_mid master vss vss sg13_lv_nmos w=21u l=4u ng=42
+* 44 units rather than 42: trim 15 must still reach 8.5 mA at the ss corners
+xfixed fixed_drain master fixed_mid vss sg13_lv_nmos w=176u l=0.5u ng=44 $ 88 %
+xfixed_low fixed_mid master vss vss sg13_lv_nmos w=22u l=4u ng=44
 xleg0 leg0_drain master leg0_mid vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 2 %
 xleg0_low leg0_mid master vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 xleg1 leg1_drain master leg1_mid vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 4 %
@@ -32,7 +33,7 @@ xleg3_low leg3_mid master vss vss sg13_lv_nmos w=4u l=4u ng=8
 
 * leg switches
 * The fixed leg has an always-on switch as well, so that every leg drops the same.
-xswitch_fixed legs_top vdd fixed_drain vss sg13_lv_nmos w=21u l=0.13u ng=6 $ 0.5 um per unit
+xswitch_fixed legs_top vdd fixed_drain vss sg13_lv_nmos w=22u l=0.13u ng=6 $ 0.5 um per unit
 xswitch0 legs_top t0 leg0_drain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xswitch1 legs_top t1 leg1_drain vss sg13_lv_nmos w=1u l=0.13u ng=1
 xswitch2 legs_top t2 leg2_drain vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -50,7 +51,7 @@ xdac_enable dac_gate pd_n dac_top vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * trimmed distribution, 5 uA a finger
 xtrim_diode trim_gate trim_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10 $ 0.19 V saturation at ss_cold, 80 um2
-xout_ib1 ib1 trim_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10
+xout_ib1 ib1 trim_gate vdd vdd sg13_lv_pmos w=136u l=2u ng=34 $ 171 uA into the 4-finger M1 replica
 xout_ib3 ib3 trim_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=5
 xout_ibuf ibuf trim_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10
 

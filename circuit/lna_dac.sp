@@ -176,7 +176,8 @@ xcstage1 stage1 vss cparasitic c=10f
 * its gate within reach of the load mirror's drain at every corner, while the width
 * keeps it in weak inversion, where its gain in triode stays above 1.2.
 xoutput out stage1 vss vss sg13_lv_nmos w=24u l=0.2u ng=8
-xoutput_source out pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ 5 uA
+* 20 uA, so the output node stays fast at code 0 and vctrl settles from above after a wake
+xoutput_source out pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xrz stage1 comp vss rppd w=0.5u l=40u $ 20 kohm puts the zero under the output pole
 xcc comp out cap_cmim w=23u l=23u $ 0.8 pF, loop crossover 3.5 to 9 MHz
 xccomp comp vss cparasitic c=20f

@@ -1,14 +1,17 @@
 * Cascode input stage with inductive degeneration
 .subckt lna_input_stage gate src out ib1 vdd vss
 
-* gain device, 77 fingers of 2 um: 3.3 mA at gm/Id near 10 from 50 uA in the replica
-* (77 rather than 66 because M1's drain sits lower than the replica's, and to centre the supply at trim 8)
+* gain device, 77 fingers of 2 um: 3.3 mA at gm/Id near 10, 19 times the replica's 171 uA
 xm1 drain1 g1 src vss sg13_lv_nmos w=154u l=0.13u ng=77
 * cascode, half the width of M1: its source node stays low-capacitance
 xm2 out vdd drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 
-* gate bias: replica of M1 (same L and finger), drawn beside it
-xm1r ib1 ib1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* gate bias: replica of M1 and its cascode (same L and finger), drawn beside them
+* The cascode puts the replica's drain where M1's sits, so M1 follows VDD and process
+* with it. Four fingers rather than one halve the replica's mismatch, which sets most of
+* the supply spread before trim.
+xm1r r1mid ib1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm2r ib1 vdd r1mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 10 kohm keeps its noise 20 dB under the source's while the gate node settles in about 30 ns
 xrb ib1 g1 vss rppd w=0.5u l=19u b=0
 

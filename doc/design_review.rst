@@ -24,29 +24,32 @@ First review (R1 to R14)
        time constants to land within 1 % of its current, so the 1 us wake check would fail.
      - Every RF gate node is held near 30 ns (M1: 10 kohm against 3.6 pF, M3: 2 kohm against
        6 pF), the GCT channel nodes near 40 ns, and the bias lines settle in under 100 ns.
-     - Row wake_bias at every corner, judged on drain currents with the ramp running. Met at tt.
+     - Row wake_bias at every corner, judged on drain currents with the ramp running. Met, worst
+       0.017 % at ss_cold (signoff run, schematic).
    * - R2
      - high
      - In power-down the DAC divider drained vctrl to 0 V, the highest gain, so a wake passed
        through code-31 gain before vctrl climbed.
      - vctrl and the GCT gate are pulled to VDD in power-down, and the divider's ground leg opens.
-     - The wake bench prints hold_margin_mv, the lowest vctrl while any stage carries more than
-       10 % of its final current up to the end of the hold, against the code-0 level. Rows function
-       and wake_vctrl.
+     - Project row wake_hold from the wake bench: the lowest vctrl while any stage carries more
+       than 10 % of its final current, up to the end of the hold, less the code-0 level. Missed by
+       up to 1.9 mV (ff_hot), because the DAC undershoots its code-0 level while settling, so it is
+       pending. Rows function and wake_vctrl are met.
    * - R3
      - high
      - Long-channel mirrors feeding minimum-length RF devices lose 30 % of current at ss_hot,
        because Vth falls with L in this kit.
      - Each RF bias diode is a replica of its device (same L and finger width), inside the stage's
        own subcircuit. Long mirrors copy diodes of their own L.
-     - Rows s21_max at ss_hot, supply_trimmed and untrimmed_spread at every corner.
+     - Rows s21_max at ss_hot (met, 12.8 dB), supply_trimmed (pending: the RF stages' own drain
+       voltages still move their currents with VDD) and untrimmed_spread at every corner.
    * - R4
      - medium
      - IREF flowed into the clamped master diode in power-down, five times the 10 uA limit, and a
        bench reading VDD alone would not see it.
      - A series switch opens IREF at the pin in power-down. The powerdown bench models the
        reference as a PMOS mirror on its own supply and adds the pin current to the VDD current.
-     - Row powerdown_current at ff_hot.
+     - Row powerdown_current at ff_hot. Met, 4.44 uA, of which 0.3 uA is the pin.
    * - R5
      - medium
      - Ramp kicks on stage-2 current add up over the 13 steps that land before the 1 us check.
@@ -70,19 +73,21 @@ First review (R1 to R14)
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
      - mu from 0.1 to 20 GHz at all 32 codes.
-     - Row lna_stability at every corner.
+     - Row lna_stability at every corner. Met, mu at least 1.019 (ff_cold).
    * - R9
      - high
      - A span that scales with VDD drives Rch past the turnover at the fast corners, so the gain
        rises again from code 7 down to code 0.
      - Fixed span, referenced to the GCT threshold through a replica diode in the DAC.
-     - Row monotonic at every corner. The codes bench prints gain_min_code, which must be 0.
+     - Row monotonic at every corner. Met, least step 0.075 dB (ss_cold). The codes bench prints
+       gain_min_code, 0 at every corner. It took a span with a positive temperature coefficient
+       (see the note on the GCT span against temperature).
    * - R10
      - medium
      - A fixed 0.1 to 0.9 V span leaves the GCT in deep subthreshold for the top codes at ss_cold,
        and those codes barely move the gain.
      - The same threshold-referenced span. The monotonic row stays strict, with no step floor.
-     - Row monotonic at ss_cold.
+     - Row monotonic at ss_cold. Met.
    * - R11
      - medium
      - The rhigh resistors holding the GCT channel at ground form a slow node with the branch
