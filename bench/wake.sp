@@ -26,7 +26,10 @@ set noaskquit
 tran 0.2n 3.1u
 let t_check = t_enable + 1u
 let t_vctrl = t_enable + 2u
-let t_hold = t_enable + 560n
+
+* code 0 is held until the first code step, when b0 rises
+let half_vdd = vdd_value/2
+meas tran t_hold when v(b0)=$&half_vdd rise=1
 
 * drain currents, settled value taken just before the tone
 let i1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]
@@ -47,7 +50,7 @@ echo "m3_error_pct = $&err3"
 echo "m5_error_pct = $&err5"
 echo "bias_error_pct = $&bias_error_pct"
 
-* control voltage against one LSB of this corner; code 0 is held before the ramp
+* control voltage against one LSB of this corner, code 0 taken at the first step
 meas tran vctrl_code0 find v(xdut.vctrl) at=$&t_hold
 meas tran vctrl_final avg v(xdut.vctrl) from=2.7u to=2.9u
 meas tran vctrl_2us find v(xdut.vctrl) at=$&t_vctrl

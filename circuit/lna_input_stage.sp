@@ -12,8 +12,9 @@ xm2 out vdd drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 * the supply spread before trim.
 xm1r r1mid ib1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm2r ib1 vdd r1mid vss sg13_lv_nmos w=4u l=0.13u ng=2
-* 10 kohm keeps its noise 20 dB under the source's while the gate node settles in about 30 ns
-xrb ib1 g1 vss rppd w=0.5u l=19u b=0
+* 22 kohm puts the gate node near 80 ns: M1 then wakes after M3, so the GCT never passes
+* stage 1 straight to the output above the code-0 gain, and it still settles well inside 1 us
+xrb ib1 g1 vss rppd w=0.5u l=42u b=0
 
 * stage-1 load de-Q, 600 ohm across Ld1: loaded Q near 2.5
 xrq vdd out vss rppd w=2u l=4.6u b=0

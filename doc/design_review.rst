@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who had only the specification and
 the plan, and a second time by reading alone. The table keeps each fault that held, in our own
-words, with what was done about it and the row, bench check or test that covers it now. Status
-says what is true of the current schematic; a figure names the run that made it.
+words, with what was done about it and the row, bench check or test that covers it now. The
+figures themselves are in the README's table.
 
 First review (R1 to R14)
 ------------------------
@@ -22,34 +22,35 @@ First review (R1 to R14)
      - high
      - Bias settling was planned as one 150 ns pole, but an RF gate that starts at 0 V needs 6.5
        time constants to land within 1 % of its current, so the 1 us wake check would fail.
-     - Every RF gate node is held near 30 ns (M1: 10 kohm against 3.6 pF, M3: 2 kohm against
-       6 pF), the GCT channel nodes near 40 ns, and the bias lines settle in under 100 ns.
-     - Row wake_bias at every corner, judged on drain currents with the ramp running. Met, worst
-       0.017 % at ss_cold (signoff run, schematic).
+     - M1's gate node sits near 80 ns (22 kohm against 3.8 pF, slow on purpose, see S4), M3's
+       near 12 ns (2 kohm against 6 pF), the GCT channel nodes near 40 ns, and the bias lines
+       settle in under 100 ns.
+     - Row wake_bias at every corner, judged on drain currents with the ramp running.
    * - R2
      - high
      - In power-down the DAC divider drained vctrl to 0 V, the highest gain, so a wake passed
        through code-31 gain before vctrl climbed.
      - vctrl and the GCT gate are pulled to VDD in power-down, and the divider's ground leg opens.
      - Project row wake_hold from the wake bench: the lowest vctrl while any stage carries more
-       than 10 % of its final current, up to the end of the hold, less the code-0 level. Missed by
-       up to 1.9 mV (ff_hot), because the DAC undershoots its code-0 level while settling, so it is
-       pending. Rows function and wake_vctrl are met.
+       than 10 % of its final current, up to the end of the hold, less the code-0 level. It misses
+       by some tens of uV, because vctrl still creeps up towards its code-0 level at the end of
+       the hold, so it is pending. Rows function and wake_vctrl are met.
    * - R3
      - high
      - Long-channel mirrors feeding minimum-length RF devices lose 30 % of current at ss_hot,
        because Vth falls with L in this kit.
      - Each RF bias diode is a replica of its device (same L and finger width), inside the stage's
        own subcircuit. Long mirrors copy diodes of their own L.
-     - Rows s21_max at ss_hot (met, 12.8 dB), supply_trimmed (pending: the RF stages' own drain
-       voltages still move their currents with VDD) and untrimmed_spread at every corner.
+     - Rows s21_max at ss_hot, supply_trimmed (pending: M3's and the buffer's drain voltages
+       still move their currents with VDD) and untrimmed_spread at every corner. M1's replica
+       also copies its cascode, for the same reason.
    * - R4
      - medium
      - IREF flowed into the clamped master diode in power-down, five times the 10 uA limit, and a
        bench reading VDD alone would not see it.
      - A series switch opens IREF at the pin in power-down. The powerdown bench models the
        reference as a PMOS mirror on its own supply and adds the pin current to the VDD current.
-     - Row powerdown_current at ff_hot. Met, 4.44 uA, of which 0.3 uA is the pin.
+     - Row powerdown_current at ff_hot.
    * - R5
      - medium
      - Ramp kicks on stage-2 current add up over the 13 steps that land before the 1 us check.
@@ -73,21 +74,21 @@ First review (R1 to R14)
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
      - mu from 0.1 to 20 GHz at all 32 codes.
-     - Row lna_stability at every corner. Met, mu at least 1.019 (ff_cold).
+     - Row lna_stability at every corner.
    * - R9
      - high
      - A span that scales with VDD drives Rch past the turnover at the fast corners, so the gain
        rises again from code 7 down to code 0.
      - Fixed span, referenced to the GCT threshold through a replica diode in the DAC.
-     - Row monotonic at every corner. Met, least step 0.075 dB (ss_cold). The codes bench prints
-       gain_min_code, 0 at every corner. It took a span with a positive temperature coefficient
-       (see the note on the GCT span against temperature).
+     - Row monotonic at every corner. The codes bench prints gain_min_code. Holding it at every
+       corner took a span with a positive temperature coefficient (see the note on the GCT span
+       against temperature).
    * - R10
      - medium
      - A fixed 0.1 to 0.9 V span leaves the GCT in deep subthreshold for the top codes at ss_cold,
        and those codes barely move the gain.
      - The same threshold-referenced span. The monotonic row stays strict, with no step floor.
-     - Row monotonic at ss_cold. Met.
+     - Row monotonic at ss_cold.
    * - R11
      - medium
      - The rhigh resistors holding the GCT channel at ground form a slow node with the branch
@@ -160,7 +161,9 @@ with the shortest run that shows it.
      - During a wake gm3 starts at zero, so with M1 awake and M3 barely on the GCT branch feeds
        stage 1 straight to the output, and the gain can sit several dB above the code-0 level
        while vctrl is still at VDD. A check on vctrl alone passes.
-     - Not done. The wake bench would need the 2.3 GHz tone throughout the wake, with the output
-       envelope held at or below the code-0 level until the ramp starts, and M3 should settle
-       before M1. A tone over the whole 3 us costs about ten times the present wake run.
-     - Still open, on the pending list.
+     - The case held: with M1's gate at 36 ns the output envelope rose to 1.77 times its code-0
+       level about 100 ns after pd fell (wake_tone bench at tt). M1's gate resistor is now
+       22 kohm, so M3 is up before M1, and the envelope rises to the code-0 level without
+       passing it.
+     - Project row wake_envelope (wake_tone bench, tone from before enable to the end of the
+       hold) at every corner.

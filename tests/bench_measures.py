@@ -21,7 +21,13 @@ KNOWN_MISSES = CASES / "known_misses.txt"
 CIRCUIT_LINES = (".include ../circuit/lna_core.sp", ".include ../circuit/semper_gain.sp")
 MODEL_LIBS = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
+STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 WORKERS = 2
+
+# dac_loop includes no circuit: signoff supplies its cells, so the stand-in goes in the header
+BENCH_CIRCUIT_LINES = {"dac_loop": ()}
+# benches that place kit logic cells, whose netlists signoff also supplies
+KIT_CELL_BENCHES = ("wake",)
 
 # figures that each bench must print for a run to count as complete
 FIGURES = {
@@ -31,10 +37,17 @@ FIGURES = {
     "iip3": ("tone_gain_db", "im3_dbm", "iip3_dbm"),
     "trim": ("idd_ma", "idd_untrimmed_ma", "trim_code"),
     "kick": ("ringing_ratio_max",),
+    "powerdown": ("idd_ua", "vdd_only_ua", "iref_pin_ua"),
+    "dac_loop": ("pm_code0", "pm_code15", "pm_code31", "phase_margin_deg", "unity_gain_hz",
+                 "closed_loop_bw_hz", "vctrl_code0_v", "vctrl_code15_v", "vctrl_code31_v", "lsb_mv",
+                 "idd_dac_ua", "idac_feed_ua"),
+    "wake": ("m1_error_pct", "m3_error_pct", "m5_error_pct", "bias_error_pct", "lsb_mv",
+             "vctrl_error_lsb", "hold_margin_mv", "power_mw", "gain_db"),
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|fatal", re.IGNORECASE)
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|fatal|unable to open", re.IGNORECASE)
+COSIM_PATH = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"')
 
 Z0 = 50.0
 HOLD = 1e6
@@ -99,27 +112,50 @@ def kit_paths():
     return libs, compiled
 
 
+def with_root(text, where):
+    """Puts the project root in for $ROOT, as signoff does, and checks the co-simulation files named."""
+    text = text.replace("$ROOT", str(ROOT))
+    for path in COSIM_PATH.findall(text):
+        if not Path(path).is_file():
+            raise SetupError(f"{where} names {path}, which is missing (make rtl builds it)")
+    return text
+
+
+def bench_include(name, folder):
+    """Path of an included bench file, or of a copy in the run folder when it names $ROOT."""
+    path = (BENCH / name).resolve()
+    if not path.is_file():
+        raise SetupError(f"bench/{name} is missing")
+    text = path.read_text()
+    if "$ROOT" not in text:
+        return path
+    copy = folder / path.name
+    copy.write_text(with_root(text, f"bench/{name}"))
+    return copy
+
+
 def write_deck(bench, standin, temp_c, folder):
     source = BENCH / f"{bench}.sp"
     if not source.is_file():
         raise SetupError(f"{source} is missing")
-    lines = source.read_text().splitlines()
+    lines = with_root(source.read_text(), f"bench/{bench}.sp").splitlines()
     title, body = lines[0], lines[1:]
 
-    found = {line: 0 for line in CIRCUIT_LINES}
+    circuit_lines = BENCH_CIRCUIT_LINES.get(bench, CIRCUIT_LINES)
+    found = {line: 0 for line in circuit_lines}
     deck_body = []
     for line in body:
         stripped = line.strip()
         if stripped in found:
             found[stripped] += 1
-            if stripped == CIRCUIT_LINES[0]:
+            if stripped == circuit_lines[0]:
                 deck_body.append(f".include {standin}")
             else:
                 deck_body.append("* circuit replaced by the stand-in above")
             continue
         include = re.match(r"^(\.include\s+)(\S+)\s*$", stripped, re.IGNORECASE)
         if include and not include.group(2).startswith(("/", "$")):
-            deck_body.append(include.group(1) + str((BENCH / include.group(2)).resolve()))
+            deck_body.append(include.group(1) + str(bench_include(include.group(2), folder)))
             continue
         deck_body.append(line)
     for line, count in found.items():
@@ -129,10 +165,31 @@ def write_deck(bench, standin, temp_c, folder):
     libs, _ = kit_paths()
     header = [f"* known-answer run of bench/{bench}.sp on tests/cases/{standin.name}"]
     header += [f".lib {path} {section}" for path, section in libs]
-    header += [f".temp {temp_c}", ".param vdd=1.2", f"* {title}"]
+    if bench in KIT_CELL_BENCHES:
+        header.append(f".include {kit_stdcells()}")
+    if not circuit_lines:
+        header.append(f".include {standin}")
+    header += [f".option seed=1 {spice_options()}", f".temp {temp_c}", ".param vdd=1.2", f"* {title}"]
     deck = folder / "run.sp"
     deck.write_text("\n".join(header + deck_body) + "\n")
     return deck
+
+
+def spice_options():
+    """The [spice] options of the project's configuration, which signoff puts in every header."""
+    import tomllib
+    with open(ROOT / "signoff" / "semper_gain.toml", "rb") as handle:
+        options = tomllib.load(handle).get("spice", {}).get("options")
+    if not options:
+        raise SetupError("signoff/semper_gain.toml gives no [spice] options")
+    return options
+
+
+def kit_stdcells():
+    path = Path(os.environ.get("PDK_ROOT", "")) / STDCELLS
+    if not os.environ.get("PDK_ROOT") or not path.is_file():
+        raise SetupError(f"the kit's logic cell netlist {path} is missing")
+    return path
 
 
 def write_spiceinit(folder):
@@ -227,6 +284,12 @@ class Outcome:
         ok = seen is not None and abs(seen - expected) <= tolerance
         shown = f"{seen:.4g}" if seen is not None else repr(run.figures.get(name, "absent"))
         self.note(ok, f"{name} {shown} (expected {expected:.4g} +- {tolerance:g})")
+
+    def within(self, run, name, low, high):
+        seen = run.value(name)
+        ok = seen is not None and low <= seen <= high
+        shown = f"{seen:.4g}" if seen is not None else repr(run.figures.get(name, "absent"))
+        self.note(ok, f"{name} {shown} (expected {low:g} to {high:g})")
 
     def below(self, run, name, limit):
         seen = run.value(name)
@@ -387,11 +450,130 @@ def kick_case(expected=None, tolerance=None, limit=None):
     return check
 
 
+def powerdown_case(supply_ua, iref_ua):
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "idd_ua", abs(supply_ua) + abs(iref_ua), 1e-3)
+            outcome.close(run, "vdd_only_ua", abs(supply_ua), 1e-3)
+            outcome.close(run, "iref_pin_ua", abs(iref_ua), 1e-3)
+        return outcome
+    return check
+
+
+LOOP_POLE_HZ = 1e3
+
+
+def crossing(function, low, high):
+    """Bisection on a log scale for the root of function between low and high, which bracket it."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == (function(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def two_pole_loop(dc_gain, second_pole_hz):
+    """Phase margin, unity-gain frequency and closed-loop -3 dB frequency of the stand-in's loop."""
+    def gain(f):
+        return dc_gain / ((1 + 1j * f / LOOP_POLE_HZ) * (1 + 1j * f / second_pole_hz))
+
+    def closed_db(f):
+        return db(gain(f) / (1 + gain(f))) - db(dc_gain / (1 + dc_gain)) + 3
+
+    unity = crossing(lambda f: abs(gain(f)) - 1, 10, 1e9)
+    margin = 180 + math.degrees(math.atan2(gain(unity).imag, gain(unity).real))
+    grid = [10 * 10 ** (k / 1000) for k in range(8001)]
+    above = next(k for k in range(len(grid) - 1) if closed_db(grid[k]) > 0 and closed_db(grid[k + 1]) <= 0)
+    bandwidth = crossing(closed_db, grid[above], grid[above + 1])
+    return margin, unity, bandwidth
+
+
+def dac_loop_case(*gains_and_poles):
+    """Loop figures at codes 0, 15 and 31 from the DC gain and second pole of each, with vctrl = 0.8 - 0.015*code."""
+    loops = [two_pole_loop(gain, pole) for gain, pole in gains_and_poles]
+    worst = min(range(3), key=lambda k: loops[k][0])
+
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            for code, (margin, _, _) in zip((0, 15, 31), loops):
+                outcome.close(run, f"pm_code{code}", margin, 0.1)
+            outcome.close(run, "phase_margin_deg", loops[worst][0], 0.1)
+            outcome.close(run, "unity_gain_hz", loops[worst][1], 0.005 * loops[worst][1])
+            lowest = min(loop[2] for loop in loops)
+            outcome.close(run, "closed_loop_bw_hz", lowest, 0.005 * lowest)
+            for code in (0, 15, 31):
+                outcome.close(run, f"vctrl_code{code}_v", 0.8 - 0.015 * code, 1e-5)
+            outcome.close(run, "lsb_mv", 15, 1e-3)
+            outcome.close(run, "idd_dac_ua", 20, 1e-3)
+            outcome.close(run, "idac_feed_ua", 25, 1e-3)
+        return outcome
+    return check
+
+
+# the harness's enable edge, the bench's check time and its settled window
+T_ENABLE = 100e-9
+T_CHECK = T_ENABLE + 1e-6
+SETTLED = (2.7e-6, 2.9e-6)
+
+
+def wake_stage(final, share, tau):
+    """Error in % at the check, and the settled mean, of final*(1 - share*exp(-(t - t_enable)/tau))."""
+    def settle(t):
+        return 1 - share * math.exp(-(t - T_ENABLE) / tau)
+    start, stop = SETTLED
+    mean = 1 - share * tau / (stop - start) * (math.exp(-(start - T_ENABLE) / tau) - math.exp(-(stop - T_ENABLE) / tau))
+    return abs(settle(T_CHECK) / mean - 1) * 100, final * mean
+
+
+def wake_case(stages, lsb_v, tail_v, hold_mv, gain):
+    """Wake figures of three stages (final A, share, tau), vctrl's LSB and tail at 2.1 us, its dip and the voltage gain."""
+    errors, means = zip(*(wake_stage(*stage) for stage in stages))
+
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            for name, error in zip(("m1_error_pct", "m3_error_pct", "m5_error_pct"), errors):
+                outcome.close(run, name, error, 0.002)
+            outcome.close(run, "bias_error_pct", max(errors), 0.002)
+            outcome.close(run, "lsb_mv", lsb_v * 1e3, 1e-3)
+            outcome.close(run, "vctrl_error_lsb", abs(tail_v) / lsb_v, 1e-3)
+            if hold_mv == 0:
+                outcome.within(run, "hold_margin_mv", 0, 0.01)
+            else:
+                outcome.close(run, "hold_margin_mv", hold_mv, 0.01)
+            outcome.close(run, "power_mw", 1.2 * sum(means) * 1e3, 1e-3)
+            # Loose here, so that these cases keep checking the rest. wake_gain_accuracy holds the tone to 0.05 dB.
+            outcome.close(run, "gain_db", db(gain / 2), 0.3)
+        return outcome
+    return check
+
+
+def wake_gain_case(gain):
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "gain_db", db(gain / 2), 0.05)
+        return outcome
+    return check
+
+
 def must_fail(run):
     outcome = Outcome()
     reason = run.failure()
     seen = ", ".join(f"{name} = '{run.figures.get(name, 'absent')}'" for name in FIGURES[run.bench])
     outcome.note(reason is not None, f"run failed ({reason}) with {seen}" if reason else f"run passed as clean: {seen}")
+    return outcome
+
+
+def must_refuse(run):
+    """A failed run in which the bench printed none of its figures."""
+    outcome = must_fail(run)
+    printed = [name for name in FIGURES[run.bench] if name in run.figures]
+    outcome.note(not printed, f"printed {', '.join(printed)}" if printed else "no figure printed")
     return outcome
 
 
@@ -465,6 +647,34 @@ CASES_LIST = [
     ("kick_growing_code0", "kick", "tank_growing_code0.sp", 27, kick_case(GROWTH, 0.05 * GROWTH)),
     ("kick_growing_code31", "kick", "tank_growing_code31.sp", 27, kick_case(GROWTH, 0.05 * GROWTH)),
     ("kick_open_output", "kick", "open_output.sp", 27, must_fail),
+
+    # power-down current, supply and reference pin
+    ("powerdown_supply_3ua", "powerdown", "standby_supply_3ua.sp", 27, powerdown_case(3, 1.5)),
+    ("powerdown_iref_3ua", "powerdown", "standby_iref_3ua.sp", 27, powerdown_case(1.5, 3)),
+    ("powerdown_supply_sourcing", "powerdown", "standby_supply_sourcing.sp", 27, powerdown_case(-3, 1.5)),
+    ("powerdown_missing_port", "powerdown", "missing_port.sp", 27, must_fail),
+
+    # DAC loop gain by loop break
+    ("dac_loop_worst_code31", "dac_loop", "loop_pm45_code31.sp", 27,
+     dac_loop_case((1000, 1.495e6), (250, 0.8855e6), (1000, 0.704e6))),
+    ("dac_loop_worst_code0", "dac_loop", "loop_pm45_code0.sp", 27,
+     dac_loop_case((1000, 0.704e6), (1000, 3.589e6), (1000, 1.495e6))),
+    ("dac_loop_worst_code15", "dac_loop", "loop_pm45_code15.sp", 27,
+     dac_loop_case((1000, 1.495e6), (1000, 0.704e6), (1000, 3.589e6))),
+    ("dac_loop_positive_feedback", "dac_loop", "loop_positive.sp", 27, must_refuse),
+    ("dac_loop_no_crossing_code15", "dac_loop", "loop_flat_code15.sp", 27, must_refuse),
+    ("dac_loop_no_break_node", "dac_loop", "loop_no_fb.sp", 27, must_refuse),
+    ("dac_loop_missing_standin", "dac_loop", "no_such_standin.sp", 27, must_fail),
+
+    # wake through the sequencer
+    ("wake_m1_slowest", "wake", "wake_m1_slowest.sp", 27,
+     wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, 0, 4)),
+    ("wake_m5_slowest", "wake", "wake_m5_slowest.sp", 27,
+     wake_case(((5e-3, 1, 144.765e-9), (1e-3, -1, 160.911e-9), (2e-3, -1, 188.739e-9)), 0.02, -9e-3, -20, 8)),
+    ("wake_late_dip", "wake", "wake_late_dip.sp", 27,
+     wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, -20, 4)),
+    ("wake_gain_accuracy", "wake", "wake_m1_slowest.sp", 27, wake_gain_case(4)),
+    ("wake_no_probe", "wake", "wake_no_m5.sp", 27, must_fail),
 ]
 
 
