@@ -1,12 +1,13 @@
 * Common-source second stage with the gain-control branch
 .subckt lna_gain_stage in out vctrl ib3 pd vdd vss
 
-* gain device, 42 fingers of 2 um: 1.45 mA and gm near 16 mS from 25 uA in the replica
+* gain device, 42 fingers of 2 um: 1.45 mA and gm near 16 mS from 25 uA in the replica, about
+* 40 % above the width ratio because M3's drain sits at VDD and the replica's at its gate
 xm3 out g3 vss vss sg13_lv_nmos w=84u l=0.13u ng=42
 
 * gate bias: replica of M3 (same L and finger), drawn beside it
 xm3r ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 2 kohm against about 2.7 pF at the gate keeps the node near 6 ns
+* 2 kohm against about 6 pF at the gate keeps the node near 12 ns, well ahead of M1's
 xrb ib3 g3 vss rppd w=0.5u l=3.7u b=0
 
 * stage-2 load de-Q, 65 ohm across Ld2: sets the peak gain near 16 dB
@@ -31,7 +32,7 @@ xrh2 chb vss vss rhigh w=0.5u l=3.5u b=0
 xrf vctrl gg vss rppd w=0.5u l=38u b=0
 xcfg gg vss cap_cmim w=25.8u l=25.8u
 
-* power-down: GCT gate to VDD, below the code-0 gain
+* power-down: GCT gate to VDD along with vctrl
 xinv pd_n pd vdd vss sg13g2_inv_1
 xpu gg pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

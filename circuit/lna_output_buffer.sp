@@ -6,8 +6,8 @@ xm5 vdd gf src vss sg13_lv_nmos w=100u l=0.13u ng=50
 * series gate resistor against follower peaking, 100 ohm
 xrg in gf vss rppd w=2u l=0.7u b=0
 
-* current sink, 72.5 copies of the 4 um, L = 0.5 um diode: 3.6 mA, of which the follower's
-* low source voltage at 1.2 V takes back about 7 %
+* current sink, 145 fingers against the diode's 2 (L = 0.5 um): 3.6 mA at tt, about 1 % under
+* the width ratio because the follower's source sits below the diode's gate
 xm6 src ibuf vss vss sg13_lv_nmos w=290u l=0.5u ng=145
 xm6r ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 

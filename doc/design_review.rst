@@ -69,7 +69,8 @@ First review (R1 to R14)
      - The CI budget left out fault reruns, and a transient trim search would cost 3,000 CPU s.
      - Trim searches 16 operating points in one run, each checked by a short transient from it.
        iip3 runs at tt only, and no fault is aimed at trim.
-     - CI wall time, printed by .ci/run.
+     - CI wall time, printed by .ci/run: 968 s on this machine's 8 cores, with every bench at every
+       corner, 150 trim samples and the fault rerun.
    * - R8
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
