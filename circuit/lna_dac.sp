@@ -10,8 +10,8 @@ xinv0 b0_n b0 vdd vss sg13g2_inv_1
 xinvpd pd_n pd vdd vss sg13g2_inv_1
 
 * string, fed at the top (tap 31) by idac_string
-* About 700 ohm a segment at 10 uA: 7 mV a tap and 14 mV an LSB on vctrl at tt, code 0
-* near 0.86 V, just short of the GCT turnover. Each segment is mostly rsil, whose +3100 ppm/K
+* About 700 ohm a segment at 10 uA: 7 to 8 mV a tap and about 15 mV an LSB on vctrl at tt,
+* code 0 near 0.86 V, just short of the GCT turnover. Each segment is mostly rsil, whose +3100 ppm/K
 * widens the span when hot, where the GCT needs more overdrive, and narrows it when cold,
 * where the turnover comes earlier. The short rppd piece trims that coefficient.
 xrs31 idac_string xrs31_mid vss rsil w=0.5u l=37.8u
@@ -197,7 +197,7 @@ xrloop fb inn vss rppd w=0.5u l=1u
 * GCT replica, which lifts vctrl above the buffer output by the GCT threshold
 * idac_rep and vctrl are one net. The stub joins the two pins.
 xrrep idac_rep vctrl vss rsil w=2u l=2u
-* 16 fingers of the GCT's L and finger width: at 0.25 uA/um the replica sits about 0.1 V
+* 16 fingers of the GCT's L and finger width: at 0.125 uA/um the replica sits about 0.1 V
 * under the GCT's threshold, so code 31 leaves the GCT off at every corner
 xreplica vctrl vctrl out vss sg13_lv_nmos w=32u l=0.13u ng=16
 xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filter to VDD in power-down
