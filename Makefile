@@ -11,6 +11,7 @@ all: rtl
 
 include mk/rtl.mk
 include mk/tests.mk
+include mk/sweep.mk
 
 # whole LNA at typical over codes 0 to 31
 codes:
@@ -34,7 +35,7 @@ signoff: rtl
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-make signoff
+test: rtl test-rtl test-measures test-sweep test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \

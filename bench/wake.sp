@@ -27,9 +27,11 @@ tran 0.2n 3.1u
 let t_check = t_enable + 1u
 let t_vctrl = t_enable + 2u
 
-* code 0 is held until the first code step, when b0 rises
+* Code 0 is held until the first code step, when b0 rises. The step's edge reaches vctrl
+* through the switch tree before b0 is half-way up, so the hold is taken to end 2 ns earlier.
 let half_vdd = vdd_value/2
-meas tran t_hold when v(b0)=$&half_vdd rise=1
+meas tran t_step when v(b0)=$&half_vdd rise=1
+let t_hold = t_step - 2n
 
 * drain currents, settled value taken just before the tone
 let i1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]

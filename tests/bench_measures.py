@@ -34,7 +34,8 @@ FIGURES = {
     "sparam": ("s21_min_db", "s22_max_db", "s11_code31_max_db", "mu_min"),
     "noise": ("nf_max_db", "nf_2g3_db"),
     "codes": ("range_db", "least_step_db", "s11_max_db", "gain_min_code"),
-    "iip3": ("tone_gain_db", "im3_dbm", "iip3_dbm"),
+    "iip3": ("ss_gain_db", "p1db_dbm", "pin_two_tone_dbm", "tone_gain_db", "gain_drop_db", "im3_dbm",
+             "im3_slope", "iip3_dbm"),
     "trim": ("idd_ma", "idd_untrimmed_ma", "trim_code"),
     "kick": ("ringing_ratio_max",),
     "powerdown": ("idd_ua", "vdd_only_ua", "iref_pin_ua"),
@@ -386,31 +387,46 @@ def bench_param(bench, name):
     return float(match.group(1))
 
 
-def iip3_case(a1, a3, tone1=0.0, tone2=0.0, lower=0.0, upper=0.0, coil=0.0):
-    """Two tones of A each at rfin into a1*v + a3*v^3, plus in-phase terms at the output and a series coil."""
+def iip3_case(a1, a3, coil=0.0, cap=0.0, gain_tolerance=0.01, p1db_tolerance=0.03):
+    """Single tone and two tones at rfin into a1*v + a3*v^3, behind 50 ohm and a series coil or capacitor."""
+    rin = parallel(50, HOLD)
+    load = parallel(50, HOLD)
+
+    def scale(f):
+        series = complex(0, 2 * math.pi * f * coil - (1 / (2 * math.pi * f * cap) if cap else 0))
+        return abs(2 * load / (50 + load + series))
+
+    def amplitude(pin_dbm):
+        vtone = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+        return vtone * rin / (50 + rin)
+
+    def dbm(peak):
+        return 10 * math.log10(peak ** 2 / 100 / 1e-3)
+
+    # single-tone compression of the cubic: a1*A + 3/4*a3*A^3 falls 1 dB short of a1*A
+    a_1db = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * abs(a1 / a3))
+    p1db = 10 * math.log10((a_1db * (50 + rin) / rin) ** 2 / (8 * 50) / 1e-3)
+
     def check(run):
         outcome = Outcome()
-        pin_dbm = bench_param("iip3", "pin_dbm")
-        vtone = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-        rin = parallel(50, HOLD)
-        amplitude = vtone * rin / (50 + rin)
-        load = parallel(50, HOLD)
-
-        def scale(f):
-            return abs(2 * load / complex(50 + load, 2 * math.pi * f * coil))
-        fundamental = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3
-        product3 = 3 / 4 * a3 * amplitude ** 3
-        out1 = abs(fundamental + tone1) * scale(2.30e9)
-        out2 = abs(fundamental + tone2) * scale(2.35e9)
-        low = abs(product3 + lower) * scale(2.25e9)
-        high = abs(product3 + upper) * scale(2.40e9)
-
-        def dbm(peak):
-            return 10 * math.log10(peak ** 2 / 100 / 1e-3)
-        if clean(run, outcome):
-            outcome.close(run, "tone_gain_db", dbm(out1) - pin_dbm, 0.01)
-            outcome.close(run, "im3_dbm", dbm(max(low, high)), 0.05)
-            outcome.close(run, "iip3_dbm", pin_dbm + (dbm(min(out1, out2)) - dbm(max(low, high))) / 2, 0.03)
+        if not clean(run, outcome):
+            return outcome
+        outcome.close(run, "ss_gain_db", db(2 * a1 * rin / (50 + rin) * scale(2.30e9)), 0.01)
+        outcome.close(run, "p1db_dbm", p1db, p1db_tolerance)
+        measured_p1db, level = run.value("p1db_dbm"), run.value("pin_two_tone_dbm")
+        # the highest pair that a cubic passes is 12 and 18 dB below the compression point
+        outcome.close(run, "pin_two_tone_dbm", measured_p1db - 12, 1e-4)
+        a = amplitude(level)
+        fundamental = a1 * a + 9 / 4 * a3 * a ** 3
+        product3 = 3 / 4 * a3 * a ** 3
+        tones = [abs(fundamental) * scale(f) for f in (2.30e9, 2.40e9)]
+        products = [abs(product3) * scale(f) for f in (2.20e9, 2.50e9)]
+        drop = max(abs(db(a1 * a * scale(f)) - db(tone)) for f, tone in zip((2.30e9, 2.40e9), tones))
+        outcome.close(run, "tone_gain_db", dbm(min(tones)) - level, gain_tolerance)
+        outcome.close(run, "gain_drop_db", drop, gain_tolerance)
+        outcome.close(run, "im3_dbm", dbm(max(products)), 0.05)
+        outcome.close(run, "im3_slope", 3, 0.02)
+        outcome.close(run, "iip3_dbm", level + (dbm(min(tones)) - dbm(max(products))) / 2, 0.03)
         return outcome
     return check
 
@@ -629,11 +645,16 @@ CASES_LIST = [
     # two-tone IIP3
     ("iip3_cubic", "iip3", "cubic.sp", 27, iip3_case(2, -20)),
     ("iip3_cubic_4x", "iip3", "cubic_strong.sp", 27, iip3_case(2, -80)),
-    ("iip3_tone1_upper", "iip3", "cubic_tone1_upper.sp", 27,
-     iip3_case(2, -20, tone1=35.5656e-3, upper=-84.351e-6)),
-    ("iip3_tone2_lower", "iip3", "cubic_tone2_lower.sp", 27,
-     iip3_case(2, -20, tone2=35.5656e-3, lower=-84.351e-6)),
-    ("iip3_coil", "iip3", "cubic_coil.sp", 27, iip3_case(2, -20, coil=10e-9)),
+    # The transient's 5 ps step costs a reactive stand-in about 0.02 dB of tone gain against .ac,
+    # which moves the compression point found by about 0.07 dB.
+    ("iip3_coil", "iip3", "cubic_coil.sp", 27,
+     iip3_case(2, -20, coil=10e-9, gain_tolerance=0.03, p1db_tolerance=0.1)),
+    ("iip3_capacitor", "iip3", "cubic_cap.sp", 27,
+     iip3_case(2, -20, cap=1e-12, gain_tolerance=0.03, p1db_tolerance=0.1)),
+    ("iip3_squashed_fundamental", "iip3", "cubic_squashed.sp", 27, must_refuse),
+    ("iip3_fifth_order", "iip3", "quintic.sp", 27, must_refuse),
+    ("iip3_fixed_tone1_upper", "iip3", "cubic_tone1_upper.sp", 27, must_refuse),
+    ("iip3_fixed_tone2_lower", "iip3", "cubic_tone2_lower.sp", 27, must_refuse),
     ("iip3_open_output", "iip3", "open_output.sp", 27, must_fail),
 
     # trim search
@@ -673,6 +694,8 @@ CASES_LIST = [
      wake_case(((5e-3, 1, 144.765e-9), (1e-3, -1, 160.911e-9), (2e-3, -1, 188.739e-9)), 0.02, -9e-3, -20, 8)),
     ("wake_late_dip", "wake", "wake_late_dip.sp", 27,
      wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, -20, 4)),
+    ("wake_step_feedthrough", "wake", "wake_step_feedthrough.sp", 27,
+     wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, 0, 4)),
     ("wake_gain_accuracy", "wake", "wake_m1_slowest.sp", 27, wake_gain_case(4)),
     ("wake_no_probe", "wake", "wake_no_m5.sp", 27, must_fail),
 ]

@@ -3,7 +3,7 @@
 
 * v(rfout) = a1*v(rfin) + a3*v(rfin)^3 into the 50 ohm load
 * The tone at 2.35 GHz is doubled and the product at 2.25 GHz is doubled, both in phase.
-* 35.5656 mV is a1*A and -84.351 uV is 3/4*a3*A^3 at the bench's -25 dBm (A = 17.7828 mV).
+* Both added tones are fixed: they do not grow with the input, so they are no product of it.
 rin rfin vss 50
 bout drive vss v = 2*(2*v(rfin) - 20*v(rfin)*v(rfin)*v(rfin) + 35.5656e-3*sin(2*pi*2.35e9*time) - 84.351e-6*sin(2*pi*2.25e9*time))
 rout drive rfout 50

@@ -1,0 +1,24 @@
+* Stand-in: amplifier with a fifth-order term only, a1 = 2, a5 = -2000 per V^4, so IM3 moves 5 dB per dB
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+
+* v(rfout) = a1*v(rfin) + a5*v(rfin)^5 into the 50 ohm load
+rin rfin vss 50
+bout drive vss v = 2*(2*v(rfin) - 2000*v(rfin)*v(rfin)*v(rfin)*v(rfin)*v(rfin))
+rout drive rfout 50
+
+* DC paths for the pins
+riref iref vss 10k
+rhold_rfin rfin vss 1meg
+rhold_rfout rfout vss 1meg
+rhold_pd pd vss 1meg
+rhold_code4 code4 vss 1meg
+rhold_code3 code3 vss 1meg
+rhold_code2 code2 vss 1meg
+rhold_code1 code1 vss 1meg
+rhold_code0 code0 vss 1meg
+rhold_trim3 trim3 vss 1meg
+rhold_trim2 trim2 vss 1meg
+rhold_trim1 trim1 vss 1meg
+rhold_trim0 trim0 vss 1meg
+rhold_vdd vdd vss 1meg
+.ends semper_gain

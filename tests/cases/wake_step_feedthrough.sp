@@ -1,0 +1,54 @@
+* Stand-in: the wake of wake_m1_slowest.sp with the first code step fed through to vctrl, which
+* rises by 0.1 mV times v(code0)/VDD until 700 ns, so it already stands 50 uV up when b0 is half-way
+
+* Each stage draws final*(1 - share*exp(-(t - 100 ns)/tau)) through a diode-connected device while pd is low.
+.subckt lna_input_stage awake vdd vss
+bfeed vdd drain i = v(awake)*4m*(1 - exp(-(time - 100n)/188.739n))
+xm1 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+.ends lna_input_stage
+
+.subckt lna_gain_stage awake vdd vss
+bfeed vdd drain i = v(awake)*2m*(1 - exp(-(time - 100n)/160.911n))
+xm3 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+.ends lna_gain_stage
+
+.subckt lna_output_buffer awake vdd vss
+bfeed vdd drain i = v(awake)*3m*(1 + 0.5*exp(-(time - 100n)/160.911n))
+xm5 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+.ends lna_output_buffer
+
+.subckt lna_core awake vdd vss
+xin awake vdd vss lna_input_stage
+xgain awake vdd vss lna_gain_stage
+xbuf awake vdd vss lna_output_buffer
+.ends lna_core
+
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+
+* pd and code pins, read at half VDD
+bawake awake vss v = 1/(1 + exp((v(pd) - v(vdd)/2)/0.02))
+bcode code_value vss v = 16*(v(code4) > v(vdd)/2 ? 1 : 0) + 8*(v(code3) > v(vdd)/2 ? 1 : 0) + 4*(v(code2) > v(vdd)/2 ? 1 : 0) + 2*(v(code1) > v(vdd)/2 ? 1 : 0) + (v(code0) > v(vdd)/2 ? 1 : 0)
+
+xcore awake vdd vss lna_core
+
+* vctrl at VDD while asleep and 0.8 - 0.015*code awake, through 10 ns, then a shape in series
+btarget target vss v = v(vdd) + v(awake)*(0.8 - 0.015*v(code_value) - v(vdd))
+rvctrl target settled 10k
+cvctrl settled vss 1p
+vshape shaped settled pwl(0 0 1.8u 0 1.9u 6m 2.3u 6m 2.4u 0)
+bfeedthrough vctrl shaped v = 0.1e-3*v(code0)/v(vdd)*(time < 700e-9 ? 1 : 0)
+
+* RF path: 50 ohm in, gain source with a series tank tuned to 2.3 GHz, 50 ohm out
+rin rfin vss 50
+bgain drive vss v = v(awake)*4*v(code_value)/31*v(rfin)
+ltank drive tank 1n
+ctank tank series 4.78834p
+rout series rfout 50
+
+* DC paths for the static pins
+riref iref vss 10k
+rhold_trim3 trim3 vss 1meg
+rhold_trim2 trim2 vss 1meg
+rhold_trim1 trim1 vss 1meg
+rhold_trim0 trim0 vss 1meg
+.ends semper_gain

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Known-answer tests of tools/sweep.py, on run logs written here."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import sweep  # noqa: E402
+
+
+def codes_log(folder, gains, vctrl=None, figures=None, drop=None, twice=None, garble=None):
+    """A codes run.log with the given S21 per code, and the figures the bench would print."""
+    vctrl = vctrl or [0.86 - 0.015 * code for code in range(32)]
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for code in range(32):
+        if code == drop:
+            continue
+        gain = "1.2.3" if code == garble else f"{gains[code]:.6g}"
+        lines.append(f"code {code} vctrl {vctrl[code]:.6g} s21_db {gain} s11_max_db -12.5")
+        if code == twice:
+            lines.append(lines[-1])
+    steps = [gains[k + 1] - gains[k] for k in range(31)]
+    printed = {"range_db": gains[31] - gains[0], "least_step_db": min(steps), "s11_max_db": -12.5,
+               "gain_min_code": gains.index(min(gains))}
+    printed.update(figures or {})
+    lines += [f"{name} = {value}" for name, value in printed.items() if value is not None]
+    path = Path(folder) / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def expect_error(action):
+    try:
+        action()
+    except sweep.SweepError as error:
+        return True, f"refused: {error}"
+    return False, "accepted"
+
+
+def ramp(step_at=None, size=0.8):
+    """S21 rising 0.8 dB a code, except a step of size dB from code step_at to the next."""
+    gains = [-10 + 0.8 * code for code in range(32)]
+    if step_at is not None:
+        gains = [gain + (size - 0.8) * (code > step_at) for code, gain in enumerate(gains)]
+    return gains
+
+
+def test_least_step_early(folder):
+    gains = ramp(3, 0.1)
+    summary = sweep.codes_summary(codes_log(folder, gains))
+    ok = summary["least_step_code"] == 3 and abs(summary["least_step_db"] - 0.1) < 1e-6
+    return ok, f"least step {summary['least_step_db']:.4f} dB at code {summary['least_step_code']} (expected 0.1 at 3)"
+
+
+def test_least_step_late(folder):
+    gains = ramp(27, 0.1)
+    summary = sweep.codes_summary(codes_log(folder, gains))
+    ok = summary["least_step_code"] == 27 and abs(summary["least_step_db"] - 0.1) < 1e-6
+    return ok, f"least step {summary['least_step_db']:.4f} dB at code {summary['least_step_code']} (expected 0.1 at 27)"
+
+
+def test_falling_step_sign(folder):
+    gains = ramp(12, -0.3)
+    summary = sweep.codes_summary(codes_log(folder, gains))
+    ok = abs(summary["least_step_db"] + 0.3) < 1e-6 and summary["least_step_code"] == 12
+    return ok, f"least step {summary['least_step_db']:.4f} dB (expected -0.3, a fall)"
+
+
+def test_vctrl_span(folder):
+    vctrl = [0.9 - 0.02 * code for code in range(32)]
+    vctrl[5], vctrl[20] = 0.95, 0.05
+    summary = sweep.codes_summary(codes_log(folder, ramp(), vctrl=vctrl))
+    ok = summary["vctrl_max_v"] == 0.95 and summary["vctrl_min_v"] == 0.05
+    return ok, f"vctrl {summary['vctrl_min_v']} to {summary['vctrl_max_v']} (expected 0.05 to 0.95)"
+
+
+def test_range_and_code31(folder):
+    summary = sweep.codes_summary(codes_log(folder, ramp()))
+    ok = abs(summary["range_db"] - 24.8) < 1e-6 and abs(summary["s21_code31_db"] - 14.8) < 1e-4
+    return ok, f"range {summary['range_db']:.3f} dB, code 31 {summary['s21_code31_db']:.3f} dB (expected 24.8, 14.8)"
+
+
+def test_missing_code(folder):
+    return expect_error(lambda: sweep.codes_summary(codes_log(folder, ramp(), drop=17)))
+
+
+def test_code_twice(folder):
+    return expect_error(lambda: sweep.codes_summary(codes_log(folder, ramp(), twice=4)))
+
+
+def test_garbled_gain(folder):
+    return expect_error(lambda: sweep.codes_summary(codes_log(folder, ramp(), garble=9)))
+
+
+def test_missing_figure(folder):
+    return expect_error(lambda: sweep.codes_summary(codes_log(folder, ramp(), figures={"range_db": None})))
+
+
+def test_nan_figure(folder):
+    return expect_error(lambda: sweep.codes_summary(codes_log(folder, ramp(), figures={"least_step_db": "nan"})))
+
+
+def test_missing_log(folder):
+    return expect_error(lambda: sweep.codes_summary(Path(folder) / "absent" / "run.log"))
+
+
+def test_no_verdict(folder):
+    return expect_error(lambda: sweep.row_lines("codes tt: range_db=20\nNot a sign-off.\n", ("codes",)))
+
+
+def test_no_bench_line(folder):
+    text = "row control_range, met on the schematic: 22 dB (at least 20) at tt\n"
+    return expect_error(lambda: sweep.row_lines(text, ("codes", "noise")))
+
+
+def test_bench_failure_flagged(folder):
+    good = "codes tt: range_db=22.9, least_step_db=0.18"
+    bad = "dac_loop tt: ngspice: error: no valid loop gain; see run.log"
+    ok = not sweep.bench_failed(good) and sweep.bench_failed(bad)
+    return ok, "a bench's error line is flagged and a clean line is not"
+
+
+TESTS = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
+
+
+def main():
+    passed = failed = 0
+    for test in TESTS:
+        with tempfile.TemporaryDirectory() as folder:
+            try:
+                ok, detail = test(folder)
+            except Exception as error:
+                ok, detail = False, f"crashed: {type(error).__name__}: {error}"
+        print(f"{'PASS' if ok else 'FAIL'} {test.__name__[5:]}: {detail}")
+        passed += ok
+        failed += not ok
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
