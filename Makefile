@@ -11,6 +11,7 @@ all: rtl
 
 include mk/rtl.mk
 include mk/tests.mk
+include mk/layout.mk
 
 # whole LNA at typical over codes 0 to 31
 codes:
@@ -28,8 +29,9 @@ sim: rtl
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Both configurations run, and either one failing fails the target.
+signoff: rtl layout
+	@status=0; signoff run signoff/lna_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -35,14 +35,4 @@ xcfg gg vss cap_cmim w=25.8u l=25.8u
 * power-down: GCT gate to VDD along with vctrl
 xinv pd_n pd vdd vss sg13g2_inv_1
 xpu gg pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-
-* wire loads
-xpi in vss cparasitic c=15f
-xpg g3 vss cparasitic c=15f
-xpo out vss cparasitic c=25f
-xpa cha vss cparasitic c=10f
-xpb chb vss cparasitic c=10f
-xpc chc vss cparasitic c=10f
-xpv vctrl vss cparasitic c=40f
-xpr ib3 vss cparasitic c=5f
 .ends lna_gain_stage

@@ -23,12 +23,4 @@ xrq vdd out vss rppd w=2u l=4.6u b=0
 xcb gate g1 cap_cmim w=44.7u l=44.7u
 * 600 fF across gate-source: Lg comes down to 7 nH and the input Q to about 1.2, so S11 holds over the band
 xcx g1 src cap_cmim w=20u l=20u
-
-* wire loads
-xpg gate vss cparasitic c=20f
-xpg1 g1 vss cparasitic c=15f
-xps src vss cparasitic c=15f
-xpd drain1 vss cparasitic c=10f
-xpo out vss cparasitic c=20f
-xpb ib1 vss cparasitic c=5f
 .ends lna_input_stage

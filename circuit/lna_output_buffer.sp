@@ -13,10 +13,4 @@ xm6r ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * output DC block, 5 pF
 xco src out cap_cmim w=57.7u l=57.7u
-
-* wire loads
-xpf gf vss cparasitic c=10f
-xps src vss cparasitic c=30f
-xpo out vss cparasitic c=20f
-xpb ibuf vss cparasitic c=10f
 .ends lna_output_buffer
