@@ -24,7 +24,7 @@ LIBRARY = "SG13_dev"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Metal3": (30, 0), "NWell": (31, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
 
 # placement, in um
@@ -41,6 +41,8 @@ TAP_PITCH = 6.0          # p-taps along the ground rail, well inside LU.b's 20 u
 EDGE = 2.0               # free margin left of the first slot
 
 GROUND, SUPPLY = "vss", "vdd"
+COIL_PINS = ("gate", "src1", "d1", "d2")   # brought up to TopMetal2 pads on the top edge
+PAD = 4.0
 
 
 def fail(message):
@@ -479,7 +481,33 @@ def route(drawing, ports, right_edge):
         drawing.box(layer, x - width / 2, y, x + width / 2, end + reach)
         if layer != "Metal2":
             drawing.stack("Metal2", layer, x, end)
-    return centre, channel + len(rows) * pitch + TRACK_SPACE + VDD_WIDTH
+    top = channel + len(rows) * pitch + TRACK_SPACE + VDD_WIDTH
+    return centre, top + coil_pads(drawing, centre, top + 1.0)
+
+
+def coil_pads(drawing, centre, base):
+    """A TopMetal2 pad on the top edge for each coil pin, over one of its straps.
+
+    RFIN's gate takes the strap nearest the left edge; the others take the middle one of
+    their straps, moved along where it would come within 6 um of a pad already placed."""
+    placed = []
+    for net in COIL_PINS:
+        places = sorted(x for x, _, strap_net, _, _ in drawing.straps if strap_net == net)
+        if not places:
+            fail(f"the coil pin {net} reaches no device")
+        if net != COIL_PINS[0]:
+            middle = places[len(places) // 2]
+            places.sort(key=lambda x: abs(x - middle))
+        x = next((x for x in places if all(abs(x - other) >= 6.0 for other in placed)), None)
+        if x is None:
+            fail(f"no room for the pad of the coil pin {net}")
+        placed.append(x)
+        params = {"b_layer": "Metal2", "t_layer": "TopMetal2", "vn_columns": 2, "vn_rows": 2,
+                  "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}
+        drawing.place(drawing.pcell("via_stack", params), x, centre[net])
+        drawing.box("TopMetal2", x - 1.0, centre[net], x + 1.0, base)
+        drawing.box("TopMetal2", x - PAD / 2, base, x + PAD / 2, base + PAD)
+    return 1.0 + PAD
 
 
 def draw_rail(drawing, right_edge):
