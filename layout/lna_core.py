@@ -1,11 +1,4 @@
-# Draws lna_core from the stage netlists into build/layout/lna_core.gds.
-#
-# Every device of the three stages is placed as a kit PCell in one row above a wide ground
-# rail, stage by stage from RFIN's side to RFOUT's, and each device brings its pins up on a
-# vertical strap to a channel of horizontal Metal2 tracks, one track per net, with VDD as
-# the wide top track. Sizes and connections come from the netlists, so a resized stage is
-# redrawn by running this again:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+# lna_core drawn from the stage netlists into build/layout/lna_core.gds (make layout)
 
 import os
 import re
@@ -22,7 +15,7 @@ LIBRARY = "SG13_dev"
 
 # layers (GDS number, datatype)
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Metal3": (30, 0), "NWell": (31, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
@@ -35,7 +28,7 @@ GROUP_GAP = 1.0          # between a device, its dummy and its replica
 STRAP_PITCH = 1.2        # least distance between two straps of one device
 CHANNEL_GAP = 3.0        # from the tallest device to the first track
 TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.6        # wide-metal spacing (Mn.f) next to the VDD line
+TRACK_SPACE = 0.6        # the wide-metal spacing (Mn.f), kept between every two tracks
 VDD_WIDTH = 4.0
 TAP_PITCH = 6.0          # p-taps along the ground rail, well inside LU.b's 20 um
 EDGE = 2.0               # free margin left of the first slot
@@ -118,7 +111,7 @@ def core_devices():
             model = element["model"]
             if model not in PINS:
                 fail(f"{instance['model']}: {element['name']} is a {model}, which lna_core does not draw"
-                                 + (" (a drawn block carries no wire loads)" if model == "cparasitic" else ""))
+                     + (" (a drawn block carries no wire loads)" if model == "cparasitic" else ""))
             nets = [outer.get(node, instance["name"] + "_" + node) for node in element["nodes"]]
             devices.append({"name": instance["name"] + "_" + element["name"], "short": element["name"],
                             "model": model, "pins": dict(zip(PINS[model], nets)), "params": element["params"]})
@@ -217,7 +210,7 @@ def strap_positions(count, left, right):
     return [left + span * (index + 0.5) / count for index in range(count)]
 
 
-def draw_mos(drawing, device, x, extend, gate_to_ground=False):
+def draw_mos(drawing, device, x, extend):
     """One transistor with its Activ's lower left corner at (x, DEVICE_Y); returns its right edge.
 
     The kit's PCell leaves the fingers apart: a poly bar with contacts joins the gates above
@@ -227,6 +220,8 @@ def draw_mos(drawing, device, x, extend, gate_to_ground=False):
     model = "nmos" if device["model"] == "sg13_lv_nmos" else "pmos"
     cell = drawing.pcell(model, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", "1"))})
     pins = dict(device["pins"])
+    if model == "nmos" and pins["b"] != GROUND:
+        fail(f"{device['name']}: an NMOS body off the ground net needs a well of its own")
     if pins["d"] == GROUND and pins["s"] != GROUND:
         pins["d"], pins["s"] = pins["s"], pins["d"]
     activ = drawing.shapes(cell, "Activ")
@@ -250,7 +245,8 @@ def draw_mos(drawing, device, x, extend, gate_to_ground=False):
     for centre in gate_centres:
         drawing.box("Cont", centre - 0.08, top + 0.26, centre + 0.08, top + 0.42)
     bar_right = right + extend
-    drawing.box("Metal1", min(base, gate_centres[0] - 0.2), top + 0.21, max(gate_centres[-1] + 0.2, base + bar_right), top + 0.47)
+    drawing.box("Metal1", min(base, gate_centres[0] - 0.2), top + 0.21,
+                max(gate_centres[-1] + 0.2, base + bar_right), top + 0.47)
 
     # source and drain strips
     ground_strips = centres if dummy else sources if pins["s"] == GROUND else []
@@ -263,7 +259,8 @@ def draw_mos(drawing, device, x, extend, gate_to_ground=False):
             while via + 0.19 <= top - 0.2 + 1e-9:
                 drawing.box("Via1", centre - 0.095, via, centre + 0.095, via + 0.19)
                 via += 0.41
-        drawing.box("Metal2", min(base, drains[0] - 0.2), y0 + 0.1, max(drains[-1] + 0.2, base + bar_right), top - 0.1)
+        drawing.box("Metal2", min(base, drains[0] - 0.2), y0 + 0.1,
+                    max(drains[-1] + 0.2, base + bar_right), top - 0.1)
         if pins["s"] != GROUND:
             for centre in sources:
                 drawing.box("Metal1", centre - 0.08, y0 - 0.5, centre + 0.08, y0)
@@ -316,10 +313,11 @@ def draw_group(drawing, group, x):
     """A transistor, then for each replica a dummy finger and the replica, in one finger row."""
     device, replicas = group[0], group[1:]
     if device["model"] == "sg13_lv_pmos":
+        if replicas:
+            fail(f"{device['name']}: a PMOS replica row is not drawn")
         return draw_pmos(drawing, device, x)
     x = draw_mos(drawing, device, x, 0.0 if replicas else needed_extension(device))
     for replica in replicas:
-        params = replica["params"]
         dummy = {"name": replica["name"] + "_dummy", "model": device["model"],
                  "pins": {"d": GROUND, "g": GROUND, "s": GROUND, "b": GROUND},
                  "params": {"w": "%gu" % (number(device["params"]["w"]) * 1e6 / int(device["params"].get("ng", "1"))),
@@ -340,7 +338,7 @@ def draw_pmos(drawing, device, x):
     start = x + 2.0
     right = draw_mos(drawing, device, start, needed_extension(device))
     height = number(device["params"]["w"]) * 1e6 / int(device["params"].get("ng", "1"))
-    drawing.box("NWell", x - 0.24, DEVICE_Y - 0.31, start + (right - start) + 0.31, DEVICE_Y + height + 0.31)
+    drawing.box("NWell", x - 0.24, DEVICE_Y - 0.31, right + 0.31, DEVICE_Y + height + 0.31)
     return right
 
 
@@ -350,6 +348,8 @@ def draw_resistor(drawing, device, x):
     values = {"w": params["w"], "l": params["l"]}
     if model != "rsil":
         values["b"] = int(params.get("b", "0"))
+        if values["b"]:
+            fail(f"{device['name']}: a bent resistor is not drawn")
     cell = drawing.pcell(model, values)
     outline = sorted(drawing.shapes(cell, "Metal1"), key=lambda box: box[1])
     low, high = outline[0], outline[-1]
@@ -533,6 +533,10 @@ def label(drawing, text, x, y):
 
 
 def main():
+    """Every device is placed as a kit PCell in one row above the ground rail, stage by stage
+    from RFIN's side to RFOUT's, and brings its pins up on vertical straps to a channel of
+    Metal2 tracks, one per net, under the wide VDD line. Sizes and connections all come from
+    the netlists, so a resized stage is redrawn by running the script again."""
     ports, stages = core_devices()
     drawing = Drawing()
     x = EDGE
