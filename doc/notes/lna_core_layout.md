@@ -1,0 +1,31 @@
+# lna_core layout
+
+The drawn core is built by layout/lna_core.py from the three stage netlists, so a resized stage is redrawn with `make layout` (a few seconds) and nothing in the script names a device. Every device is one of the kit's PCells (sg13_lv_nmos and sg13_lv_pmos as nmos and pmos, rppd, rsil, rhigh, cap_cmim as cmim, ptap1, ntap1, via_stack), and the power-down inverter is the kit's sg13g2_inv_1 placed as an instance. The picture is doc/lna_core_layout.png, made by layout/lna_core_png.py (`make layout-png`).
+
+![lna_core](../lna_core_layout.png)
+
+## Placement
+
+The devices sit in one row on a 6 um ground rail of Metal1 and Metal2, with a p-tap every 6 um along it, so every N+ area is within a few um of a tie (LU.b asks 20 um). Stage 1 is on the left and the buffer on the right. Within a stage the order comes from a walk along the signal from the stage's input: a transistor is entered at any pin but left only through its drain or source, and the walk stops at the stage's other ports. For stage 2 this gives the coupling cap, M3, its gate resistor, Cf1, the GCT with one rhigh, the rsil with the other rhigh, Cf2, and then the load resistor and the gate-control parts. A transistor named after another with an r (xm1r after xm1) is its replica, and it is drawn at the end of that device's finger row, in the same orientation, after a one-finger dummy of the same finger width and length with every terminal on ground. The replica shares the rail's ties with its device.
+
+Each transistor's gates are joined by a poly bar above the Activ, its drains by Metal2 over the fingers, and its sources by a Metal1 bar below or straight into the rail. The PMOS has an n-tap in its own well. A MIM's top plate leaves on TopMetal1 and its bottom plate on Metal5.
+
+## Wiring
+
+Every pin that is not on ground goes up on a vertical strap (Metal3, or the MIM's own plate layer) to a channel of horizontal Metal2 tracks, one net a track, packed by the left-edge rule. VDD is a 4 um line parallel to the rail above the channel. All tracks keep 0.6 um apart, the kit's wide-metal spacing. The coil pins (gate, src1, d1, d2) are brought up to 4 um TopMetal2 pads on the top edge. The ports carry Metal2 labels with the schematic's names, gate at the left edge and rfout at the right.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| size | 675.9 by 86.9 um (58,800 um2) | `make layout` |
+| drc, lvs | clean, 29 devices and 12 ports match | `signoff run signoff/lna_core.toml` |
+| extracted wiring | 833 fF, capacitance only | same run |
+| core_s21 | 17.10 (tt), 16.03 (ss_hot), 18.31 (ss_cold), 16.15 (ff_hot), 17.85 (ff_cold) dB, limit 11 dB | same run |
+| core_s21 on the schematic | 14.79, 13.49, 15.69, 14.15, 15.80 dB in the same order | `signoff sim signoff/lna_core.toml core_sparam --schematic`, each corner |
+
+The layout fault (tests/faults/vdd_line_on_signal_track.patch) draws the VDD line over the top signal track, and LVS reports the short.
+
+## Not drawn
+
+The script refuses, rather than draws wrongly, an NMOS whose body is not ground, a PMOS with a replica, a bent resistor, a MIM with its top plate on ground and any element other than the kit's devices and sg13g2_inv_1. The core is long and low because it is one row; the RF nets d1 and d2 run across a Cf plate on their tracks.
