@@ -28,4 +28,4 @@ The layout fault (tests/faults/vdd_line_on_signal_track.patch) draws the VDD lin
 
 ## Not drawn
 
-The script refuses, rather than draws wrongly, an NMOS whose body is not ground, a PMOS with a replica, a bent resistor, a MIM with its top plate on ground and any element other than the kit's devices and sg13g2_inv_1. The core is long and low because it is one row; the RF nets d1 and d2 run across a Cf plate on their tracks.
+The script refuses, rather than draws wrongly, an NMOS whose body is not ground, a PMOS with a replica, a bent resistor, a MIM with its top plate on ground and any element other than the kit's devices and sg13g2_inv_1. The core is long and low because it is one row, and the RF net d2 runs across both Cf plates on its track.
