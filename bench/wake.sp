@@ -19,7 +19,7 @@ rload rfout 0 50
 .csparam t_tone={t_tone}
 .csparam vdd_value={vdd}
 .save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b0) i(vsupply)
-.save @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xbuf.xm5.nsg13_lv_nmos[ids]
+.save i(l.xdut.xls.lcoil) i(l.xdut.xld1.lcoil) i(l.xdut.xld2.lcoil)
 
 .control
 set noaskquit
@@ -33,10 +33,13 @@ let half_vdd = vdd_value/2
 meas tran t_step when v(b0)=$&half_vdd rise=1
 let t_hold = t_step - 2n
 
-* drain currents, settled value taken just before the tone
-let i1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]
-let i3 = @n.xdut.xcore.xgain.xm3.nsg13_lv_nmos[ids]
-let i5 = @n.xdut.xcore.xbuf.xm5.nsg13_lv_nmos[ids]
+* Stage currents, settled value taken just before the tone. The extracted core has no device
+* names to probe, so the coils outside it are read: stage 1 through its source coil, stage 2
+* through its drain coil (less the de-Q resistor's share), the buffer as the rest of the supply
+* (with the bias generator, the DAC and stage 1's de-Q share).
+let i1 = i(l.xdut.xls.lcoil)
+let i3 = i(l.xdut.xld2.lcoil)
+let i5 = -i(vsupply) - i(l.xdut.xld1.lcoil) - i(l.xdut.xld2.lcoil)
 meas tran i1_final avg i1 from=2.7u to=2.9u
 meas tran i3_final avg i3 from=2.7u to=2.9u
 meas tran i5_final avg i5 from=2.7u to=2.9u

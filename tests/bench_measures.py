@@ -697,7 +697,7 @@ CASES_LIST = [
     ("wake_step_feedthrough", "wake", "wake_step_feedthrough.sp", 27,
      wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, 0, 4)),
     ("wake_gain_accuracy", "wake", "wake_m1_slowest.sp", 27, wake_gain_case(4)),
-    ("wake_no_probe", "wake", "wake_no_m5.sp", 27, must_fail),
+    ("wake_no_probe", "wake", "wake_no_coil.sp", 27, must_fail),
 ]
 
 

@@ -1,27 +1,11 @@
 * Stand-in: the wake of wake_m1_slowest.sp with the first code step fed through to vctrl, which
 * rises by 0.1 mV times v(code0)/VDD until 700 ns, so it already stands 50 uV up when b0 is half-way
 
-* Each stage draws final*(1 - share*exp(-(t - 100 ns)/tau)) through a diode-connected device while pd is low.
-.subckt lna_input_stage awake vdd vss
-bfeed vdd drain i = v(awake)*4m*(1 - exp(-(time - 100n)/188.739n))
-xm1 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-.ends lna_input_stage
-
-.subckt lna_gain_stage awake vdd vss
-bfeed vdd drain i = v(awake)*2m*(1 - exp(-(time - 100n)/160.911n))
-xm3 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-.ends lna_gain_stage
-
-.subckt lna_output_buffer awake vdd vss
-bfeed vdd drain i = v(awake)*3m*(1 + 0.5*exp(-(time - 100n)/160.911n))
-xm5 drain drain vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-.ends lna_output_buffer
-
-.subckt lna_core awake vdd vss
-xin awake vdd vss lna_input_stage
-xgain awake vdd vss lna_gain_stage
-xbuf awake vdd vss lna_output_buffer
-.ends lna_core
+* Stand-in coil, a series resistance of 0.1 ohm
+.subckt coil a b l=1n
+rloss a mid 0.1
+lcoil mid b {l}
+.ends coil
 
 .subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
 
@@ -29,7 +13,14 @@ xbuf awake vdd vss lna_output_buffer
 bawake awake vss v = 1/(1 + exp((v(pd) - v(vdd)/2)/0.02))
 bcode code_value vss v = 16*(v(code4) > v(vdd)/2 ? 1 : 0) + 8*(v(code3) > v(vdd)/2 ? 1 : 0) + 4*(v(code2) > v(vdd)/2 ? 1 : 0) + 2*(v(code1) > v(vdd)/2 ? 1 : 0) + (v(code0) > v(vdd)/2 ? 1 : 0)
 
-xcore awake vdd vss lna_core
+* Each stage draws final*(1 - share*exp(-(t - 100 ns)/tau)) while pd is low: stage 1 from
+* its drain coil through its source coil, stage 2 through its drain coil, the buffer from VDD.
+xld1 vdd d1 coil l=12n
+xls src1 vss coil l=1.4n
+xld2 vdd d2 coil l=12n
+bstage1 d1 src1 i = v(awake)*4m*(1 - exp(-(time - 100n)/188.739n))
+bstage2 d2 vss i = v(awake)*2m*(1 - exp(-(time - 100n)/160.911n))
+bbuffer vdd vss i = v(awake)*3m*(1 + 0.5*exp(-(time - 100n)/160.911n))
 
 * vctrl at VDD while asleep and 0.8 - 0.015*code awake, through 10 ns, then a shape in series
 btarget target vss v = v(vdd) + v(awake)*(0.8 - 0.015*v(code_value) - v(vdd))
