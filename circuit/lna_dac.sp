@@ -10,71 +10,71 @@ xinv0 b0_n b0 vdd vss sg13g2_inv_1
 xinvpd pd_n pd vdd vss sg13g2_inv_1
 
 * string, fed at the top (tap 31) by idac_string
-* About 700 ohm a segment at 10 uA: 7 to 8 mV a tap and about 15 mV an LSB on vctrl at tt,
-* code 0 near 0.86 V, just short of the GCT turnover. Each segment is mostly rsil, whose +3100 ppm/K
-* widens the span when hot, where the GCT needs more overdrive, and narrows it when cold,
-* where the turnover comes earlier. The short rppd piece trims that coefficient.
-xrs31 idac_string xrs31_mid vss rsil w=0.5u l=37.8u
+* About 550 ohm a segment: about 13 mV an LSB on vctrl at tt and code 0 near 0.75 V, which
+* keeps code 0 under 0.9 V at the ss corners, where the wcs rsil widens the span by 14 %.
+* Each segment is mostly rsil, whose +3100 ppm/K widens the span when hot, where the GCT
+* needs more overdrive. The short rppd piece trims that coefficient.
+xrs31 idac_string xrs31_mid vss rsil w=0.5u l=30u
 xrs31p xrs31_mid tap30 vss rppd w=2u l=1.0u
-xrs30 tap30 xrs30_mid vss rsil w=0.5u l=37.8u
+xrs30 tap30 xrs30_mid vss rsil w=0.5u l=30u
 xrs30p xrs30_mid tap29 vss rppd w=2u l=1.0u
-xrs29 tap29 xrs29_mid vss rsil w=0.5u l=37.8u
+xrs29 tap29 xrs29_mid vss rsil w=0.5u l=30u
 xrs29p xrs29_mid tap28 vss rppd w=2u l=1.0u
-xrs28 tap28 xrs28_mid vss rsil w=0.5u l=37.8u
+xrs28 tap28 xrs28_mid vss rsil w=0.5u l=30u
 xrs28p xrs28_mid tap27 vss rppd w=2u l=1.0u
-xrs27 tap27 xrs27_mid vss rsil w=0.5u l=37.8u
+xrs27 tap27 xrs27_mid vss rsil w=0.5u l=30u
 xrs27p xrs27_mid tap26 vss rppd w=2u l=1.0u
-xrs26 tap26 xrs26_mid vss rsil w=0.5u l=37.8u
+xrs26 tap26 xrs26_mid vss rsil w=0.5u l=30u
 xrs26p xrs26_mid tap25 vss rppd w=2u l=1.0u
-xrs25 tap25 xrs25_mid vss rsil w=0.5u l=37.8u
+xrs25 tap25 xrs25_mid vss rsil w=0.5u l=30u
 xrs25p xrs25_mid tap24 vss rppd w=2u l=1.0u
-xrs24 tap24 xrs24_mid vss rsil w=0.5u l=37.8u
+xrs24 tap24 xrs24_mid vss rsil w=0.5u l=30u
 xrs24p xrs24_mid tap23 vss rppd w=2u l=1.0u
-xrs23 tap23 xrs23_mid vss rsil w=0.5u l=37.8u
+xrs23 tap23 xrs23_mid vss rsil w=0.5u l=30u
 xrs23p xrs23_mid tap22 vss rppd w=2u l=1.0u
-xrs22 tap22 xrs22_mid vss rsil w=0.5u l=37.8u
+xrs22 tap22 xrs22_mid vss rsil w=0.5u l=30u
 xrs22p xrs22_mid tap21 vss rppd w=2u l=1.0u
-xrs21 tap21 xrs21_mid vss rsil w=0.5u l=37.8u
+xrs21 tap21 xrs21_mid vss rsil w=0.5u l=30u
 xrs21p xrs21_mid tap20 vss rppd w=2u l=1.0u
-xrs20 tap20 xrs20_mid vss rsil w=0.5u l=37.8u
+xrs20 tap20 xrs20_mid vss rsil w=0.5u l=30u
 xrs20p xrs20_mid tap19 vss rppd w=2u l=1.0u
-xrs19 tap19 xrs19_mid vss rsil w=0.5u l=37.8u
+xrs19 tap19 xrs19_mid vss rsil w=0.5u l=30u
 xrs19p xrs19_mid tap18 vss rppd w=2u l=1.0u
-xrs18 tap18 xrs18_mid vss rsil w=0.5u l=37.8u
+xrs18 tap18 xrs18_mid vss rsil w=0.5u l=30u
 xrs18p xrs18_mid tap17 vss rppd w=2u l=1.0u
-xrs17 tap17 xrs17_mid vss rsil w=0.5u l=37.8u
+xrs17 tap17 xrs17_mid vss rsil w=0.5u l=30u
 xrs17p xrs17_mid tap16 vss rppd w=2u l=1.0u
-xrs16 tap16 xrs16_mid vss rsil w=0.5u l=37.8u
+xrs16 tap16 xrs16_mid vss rsil w=0.5u l=30u
 xrs16p xrs16_mid tap15 vss rppd w=2u l=1.0u
-xrs15 tap15 xrs15_mid vss rsil w=0.5u l=37.8u
+xrs15 tap15 xrs15_mid vss rsil w=0.5u l=30u
 xrs15p xrs15_mid tap14 vss rppd w=2u l=1.0u
-xrs14 tap14 xrs14_mid vss rsil w=0.5u l=37.8u
+xrs14 tap14 xrs14_mid vss rsil w=0.5u l=30u
 xrs14p xrs14_mid tap13 vss rppd w=2u l=1.0u
-xrs13 tap13 xrs13_mid vss rsil w=0.5u l=37.8u
+xrs13 tap13 xrs13_mid vss rsil w=0.5u l=30u
 xrs13p xrs13_mid tap12 vss rppd w=2u l=1.0u
-xrs12 tap12 xrs12_mid vss rsil w=0.5u l=37.8u
+xrs12 tap12 xrs12_mid vss rsil w=0.5u l=30u
 xrs12p xrs12_mid tap11 vss rppd w=2u l=1.0u
-xrs11 tap11 xrs11_mid vss rsil w=0.5u l=37.8u
+xrs11 tap11 xrs11_mid vss rsil w=0.5u l=30u
 xrs11p xrs11_mid tap10 vss rppd w=2u l=1.0u
-xrs10 tap10 xrs10_mid vss rsil w=0.5u l=37.8u
+xrs10 tap10 xrs10_mid vss rsil w=0.5u l=30u
 xrs10p xrs10_mid tap9 vss rppd w=2u l=1.0u
-xrs9 tap9 xrs9_mid vss rsil w=0.5u l=37.8u
+xrs9 tap9 xrs9_mid vss rsil w=0.5u l=30u
 xrs9p xrs9_mid tap8 vss rppd w=2u l=1.0u
-xrs8 tap8 xrs8_mid vss rsil w=0.5u l=37.8u
+xrs8 tap8 xrs8_mid vss rsil w=0.5u l=30u
 xrs8p xrs8_mid tap7 vss rppd w=2u l=1.0u
-xrs7 tap7 xrs7_mid vss rsil w=0.5u l=37.8u
+xrs7 tap7 xrs7_mid vss rsil w=0.5u l=30u
 xrs7p xrs7_mid tap6 vss rppd w=2u l=1.0u
-xrs6 tap6 xrs6_mid vss rsil w=0.5u l=37.8u
+xrs6 tap6 xrs6_mid vss rsil w=0.5u l=30u
 xrs6p xrs6_mid tap5 vss rppd w=2u l=1.0u
-xrs5 tap5 xrs5_mid vss rsil w=0.5u l=37.8u
+xrs5 tap5 xrs5_mid vss rsil w=0.5u l=30u
 xrs5p xrs5_mid tap4 vss rppd w=2u l=1.0u
-xrs4 tap4 xrs4_mid vss rsil w=0.5u l=37.8u
+xrs4 tap4 xrs4_mid vss rsil w=0.5u l=30u
 xrs4p xrs4_mid tap3 vss rppd w=2u l=1.0u
-xrs3 tap3 xrs3_mid vss rsil w=0.5u l=37.8u
+xrs3 tap3 xrs3_mid vss rsil w=0.5u l=30u
 xrs3p xrs3_mid tap2 vss rppd w=2u l=1.0u
-xrs2 tap2 xrs2_mid vss rsil w=0.5u l=37.8u
+xrs2 tap2 xrs2_mid vss rsil w=0.5u l=30u
 xrs2p xrs2_mid tap1 vss rppd w=2u l=1.0u
-xrs1 tap1 xrs1_mid vss rsil w=0.5u l=37.8u
+xrs1 tap1 xrs1_mid vss rsil w=0.5u l=30u
 xrs1p xrs1_mid tap0 vss rppd w=2u l=1.0u
 xrsbot tap0 string_leg vss rppd w=2u l=14.2u $ tap 0 near 22 mV, so the buffer output sits near 44 mV at code 31
 xmsleg string_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the string in power-down
@@ -197,9 +197,9 @@ xrloop fb inn vss rppd w=0.5u l=1u
 * GCT replica, which lifts vctrl above the buffer output by the GCT threshold
 * idac_rep and vctrl are one net. The stub joins the two pins.
 xrrep idac_rep vctrl vss rsil w=2u l=2u
-* 16 fingers of the GCT's L and finger width: at 0.125 uA/um the replica sits about 0.1 V
-* under the GCT's threshold, so code 31 leaves the GCT off at every corner
-xreplica vctrl vctrl out vss sg13_lv_nmos w=32u l=0.13u ng=16
+* 64 fingers of the GCT's L and finger width: at 0.03 uA/um the replica sits about 0.11 V
+* under the GCT's threshold at tt, so code 31 leaves the GCT nearly off at every corner
+xreplica vctrl vctrl out vss sg13_lv_nmos w=128u l=0.13u ng=64
 xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filter to VDD in power-down
 xcvctrl vctrl vss cparasitic c=10f
 

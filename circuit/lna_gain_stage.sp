@@ -1,32 +1,39 @@
 * Common-source second stage with the gain-control branch
 .subckt lna_gain_stage in out vctrl ib3 pd vdd vss
 
-* gain device, 42 fingers of 2 um: 1.45 mA and gm near 16 mS from 25 uA in the replica, about
-* 40 % above the width ratio because M3's drain sits at VDD and the replica's at its gate
-xm3 out g3 vss vss sg13_lv_nmos w=84u l=0.13u ng=42
+* gain device, 64 fingers of 2 um: 2.4 mA and gm near 25 mS at tt, about twice the GCT
+* branch admittance at code 0, so the gain has no null inside the code range
+xm3 drain3 g3 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
+* cascode, half the width of M3: takes the drain swing and holds M3's drain near its replica's
+xm4 out vdd drain3 vss sg13_lv_nmos w=64u l=0.13u ng=32
 
-* gate bias: replica of M3 (same L and finger), drawn beside it
-xm3r ib3 ib3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 2 kohm against about 6 pF at the gate keeps the node near 12 ns, well ahead of M1's
+* gate bias: stacked replica of M3 and its cascode (same L and finger), drawn beside them
+* Four fingers with 140 uA rather than one keep the replica's mismatch near M1's.
+xm3r r3mid ib3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm4r ib3 vdd r3mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+* 2 kohm at the gate keeps the node fast, well ahead of M1's
 xrb ib3 g3 vss rppd w=0.5u l=3.7u b=0
 
-* stage-2 load de-Q, 65 ohm across Ld2: sets the peak gain near 16 dB
-xrq vdd out vss rppd w=4u l=1u b=0
+* stage-2 load de-Q, 80 ohm across Ld2: gate to output near 6 dB at code 31
+xrq vdd out vss rppd w=4u l=1.23u b=0
 
 * interstage coupling, 2 pF
 xcc in g3 cap_cmim w=36.5u l=36.5u
 
-* gain-control branch: Cf1, GCT channel, rsil, Cf2 (4 pF each, 17 ohm at 2.3 GHz)
-xcf1 g3 cha cap_cmim w=51.6u l=51.6u
-* GCT, 12 fingers of 2 um: Rch near 60 ohm at 0.85 V on the gate, tens of kohm below threshold
-xgct cha gg chb vss sg13_lv_nmos w=24u l=0.13u ng=12
-* 20 ohm series (2.85 squares of rsil) limits the branch at full turn-on, below the turnover
-xrs chb chc vss rsil w=2u l=5.7u b=0
-xcf2 chc out cap_cmim w=51.6u l=51.6u
+* gain-control branch: Cf1, GCT channel, rsil, Cf2
+* 8 pF each (9 ohm at 2.3 GHz): the channel rather than the caps sets the branch near code 0,
+* so the code-0 end keeps its steps and the branch follows the cap corner less
 
-* channel held at ground: 10 kohm against 4 pF keeps both nodes near 40 ns
-xrh1 cha vss vss rhigh w=0.5u l=3.5u b=0
-xrh2 chb vss vss rhigh w=0.5u l=3.5u b=0
+xcf1 g3 cha cap_cmim w=73u l=73u
+* GCT, 24 fingers of 2 um: Rch near 40 ohm at code 0, tens of kohm below threshold
+xgct cha gg chb vss sg13_lv_nmos w=48u l=0.13u ng=24
+* 10 ohm series (1.43 squares of rsil) limits the branch at full turn-on
+xrs chb chc vss rsil w=2u l=2.86u b=0
+xcf2 chc out cap_cmim w=73u l=73u
+
+* channel held at ground: 5 kohm against 8 pF keeps both nodes near 40 ns
+xrh1 cha vss vss rhigh w=0.5u l=1.84u b=0
+xrh2 chb vss vss rhigh w=0.5u l=1.84u b=0
 
 * GCT gate filter from vctrl, 20 kohm and 1 pF: 20 ns
 xrf vctrl gg vss rppd w=0.5u l=38u b=0
@@ -45,4 +52,6 @@ xpb chb vss cparasitic c=10f
 xpc chc vss cparasitic c=10f
 xpv vctrl vss cparasitic c=40f
 xpr ib3 vss cparasitic c=5f
+xpd drain3 vss cparasitic c=10f
+xpm r3mid vss cparasitic c=5f
 .ends lna_gain_stage

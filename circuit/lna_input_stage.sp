@@ -8,16 +8,16 @@ xm2 out vdd drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 
 * gate bias: replica of M1 and its cascode (same L and finger), drawn beside them
 * The cascode puts the replica's drain where M1's sits, so M1 follows VDD and process
-* with it. Four fingers rather than one halve the replica's mismatch, which sets most of
-* the supply spread before trim.
-xm1r r1mid ib1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm2r ib1 vdd r1mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+* with it. Six fingers (262 uA) rather than one cut the replica's mismatch, which sets
+* most of the supply spread before trim.
+xm1r r1mid ib1 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm2r ib1 vdd r1mid vss sg13_lv_nmos w=6u l=0.13u ng=3
 * 22 kohm puts the gate node near 80 ns: M1 then wakes after M3, so the GCT never passes
 * stage 1 straight to the output above the code-0 gain, and it still settles well inside 1 us
 xrb ib1 g1 vss rppd w=0.5u l=42u b=0
 
-* stage-1 load de-Q, 600 ohm across Ld1: loaded Q near 2.5
-xrq vdd out vss rppd w=2u l=4.6u b=0
+* stage-1 load de-Q, 270 ohm across Ld1: 2.7 dB less gain to node A than 600 ohm, for stage 2's swing
+xrq vdd out vss rppd w=2u l=2.08u b=0
 
 * DC block: 3 pF is 23 ohm at 2.3 GHz, small beside the 50 ohm match
 xcb gate g1 cap_cmim w=44.7u l=44.7u
