@@ -52,7 +52,7 @@ xdac_enable dac_gate pd_n dac_top vss sg13_lv_nmos w=4u l=0.13u ng=1
 * trimmed distribution, 5 uA a finger
 xtrim_diode trim_gate trim_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10 $ 0.19 V saturation at ss_cold, 80 um2
 xout_ib1 ib1 trim_gate vdd vdd sg13_lv_pmos w=204u l=2u ng=51 $ 255 uA into the 6-finger M1 replica
-xout_ib3 ib3 trim_gate vdd vdd sg13_lv_pmos w=112u l=2u ng=28 $ 140 uA into the 4-finger M3 replica
+xout_ib3 ib3 trim_gate vdd vdd sg13_lv_pmos w=84u l=2u ng=21 $ 105 uA into the 4-finger M3 replica
 xout_ibuf ibuf trim_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10
 
 * DAC distribution, 2 uA a finger

@@ -1,14 +1,14 @@
 * Common-source second stage with the gain-control branch
 .subckt lna_gain_stage in out vctrl ib3 pd vdd vss
 
-* gain device, 64 fingers of 2 um: 2.4 mA and gm near 25 mS at tt, about twice the GCT
-* branch admittance at code 0, so the gain has no null inside the code range
-xm3 drain3 g3 vss vss sg13_lv_nmos w=128u l=0.13u ng=64
+* gain device, 88 fingers of 2 um: 2.5 mA and gm near 29 mS at tt, which holds the GCT branch
+* admittance at code 0 to 0.5 to 0.76 of gm3 over the corners, so the gain has no null in the codes
+xm3 drain3 g3 vss vss sg13_lv_nmos w=176u l=0.13u ng=88
 * cascode, half the width of M3: takes the drain swing and holds M3's drain near its replica's
-xm4 out vdd drain3 vss sg13_lv_nmos w=64u l=0.13u ng=32
+xm4 out vdd drain3 vss sg13_lv_nmos w=88u l=0.13u ng=44
 
 * gate bias: stacked replica of M3 and its cascode (same L and finger), drawn beside them
-* Four fingers with 140 uA rather than one keep the replica's mismatch near M1's.
+* Four fingers with 105 uA rather than one keep the replica's mismatch near M1's.
 xm3r r3mid ib3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4r ib3 vdd r3mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 2 kohm at the gate keeps the node fast, well ahead of M1's
@@ -23,7 +23,6 @@ xcc in g3 cap_cmim w=36.5u l=36.5u
 * gain-control branch: Cf1, GCT channel, rsil, Cf2
 * 8 pF each (9 ohm at 2.3 GHz): the channel rather than the caps sets the branch near code 0,
 * so the code-0 end keeps its steps and the branch follows the cap corner less
-
 xcf1 g3 cha cap_cmim w=73u l=73u
 * GCT, 24 fingers of 2 um: Rch near 40 ohm at code 0, tens of kohm below threshold
 xgct cha gg chb vss sg13_lv_nmos w=48u l=0.13u ng=24

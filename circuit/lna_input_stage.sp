@@ -16,7 +16,7 @@ xm2r ib1 vdd r1mid vss sg13_lv_nmos w=6u l=0.13u ng=3
 * stage 1 straight to the output above the code-0 gain, and it still settles well inside 1 us
 xrb ib1 g1 vss rppd w=0.5u l=42u b=0
 
-* stage-1 load de-Q, 270 ohm across Ld1: 2.7 dB less gain to node A than 600 ohm, for stage 2's swing
+* stage-1 load de-Q, 270 ohm across Ld1: 2.6 dB less gain to node A than 600 ohm, for stage 2's swing
 xrq vdd out vss rppd w=2u l=2.08u b=0
 
 * DC block: 3 pF is 23 ohm at 2.3 GHz, small beside the 50 ohm match
