@@ -26,6 +26,10 @@ foreach p -50 -40 -34 -30 -28 -26 -24 -22 -20 -18
   alterparam tone_dbm = $p
   reset
   tran 4p 18n 0 4p
+  if vecmax(time) lt 17.99n
+    echo "error: the transient at $p dBm stopped early"
+    quit 1
+  end
   linearize v(rfout) v(xdut.d1) v(xdut.d2) v(xdut.xcore.xin.drain1) v(xdut.xcore.xgain.drain3) v(xdut.xcore.xgain.g3)
   let t = time
   let w = 2*pi*2.3e9
@@ -53,7 +57,7 @@ end
 let g0 = gains[0]
 let p1db = 0
 let k = 1
-while k < 10
+while k lt 10
   if (p1db = 0) and (gains[k] lt g0 - 1)
     let f = (gains[k-1] - (g0 - 1))/(gains[k-1] - gains[k])
     let p1db = levels[k-1] + f*(levels[k] - levels[k-1])
