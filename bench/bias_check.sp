@@ -28,15 +28,17 @@ xt0_buffer t0 t0_source vdd 0 sg13g2_buf_1
 
 xdut iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp vdd_bias 0 lna_bias
 
-* receiving diodes
-* Each diode's source and body sit on a bench source that reads the line current
-* and lifts the diode for the compliance runs.
+* receiving replicas, as in the stages and the buffer
+* Each replica's source and body sit on a bench source that reads the line current
+* and lifts the replica for the compliance runs.
 xload_ib1 ib1_mid ib1 ib1_foot ib1_foot sg13_lv_nmos w=8u l=0.13u ng=4
 xload_ib1_cascode ib1 vdd ib1_mid ib1_foot sg13_lv_nmos w=4u l=0.13u ng=2
 vib1 ib1_foot 0 0
 xload_ib3 ib3 ib3 ib3_foot ib3_foot sg13_lv_nmos w=2u l=0.13u ng=1
 vib3 ib3_foot 0 0
-xload_ibuf ibuf ibuf ibuf_foot ibuf_foot sg13_lv_nmos w=4u l=0.5u ng=2
+xload_ibuf_resistor ibuf ibuf_gate ibuf_foot rppd w=0.5u l=7u b=0
+xload_ibuf_cascode ibuf_gate ibuf ibuf_mid ibuf_foot sg13_lv_nmos w=4u l=0.3u ng=2
+xload_ibuf ibuf_mid ibuf_gate ibuf_foot ibuf_foot sg13_lv_nmos w=4u l=0.5u ng=2
 vibuf ibuf_foot 0 0
 xload_amp idac_amp idac_amp amp_foot 0 sg13_lv_nmos w=2u l=1u ng=1
 vidac_amp amp_foot 0 0
@@ -181,10 +183,11 @@ echo idac_rep_at_0v1_pct = $&low_rep
 echo idac_rep_low_v = $&low_rep_v
 
 * compliance, high end of each receiving range
-* 0.7 V covers the M1 replica's own level at ss_cold.
+* 0.7 V covers the M1 replica's own level at ss_cold, and 0.8 V the buffer sink's
+* stacked replica.
 let move_ib1 = 0.7 - $ib1_node
 let move_ib3 = 0.7 - $ib3_node
-let move_ibuf = 0.7 - $ibuf_node
+let move_ibuf = 0.8 - $ibuf_node
 let move_string = 0.2 - $idac_string_node
 let move_rep = 0.05 + 0.9 - $idac_rep_node
 alter vib1 dc = $&move_ib1
@@ -208,7 +211,7 @@ let high_rep = (mean(i(vidac_rep) * final_window) / mean(final_window) / $idac_r
 let high_rep_v = mean(v(idac_rep) * final_window) / mean(final_window)
 echo ib1_at_0v7_pct = $&high_ib1
 echo ib3_at_0v7_pct = $&high_ib3
-echo ibuf_at_0v7_pct = $&high_ibuf
+echo ibuf_at_0v8_pct = $&high_ibuf
 echo idac_string_at_0v2_pct = $&high_string
 echo idac_rep_at_0v9_pct = $&high_rep
 echo idac_rep_high_v = $&high_rep_v
