@@ -64,16 +64,18 @@ xout_ibuf ibuf_mid trim_gate vdd vdd sg13_lv_pmos w=30u l=1u ng=10
 xout_ibuf_top ibuf trim_gate ibuf_mid vdd sg13_lv_pmos w=120u l=0.5u ng=10
 
 * DAC distribution, 2 uA a finger
-* The same self-cascode at a lower density. idac_rep is vctrl itself and still loses
-* about 3 % at 0.9 V at ss_hot, where the pair has 0.18 V left.
-xdac_diode dac_mid_p dac_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=10
-xdac_diode_top dac_gate dac_gate dac_mid_p vdd sg13_lv_pmos w=160u l=0.5u ng=10
-xout_string string_mid dac_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=5
-xout_string_top idac_string dac_gate string_mid vdd sg13_lv_pmos w=80u l=0.5u ng=5
-xout_rep rep_mid dac_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xout_rep_top idac_rep dac_gate rep_mid vdd sg13_lv_pmos w=32u l=0.5u ng=2
-xout_amp amp_mid dac_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=5
-xout_amp_top idac_amp dac_gate amp_mid vdd sg13_lv_pmos w=80u l=0.5u ng=5
+* The same self-cascode, 2/1 under 12/0.5, kept small so that the DAC feeds settle
+* ahead of the DAC amplifier after a wake. With 8/2 under 32/0.5 they settled in 190 ns
+* at ss_hot and vctrl dipped 125 mV under its code-0 level. idac_rep is vctrl itself
+* and loses about 3 % at 0.9 V at ss_hot, where the pair has 0.18 V left.
+xdac_diode dac_mid_p dac_gate vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+xdac_diode_top dac_gate dac_gate dac_mid_p vdd sg13_lv_pmos w=120u l=0.5u ng=10
+xout_string string_mid dac_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xout_string_top idac_string dac_gate string_mid vdd sg13_lv_pmos w=60u l=0.5u ng=5
+xout_rep rep_mid dac_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xout_rep_top idac_rep dac_gate rep_mid vdd sg13_lv_pmos w=24u l=0.5u ng=2
+xout_amp amp_mid dac_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xout_amp_top idac_amp dac_gate amp_mid vdd sg13_lv_pmos w=60u l=0.5u ng=5
 
 * power-down pull-ups and clamps
 * idac_rep is vctrl itself and is left to the DAC, which pulls it to VDD.
