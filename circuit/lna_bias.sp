@@ -11,8 +11,8 @@ xinv pd_n pd vdd vss sg13g2_inv_1
 xref_switch iref pd_n master vss sg13_lv_nmos w=20u l=1u ng=4 $ about 20 mV drop
 
 * NMOS units of 1 uA: a 1/2 device under a 12/0.75 device on the same gate
-* The wide upper device holds the lower drain at 0.09 to 0.17 V (self-cascode), so a leg
-* moves 1.5 to 3 %/V with its drain, against 60 %/V for a plain 4/2 device. Wide devices
+* The wide upper device holds the lower drain at 0.12 to 0.17 V (self-cascode), so a leg
+* moves about 2.5 to 3 %/V with its drain, against 60 %/V for a plain 4/2 device. Wide devices
 * have the lower threshold here, which keeps the master gate at 0.26 to 0.41 V and leaves
 * the chip's reference its compliance at 1.08 V.
 xmaster master master master_mid vss sg13_lv_nmos w=600u l=0.75u ng=50 $ 50 units for IREF

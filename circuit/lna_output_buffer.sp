@@ -9,8 +9,8 @@ xrg in gf vss rppd w=2u l=0.7u b=0
 * current sink, 145 fingers against the replica's 2, cascoded
 * A plain L = 0.5 um copy moves about 40 %/V with its drain, and the follower's source
 * swings from 0.31 V (ss_cold) to 0.67 V (ff_hot) while a diode sits near 0.5 V: -10 % to
-* +9 %. The cascode holds the lower drain at 0.17 to 0.2 V, and the replica is stacked the
-* same way, so the copy stays within about 2 % of the width ratio at every corner. The
+* +9 %. The cascode holds the lower drain at 0.15 to 0.2 V, and the replica is stacked the
+* same way, so the copy stays within 2.5 % of the width ratio at every corner. The
 * upper device is no wider than the old sink, so the output node sees no more drain area.
 xm6c src ibuf sink_mid vss sg13_lv_nmos w=290u l=0.3u ng=145
 xm6 sink_mid sink_gate vss vss sg13_lv_nmos w=290u l=0.5u ng=145
