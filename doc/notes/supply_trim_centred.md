@@ -1,6 +1,6 @@
 # Supply current after trim: the trim centred again
 
-The trim had been widened to 88 to 118 % (a 44-unit fixed leg) because the supply current at trim 8 spread from -12.7 % (ss_hot) to +11.5 % (ff_hot) around tt, and 2 of 150 samples still missed at ff_hot. About 10 % of the ss_hot shortfall came from the IREF pin, the rest of the bias chain added 2 to 3 %, and the buffer sink another -4 to +3 % (see the notes on the IREF pin, the bias lines and the buffer sink). With those fixed, the fixed leg is back to 42 units, so trim 8 is nominal and the trim spans 84 to 114 % in 2 % steps.
+The trim had been widened to 88 to 118 % (a 44-unit fixed leg) because the supply current at trim 8 spread from -12.7 % (ss_hot) to +11.5 % (ff_hot) around tt, and 2 of 150 samples still missed at ff_hot. Against tt, about 8 % of the ss_hot shortfall came from the IREF pin, the rest of the bias chain added 2 to 3 %, and the buffer sink another -4 to +3 % (see the notes on the IREF pin, the bias lines and the buffer sink). With those fixed, the fixed leg is back to 42 units, so trim 8 is nominal and the trim spans 84 to 114 % in 2 % steps.
 
 | corner | supply at trim 8, no mismatch | sigma over mean before trim | trimmed samples | trim codes used |
 |---|---|---|---|---|
