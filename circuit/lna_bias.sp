@@ -8,7 +8,7 @@ xinv pd_n pd vdd vss sg13g2_inv_1
 * The pin sits at the master gate plus this drop, and the chip's reference needs that
 * pin low at 1.08 V. Long channel because it has the lower threshold in this kit. Its
 * leakage into the pin is most of the block's power-down current at ff_hot.
-xref_switch iref pd_n master vss sg13_lv_nmos w=20u l=1u ng=4 $ about 20 mV drop
+xref_switch iref pd_n master vss sg13_lv_nmos w=20u l=1u ng=4 $ 11 to 22 mV drop
 
 * NMOS units of 1 uA: a 1/2 device under a 12/0.75 device on the same gate
 * The wide upper device holds the lower drain at 0.12 to 0.17 V (self-cascode), so a leg
