@@ -3,7 +3,7 @@ lna_core S-parameters alone between its lumped coils, code-31 control, over the 
 .include ../circuit/lna_core.sp
 
 * bias currents that lna_bias delivers at trim 8
-.param ib1_nom=171u ib3_nom=25u ibuf_nom=50u
+.param ib1_nom=255u ib3_nom=105u ibuf_nom=50u
 
 * coils, as in semper_gain
 xlg rfin gate coil l=7n

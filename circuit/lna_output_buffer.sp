@@ -6,11 +6,20 @@ xm5 vdd gf src vss sg13_lv_nmos w=100u l=0.13u ng=50
 * series gate resistor against follower peaking, 100 ohm
 xrg in gf vss rppd w=2u l=0.7u b=0
 
-* current sink, 86 fingers against the diode's 2 (L = 0.5 um): 2.2 mA at tt, about 4 % over
-* the width ratio because the follower's source sits above the diode's gate
-xm6 src ibuf vss vss sg13_lv_nmos w=172u l=0.5u ng=86
-xm6r ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+* current sink, 86 fingers against the replica's 2, cascoded: 2.2 mA at tt
+* A plain L = 0.5 um copy moves about 40 %/V with its drain, and the follower's source
+* swings from 0.31 V (ss_cold) to 0.67 V (ff_hot) while a diode sits near 0.5 V: -10 % to
+* +9 %. The cascode holds the lower drain at 0.15 to 0.2 V, and the replica is stacked the
+* same way, so the copy stays within 2.5 % of the width ratio at every corner.
+xm6c src ibuf sink_mid vss sg13_lv_nmos w=172u l=0.3u ng=86
+xm6 sink_mid sink_gate vss vss sg13_lv_nmos w=172u l=0.5u ng=86
+* replica: rsink lifts the cascode gates above the lower gates by about 0.19 V at 50 uA
+* It is sized for the 50 uA of ibuf, so its length scales with 1/ibuf if ibuf moves.
+xrsink ibuf sink_gate vss rppd w=0.5u l=7u b=0
+xm6rc sink_gate ibuf sink_rep_mid vss sg13_lv_nmos w=4u l=0.3u ng=2
+xm6r sink_rep_mid sink_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
-* output DC block, 5 pF
-xco src out cap_cmim w=57.7u l=57.7u
+* output DC block, 10 pF: below 1 GHz the 5 pF block's reactance set abs(S22), so mu
+* there fell to 1.03
+xco src out cap_cmim w=81.6u l=81.6u
 .ends lna_output_buffer
