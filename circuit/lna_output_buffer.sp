@@ -19,7 +19,8 @@ xrsink ibuf sink_gate vss rppd w=0.5u l=7u b=0
 xm6rc sink_gate ibuf sink_rep_mid vss sg13_lv_nmos w=4u l=0.3u ng=2
 xm6r sink_rep_mid sink_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
-* output DC block, 10 pF: below 1 GHz the 5 pF block's reactance set abs(S22), so mu
-* there fell to 1.03
-xco src out cap_cmim w=81.6u l=81.6u
+* Output DC block, 10 pF as two 5 pF plates, since one MIM may not pass 5625 um2. Below
+* 1 GHz a 5 pF block's reactance set abs(S22), and mu there fell to 1.03.
+xco1 src out cap_cmim w=57.7u l=57.7u
+xco2 src out cap_cmim w=57.7u l=57.7u
 .ends lna_output_buffer

@@ -12,4 +12,4 @@ Three things were tried at ff_cold in direct runs of the sparam deck's mu sweep 
 | earlier gain partition, follower 20 fingers | 1.035 | 0.967 | 19.62 |
 | DC block 10 pF | 1.101 | 0.908 | 18.35 |
 
-A smaller follower hardly helps, because mu of 1.05 needs 60 ohm or more of output resistance at 0.1 GHz, which would cost more than 2 dB of S21. A 10 pF DC block clears the target with margin and leaves the band alone. It is not part of this change, so the sparam bench still reads 1.027 at ff_cold.
+A smaller follower hardly helps, because mu of 1.05 needs 60 ohm or more of output resistance at 0.1 GHz, which would cost more than 2 dB of S21. A 10 pF DC block clears the target with margin and leaves the band alone, so the block is now 10 pF, drawn as two 5 pF cap_cmim in parallel because the kit's deck allows at most 5625 um2 for one MIM (MIM.g, which failed DRC on a single 81.6 um square plate). With it the sparam bench on the extracted core gives mu_min of 1.110 (ff_cold) to 1.182 (ss_hot) (`signoff run`, stopped after the sparam bench, single-plate block).
