@@ -1,6 +1,6 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake trim powerdown dac_loop iip3 kick bias_check bias_split sequencer_cosim
+BENCHES := sparam codes noise wake wake_tone trim powerdown dac_loop iip3 kick split compression bias_check bias_split sequencer_cosim
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
