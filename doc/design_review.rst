@@ -67,8 +67,9 @@ First review (R1 to R14)
    * - R7
      - medium
      - The CI budget left out fault reruns, and a transient trim search would cost 3,000 CPU s.
-     - Trim searches 16 operating points in one run, each checked by a short transient from it.
-       iip3 runs at tt only, and no fault is aimed at trim.
+     - Trim searches 16 operating points in one run, and the two it reports (the chosen code and
+       trim 8) are each checked by a short transient from them. iip3 runs at tt only, and no
+       fault is aimed at trim.
      - CI wall time, printed by .ci/run: 968 s on this machine's 8 cores, with every bench at every
        corner, 150 trim samples and the fault rerun.
    * - R8
@@ -94,7 +95,8 @@ First review (R1 to R14)
      - medium
      - The rhigh resistors holding the GCT channel at ground form a slow node with the branch
        capacitors and drag M3's gate after a wake.
-     - The channel nodes are treated as bias nodes: 10 kohm against 4 pF, about 40 ns.
+     - The channel nodes are treated as bias nodes: 5 kohm a side against two 8 pF caps, about
+       40 ns.
      - Row wake_bias at every corner.
    * - R12
      - medium
@@ -137,7 +139,9 @@ with the shortest run that shows it.
        Extraction can add 0.5 dB of NF and move the match while every schematic row still passes.
      - The drawn core's configuration must run sparam, codes and noise on the extracted netlist at
        all five corners, with every binding extracted-core row, and its run time is budgeted.
-     - Not built yet. The drawn core stands on the pending list with this rule in its reason.
+     - lna_core has its layout key in signoff/semper_gain.toml, so sparam, codes and noise (and
+       every other whole-circuit bench) run on its extracted netlist at all five corners in CI.
+       The drawn core's own configuration, signoff/lna_core.toml, holds DRC, LVS and core_s21.
    * - S2
      - high
      - mu at the outer ports is close to 1/abs(S22) and cannot see an oscillation of the loop that
@@ -168,3 +172,87 @@ with the shortest run that shows it.
        passing it.
      - Project row wake_envelope (wake_tone bench, tone from before enable to the end of the
        hold) at every corner.
+
+Review of the first cut (R15 to R22)
+------------------------------------
+
+The landed first cut was read as a designer reads it and checked with runs its own benches did
+not make. Its findings, in our words, with what was done and where it is covered now. Figures
+named CI are from the clean-clone ``bash .ci/run`` of this tree on the extracted core; the tables
+in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by, and status
+   * - R15
+     - high
+     - Stage 2 gave +0.8 dB from M3's gate to its drain at code 31, so most of the range came from
+       a null where the GCT branch admittance reached gm3, and range, least step and vctrl at code
+       0 all moved with where that null fell.
+     - M3 has 88 fingers at 2.5 mA under a cascode, so the branch stays at 0.50 to 0.76 of gm3 at
+       code 0 (note on the stage-2 gain null). The branch got 8 pF caps and 24 GCT fingers so
+       that the code-0 end keeps its steps.
+     - Rows control_range and monotonic at every corner (met), gain_min_code 0 at every corner
+       and mismatch sample (doc/corners.md), the split bench's two reported rows, which print the
+       range at node A and in stage 2 at every corner, and the project rows vctrl_ceiling and
+       vctrl_floor (met). The specification describes the mechanism as mainly detuning the
+       interstage match. The split gives stage 2 and the buffer about 58 % of the range and node A
+       about 42 % at tt, so the loaded stage carries the larger share.
+   * - R16
+     - high
+     - The iip3 bench ran where its own tone gain was 5 dB under the small-signal gain, so its
+       figure was no intercept.
+     - bench/iip3.sp finds the input 1 dB compression point by single tones, then takes two-tone
+       pairs 6 dB apart from 12 to 24 dB below it and uses the highest pair where both tones sit
+       within 0.2 dB of the .ac gain and IM3 moves 2.7 to 3.3 dB per dB. With none, the run fails.
+       Known-answer tests cover a cubic, a coil and a capacitor at the output (the worst tone and
+       product picked in both orders), a squashed fundamental, a fifth-order term and fixed spurs.
+     - Stretch row iip3. The compression point is set by the GCT leaking at code 31 (note on GCT
+       compression at code 31), and IM3 there moves faster than 3 dB per dB at low levels, so no
+       pair qualifies and the row stands on the pending list.
+   * - R17
+     - high
+     - The supply spread from -12.7 % to +11.5 % around tt at trim 8: M3 ran 40 % over its width
+       ratio, the bench's reference lost 10 % at ss_hot, and the trim span had been moved to chase
+       it.
+     - M3 is cascoded with a stacked replica, every bias mirror is a self-cascode, the IREF pin
+       sits low enough for the bench's reference, the buffer sink is cascoded, and the trim is
+       centred again (42-unit fixed leg, 84 to 114 %).
+     - Row supply_trimmed, 30 samples at every corner (CI), and the reported untrimmed_spread row.
+   * - R18
+     - medium
+     - With slow MOS and fast passives at 85 C and 1.08 V the range and S21 margins vanished.
+     - ``make crossings`` runs each block's shortest bench at six crossings and commits its
+       table, failures included.
+     - doc/crossings.md. Every RF row holds at every crossing on the extracted core. The DAC loop
+       at ss_bcs_hot has a loop gain under 10 at code 31, so dac_loop prints no figure there; it is
+       listed in signoff/pending.
+   * - R19
+     - high
+     - Capping the branch at half of gm3 with a stage-2 gain near 3 leaves about 20 dB of range.
+     - The null is moved out with more gm3, not avoided with a smaller branch.
+     - Row control_range at every corner (met).
+   * - R20
+     - high
+     - Cutting stage 1's gain by 9 dB would cost about 0.8 dB of NF at ss_hot.
+     - Stage 1's de-Q went from 600 to 270 ohm, 2.6 dB less gain to node A.
+     - Row noise_figure on the extracted core (met, CI).
+   * - R21
+     - medium
+     - A copy of a plain common-source M3 with its drain at VDD cannot be built without a loop.
+     - Cascode over M3 with a stacked replica. The buffer sink is cascoded too, with a stacked
+       replica lifted by an rppd.
+     - Row supply_trimmed (CI).
+   * - R22
+     - medium
+     - With more stage-2 gain M3's drain would peak above 1.5 V at 1.32 V.
+     - The cascode takes the swing. At ff_cold, code 31, every RF drain stays under 1.38 V at the
+       input compression point and reaches 1.5 V only 19 dB past it (schematic run named in the
+       note).
+     - bench/compression.sp, recorded in the note on RF drain voltages at the compression point.
