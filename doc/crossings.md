@@ -28,13 +28,13 @@ Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise da
 - row monotonic, met on the schematic: 0.31672 dB (at least 0) at ss_typ_cold
 - row noise_figure, met on the schematic: 2.5943 dB (at most 5) at ss_typ_cold
 - row s11, met on the schematic: -11.8747 dB (at most -8) at ss_typ_cold
+- row powerdown_current, met on the schematic: 0.000469137 uA (at most 10) at ss_typ_cold
 - row lna_stability, met on the schematic: 1.13429 (at least 1) at ss_typ_cold
 - row dac_stability, met on the schematic: 91.9805 deg (at least 60) at ss_typ_cold
 - row s22, met on the schematic: -15.4173 dB (at most -10) at ss_typ_cold
 - row vctrl_ceiling, met on the schematic: 0.807367 V (at most 0.9) at ss_typ_cold
 - row vctrl_floor, met on the schematic: 0.471686 V (at least 0.1) at ss_typ_cold
 - row sweep_supply, measured on the schematic: 7.86598 mA (no limit) at ss_typ_cold
-- **failed:** row powerdown_current: no verdict, because its bench printed no figure for it (failed)
 
 ## ff_typ_hot_low
 
@@ -97,13 +97,13 @@ Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise da
 - row monotonic, met on the schematic: 0.220019 dB (at least 0) at ss_bcs_cold
 - row noise_figure, met on the schematic: 2.45752 dB (at most 5) at ss_bcs_cold
 - row s11, met on the schematic: -14.6517 dB (at most -8) at ss_bcs_cold
+- row powerdown_current, met on the schematic: 0.0004691 uA (at most 10) at ss_bcs_cold
 - row lna_stability, met on the schematic: 1.11003 (at least 1) at ss_bcs_cold
 - row dac_stability, met on the schematic: 87.8017 deg (at least 60) at ss_bcs_cold
 - row s22, met on the schematic: -14.8137 dB (at most -10) at ss_bcs_cold
 - row vctrl_ceiling, met on the schematic: 0.764564 V (at most 0.9) at ss_bcs_cold
 - row vctrl_floor, met on the schematic: 0.467962 V (at least 0.1) at ss_bcs_cold
 - row sweep_supply, measured on the schematic: 7.86061 mA (no limit) at ss_bcs_cold
-- **failed:** row powerdown_current: no verdict, because its bench printed no figure for it (failed)
 
 ## ff_wcs_hot
 
