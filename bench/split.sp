@@ -16,7 +16,6 @@ rload rfout 0 50
 set noaskquit
 let gain_a = vector(2)*0 - 1e3
 let gain_out = vector(2)*0 - 1e3
-let m3_gain = vector(2)*0 - 1e3
 let k = 0
 
 foreach c 0 31
@@ -25,11 +24,9 @@ foreach c 0 31
   ac lin 1 2.3e9 2.3e9
   let a_db = db(v(xdut.d1)/v(emf))
   let out_db = db(v(rfout)/v(xdut.d1))
-  let m3_db = db(v(xdut.d2)/v(xdut.xcore.xgain.g3))
-  echo "code $c gain_a_db $&a_db gain_out_db $&out_db m3_gain_db $&m3_db"
+  echo "code $c gain_a_db $&a_db gain_out_db $&out_db"
   let const.gain_a[const.k] = a_db
   let const.gain_out[const.k] = out_db
-  let const.m3_gain[const.k] = m3_db
   setplot const
   let k = k + 1
 end
@@ -42,14 +39,12 @@ if (gain_a[0] gt -900) and (gain_a[1] gt -900) and (gain_out[0] gt -900) and (ga
   let gain_out_code31_db = gain_out[1]
   let node_a_share_db = gain_a[1] - gain_a[0]
   let stage2_share_db = gain_out[1] - gain_out[0]
-  let m3_gain_code31_db = m3_gain[1]
   echo "gain_a_code0_db = $&gain_a_code0_db"
   echo "gain_a_code31_db = $&gain_a_code31_db"
   echo "gain_out_code0_db = $&gain_out_code0_db"
   echo "gain_out_code31_db = $&gain_out_code31_db"
   echo "node_a_share_db = $&node_a_share_db"
   echo "stage2_share_db = $&stage2_share_db"
-  echo "m3_gain_code31_db = $&m3_gain_code31_db"
 else
   echo "split: a gain did not run, no figures printed"
 end

@@ -70,8 +70,9 @@ First review (R1 to R14)
      - Trim searches 16 operating points in one run, and the two it reports (the chosen code and
        trim 8) are each checked by a short transient from them. iip3 runs at tt only, and no
        fault is aimed at trim.
-     - CI wall time, printed by .ci/run: 968 s on this machine's 8 cores, with every bench at every
-       corner, 150 trim samples and the fault rerun.
+     - CI wall time, printed by .ci/run: 3360 s on this machine's 8 cores with every bench at
+       every corner on the extracted core, 150 trim samples and the fault reruns, against the aim
+       of 30 minutes (note on CI time on the extracted core).
    * - R8
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
@@ -202,8 +203,8 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        and mismatch sample (doc/corners.md), the split bench's two reported rows, which print the
        range at node A and in stage 2 at every corner, and the project rows vctrl_ceiling and
        vctrl_floor (met). The specification describes the mechanism as mainly detuning the
-       interstage match. The split gives stage 2 and the buffer about 58 % of the range and node A
-       about 42 % at tt, so the loaded stage carries the larger share.
+       interstage match. The split gives stage 2 and the buffer 14.5 dB (59 %) of the range and
+       node A 10.2 dB (41 %) at tt (CI), so the loaded stage carries the larger share.
    * - R16
      - high
      - The iip3 bench ran where its own tone gain was 5 dB under the small-signal gain, so its
@@ -213,9 +214,10 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        within 0.2 dB of the .ac gain and IM3 moves 2.7 to 3.3 dB per dB. With none, the run fails.
        Known-answer tests cover a cubic, a coil and a capacitor at the output (the worst tone and
        product picked in both orders), a squashed fundamental, a fifth-order term and fixed spurs.
-     - Stretch row iip3. The compression point is set by the GCT leaking at code 31 (note on GCT
-       compression at code 31), and IM3 there moves faster than 3 dB per dB at low levels, so no
-       pair qualifies and the row stands on the pending list.
+     - Stretch row iip3: -22.9 dBm at tt on the extracted core, from the pair at 15 and 21 dB below
+       the -32.7 dBm compression point, where IM3 moves 3.1 dB per dB (CI). The compression point
+       is set by the GCT leaking at code 31 (note on GCT compression at code 31), and the row
+       misses, as it stands in signoff/pending.
    * - R17
      - high
      - The supply spread from -12.7 % to +11.5 % around tt at trim 8: M3 ran 40 % over its width
@@ -224,7 +226,10 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
      - M3 is cascoded with a stacked replica, every bias mirror is a self-cascode, the IREF pin
        sits low enough for the bench's reference, the buffer sink is cascoded, and the trim is
        centred again (42-unit fixed leg, 84 to 114 %).
-     - Row supply_trimmed, 30 samples at every corner (CI), and the reported untrimmed_spread row.
+     - Row supply_trimmed, 30 samples at every corner: every sample trims to 8.422 to 8.580 mA (CI,
+       met). The reported untrimmed_spread row gives 1.98 to 2.55 % sigma over mean, so ss_cold
+       is just over the plan's 2.5 %, and the supply before trim sits 7.6 % under 8.5 mA at
+       ss_cold and 6.5 % over at ff_hot.
    * - R18
      - medium
      - With slow MOS and fast passives at 85 C and 1.08 V the range and S21 margins vanished.

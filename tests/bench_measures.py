@@ -38,6 +38,8 @@ FIGURES = {
              "im3_slope", "iip3_dbm"),
     "trim": ("idd_ma", "idd_untrimmed_ma", "trim_code"),
     "kick": ("ringing_ratio_max",),
+    "split": ("gain_a_code0_db", "gain_a_code31_db", "gain_out_code0_db", "gain_out_code31_db",
+              "node_a_share_db", "stage2_share_db"),
     "powerdown": ("idd_ua", "vdd_only_ua", "iref_pin_ua"),
     "dac_loop": ("pm_code0", "pm_code15", "pm_code31", "phase_margin_deg", "unity_gain_hz",
                  "closed_loop_bw_hz", "vctrl_code0_v", "vctrl_code15_v", "vctrl_code31_v", "lsb_mv",
@@ -431,6 +433,26 @@ def iip3_case(a1, a3, coil=0.0, cap=0.0, gain_tolerance=0.01, p1db_tolerance=0.0
     return check
 
 
+def split_case(a0, a1, o0, o1):
+    """Node A at a0 + a1*code dB over v(rfin), rfout at o0 + o1*code dB over node A, 50 ohm each end."""
+    rin = parallel(50, HOLD)
+    load = parallel(50, HOLD)
+    source = db(rin / (50 + rin))
+    output = db(2 * load / (50 + load))
+
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "gain_a_code0_db", a0 + source, 0.01)
+            outcome.close(run, "gain_a_code31_db", a0 + 31 * a1 + source, 0.01)
+            outcome.close(run, "gain_out_code0_db", o0 + output, 0.01)
+            outcome.close(run, "gain_out_code31_db", o0 + 31 * o1 + output, 0.01)
+            outcome.close(run, "node_a_share_db", 31 * a1, 0.01)
+            outcome.close(run, "stage2_share_db", 31 * o1, 0.01)
+        return outcome
+    return check
+
+
 def trim_case(current):
     currents = [current(t) for t in range(16)]
     best = min(range(16), key=lambda t: (abs(currents[t] - 8.5e-3), t))
@@ -656,6 +678,11 @@ CASES_LIST = [
     ("iip3_fixed_tone1_upper", "iip3", "cubic_tone1_upper.sp", 27, must_refuse),
     ("iip3_fixed_tone2_lower", "iip3", "cubic_tone2_lower.sp", 27, must_refuse),
     ("iip3_open_output", "iip3", "open_output.sp", 27, must_fail),
+
+    # gain split at node A
+    ("split_stage2_more", "split", "split_stage2_more.sp", 27, split_case(2, 0.3, -16, 0.45)),
+    ("split_node_a_more", "split", "split_node_a_more.sp", 27, split_case(2, 0.5, -16, 0.2)),
+    ("split_no_node_a", "split", "open_output.sp", 27, must_fail),
 
     # trim search
     ("trim_rising", "trim", "trim_rising.sp", 27, trim_case(lambda t: 8.62e-3 + (t - 5) * 0.3e-3)),

@@ -4,9 +4,13 @@ SEMPER-GAIN is a hard macro for the receive path of a 2.4 GHz radio on IHP SG13G
 variable-gain LNA for 2.1 to 2.5 GHz, running from 1.08 to 1.32 V over -40 to 85 C. The gain is set
 by a gain-control transistor (GCT) in series with an rsil resistor across the second stage, between
 two cap_cmim capacitors. Its channel resistance shunts the stage and detunes the interstage node, so
-a 5-bit code moves the gain over more than 20 dB. A string DAC drives the GCT gate from a span
-referenced to the GCT's own threshold, a mirror bias generator with a 4-bit trim feeds every stage,
-and a SystemVerilog sequencer wakes the macro at the lowest gain and ramps it to the requested code.
+a 5-bit code moves the gain over more than 20 dB. Stage 2 is a cascoded common-source stage whose
+transconductance stays well above the GCT branch at every code, so the gain falls at every step
+down to code 0. A string DAC drives the GCT gate from a span referenced to the GCT's own threshold,
+a mirror bias generator with a 4-bit trim feeds every stage through replicas of its devices, and a
+SystemVerilog sequencer wakes the macro at the lowest gain and ramps it to the requested code. The
+RF core (the three stages and the GCT branch) is drawn from the kit's KLayout PCells, and every row
+of the whole circuit runs on its extracted netlist.
 
 ```
             Lg (coil)                 Ld1 (coil)                Ld2 (coil)
@@ -19,73 +23,117 @@ and a SystemVerilog sequencer wakes the macro at the lowest gain and ramps it to
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with estimated wire loads), made
-by `signoff run signoff/semper_gain.toml` in `bash .ci/run` on a clean clone of this tree. Nothing is from an extracted layout or the
-model yet, because neither exists. Worst means the worst of the five corners (tt, ss_hot, ss_cold,
-ff_hot, ff_cold) and, for trim, of 30 mismatch samples at each.
+The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 1dfdbc3, 3360 s of wall time), where
+`signoff run signoff/semper_gain.toml` simulates the whole circuit with lna_core extracted by Magic
+from the drawn layout (capacitance only) and the DAC, bias generator and coils as schematics.
+Worst is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of
+30 mismatch samples at each. The schematic column is the same bench on the schematic of the core,
+which carries no wire loads once drawn (`signoff sim signoff/semper_gain.toml sparam codes noise
+--schematic`, every corner). Nothing is from the real-number model yet, because it does not exist.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| S21 at code 31, lowest over 2.1 to 2.5 GHz | at least 11 dB | 15.29 dB | 13.27 dB (ss_hot) | met |
-| control range at 2.3 GHz | at least 20 dB | 23.07 dB | 20.64 dB (ff_hot) | met |
-| least step of S21, code k to k+1 | at least 0 dB | 0.185 dB | 0.092 dB (ss_cold) | met |
-| noise figure at code 31, highest over band, 290 K source | at most 5.0 dB | 2.83 dB | 3.85 dB (ss_hot) | met |
-| S11 over band, every code | at most -8 dB | -12.52 dB | -9.62 dB (ss_hot) | met |
-| drain current error 1 us after enable, ramp running | at most 1 % | 0.017 % | 0.115 % (ss_cold) | met |
-| vctrl error 2 us after enable | at most 1 LSB | 0.0 LSB | 0.0002 LSB (ss_hot) | met |
-| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | 8.44 to 8.57 mA | 9.07 mA (ff_hot sample 2) | missed, pending |
-| power at code 31 | at most 20 mW | 10.60 mW | | met |
-| power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 4.45 uA | met |
-| gain of the whole circuit woken by the sequencer | at least 11 dB | 15.90 dB | 13.90 dB (ss_hot) | met |
-| mu, 0.1 to 20 GHz, all 32 codes | at least 1 | 1.025 | 1.018 (ff_cold) | met |
-| DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.3 deg | 84.8 deg (ff_hot) | met |
-| stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.1e-5 | 1.2e-5 (ff_cold) | met |
-| output envelope during the wake over its code-0 level (project row) | at most 1 | 1.0 | 1.0 | met |
-| vctrl against its code-0 level during the wake (project row) | at least 0 mV | -0.061 mV | -0.083 mV (ff_cold) | missed, pending |
-| IIP3 at code 31 (stretch) | at least -12 dBm | -16.7 dBm | | missed |
-| S22 at code 31 (stretch) | at most -10 dB | -9.0 dB | -7.68 dB (ff_cold) | missed |
-| supply spread before trim, sigma over mean (reported) | | 3.0 % | 3.4 % | |
+| row | limit | tt | worst corner | schematic worst | status |
+|---|---|---|---|---|---|
+| S21 at code 31, lowest over 2.1 to 2.5 GHz | at least 11 dB | 15.00 dB | 13.62 dB (ss_hot) | 16.35 dB (ss_hot) | met |
+| control range at 2.3 GHz | at least 20 dB | 24.70 dB | 21.55 dB (ff_hot) | 22.72 dB (ff_hot) | met |
+| least step of S21, code k to k+1 | at least 0 dB | 0.172 dB | 0.109 dB (ff_hot) | 0.135 dB (ff_hot) | met |
+| noise figure at code 31, highest over band, 290 K source | at most 5.0 dB | 3.22 dB | 4.18 dB (ss_hot) | 3.70 dB (ss_hot) | met |
+| S11 over band, every code | at most -8 dB | -11.67 dB | -9.28 dB (ss_hot) | -10.66 dB (ss_hot) | met |
+| drain current error 1 us after enable, ramp running | at most 1 % | 0.022 % | 0.158 % (ss_cold) | | met |
+| vctrl error 2 us after enable | at most 1 LSB | 0.0000 LSB | 0.0001 LSB (ss_hot) | | met |
+| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | 8.429 to 8.576 mA | 8.422 mA (ff_cold sample 9) to 8.580 mA (ff_hot sample 19) | | met |
+| power at code 31 | at most 20 mW | 9.89 mW | | | met |
+| power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 1.84 uA | | met |
+| gain of the whole circuit woken by the sequencer | at least 11 dB | 16.32 dB | 15.14 dB (ss_hot) | | met |
+| mu, 0.1 to 20 GHz, all 32 codes | at least 1 | 1.143 | 1.110 (ff_cold) | 1.111 (ff_cold) | met |
+| DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.8 deg | 85.3 deg (ff_hot) | | met |
+| vctrl at code 0 (project row) | at most 0.9 V | 0.747 V | 0.862 V (ss_hot) | | met |
+| vctrl at code 31 (project row) | at least 0.1 V | 0.342 V | 0.220 V (ff_hot) | | met |
+| stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.4e-4 | 3.2e-4 (ss_cold) | | met |
+| output envelope during the wake over its code-0 level (project row) | at most 1 | 1.0 | 1.00008 (ff_hot) | | missed, pending |
+| vctrl against its code-0 level during the wake (project row) | at least 0 mV | -0.0129 mV | -0.0190 mV (ff_cold) | | missed, pending |
+| IIP3 at code 31 (stretch) | at least -12 dBm | -22.9 dBm | | | missed |
+| S22 at code 31 (stretch) | at most -10 dB | -16.78 dB | -15.15 dB (ff_cold) | -16.17 dB (ff_cold) | met |
+| supply spread before trim, sigma over mean (reported) | | 2.25 % | 2.55 % (ss_cold) | | |
+| range at node A and in stage 2, at 2.3 GHz (reported) | | 10.23 and 14.47 dB | 9.13 and 12.42 dB (ff_hot) | | |
 
-The model agreement, logic bench and flow rows have no bench yet and stand on the pending list.
+At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench, CI),
+so the loaded stage does more of the work than the interstage detuning that the specification names
+as the main mechanism. The input 1 dB compression point at code 31 is -32.7 dBm at tt (iip3 bench,
+CI), set by the GCT leaking on the channel's negative swings, and IIP3 is -22.9 dBm.
+
+## The drawn core
+
+layout/lna_core.py places the kit's PCells for every device of the three stages, read from their
+netlists, in one row with the signal running from RFIN's pin on the left to RFOUT's on the right,
+each replica at the end of its device's finger row behind a dummy finger. doc/notes/lna_core_layout.md
+describes it and shows the picture. Its own configuration, signoff/lna_core.toml, ends SIGNOFF PASS
+in CI: DRC clean on the kit's whole KLayout deck, LVS matched, and core_s21 (the core alone between
+its lumped coils, vctrl at 0.1 V) at least 14.38 dB against 11 dB. The planted layout fault draws the VDD
+line over a signal track, and LVS catches it.
+
+The specification asks for a script of our own that measures LU.b and the wide-metal spacing. It is
+not written: signoff's drc runs the kit's whole KLayout deck, which holds those rules (LU.b, M1.e,
+Mn.e, TM2.bR), and the project keeps no second copy of a check that signoff makes. The same reason
+stands in signoff/pending.
+
+## Sweeps outside CI
+
+`make corners` runs the codes bench at every corner on the extracted core, once without mismatch
+and on 10 fixed-seed mismatch samples, and writes doc/corners.md. Every run keeps its lowest gain at
+code 0 and a least step of 0.095 dB or more. `make crossings` runs each block's shortest bench at six
+crossings of the specification's ranges and writes doc/crossings.md. Every RF row holds at every
+crossing. At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under the
+bench's floor of 10, which stands in signoff/pending. Both tables are generated by tools/sweep.py,
+whose parsing has its own tests (tests/sweep_tests.py).
 
 ## Setting up
 
-The machine needs ngspice, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the
-sign-off command `signoff`, which is a tool the project needs and does not carry. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+The machine needs ngspice, Icarus Verilog, Yosys, KLayout, Magic, netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT` and the sign-off command `signoff`, which is a tool the project needs and does not carry.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ```
 bash .ci/run     # installs the packages it uses, builds, signs off and tests
-make test        # the tests: sequencer testbench, bench measurement tests, make checks, signoff run
+make test        # the tests: sequencer testbench, bench measurement tests, sweep tests, make checks, signoff run
 ```
 
 `make codes` prints S21 at 2.3 GHz and the worst S11 over the band for each of the 32 codes at tt.
 `make sim BENCH=name CORNER=name` runs one bench at one corner, and refuses an unknown bench or
-corner. `make pending` prints what is not met or not built.
+corner. `make layout` draws the core under build/layout/. `make pending` prints what is not met or
+not built.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: coil, lna_input_stage, lna_gain_stage, lna_output_buffer, lna_core, lna_dac, lna_bias, semper_gain |
+| layout/ | the KLayout script that draws lna_core, and the one that draws its picture |
 | rtl/ | lna_sequencer.sv and its d_cosim wrapper |
 | bench/ | the ngspice benches and the sequencer harness for d_cosim |
-| signoff/ | semper_gain.toml, the locked limits file and the pending list |
-| tests/ | sequencer testbench, known-answer tests of the benches' measurements, planted fault |
-| doc/ | design review table and notes on each design failure met |
+| signoff/ | semper_gain.toml and lna_core.toml, the locked limits files and the pending list |
+| tools/ | sweep.py, which runs the corner and crossing sweeps |
+| tests/ | sequencer testbench, known-answer tests of the benches' measurements and of the sweeps, planted faults |
+| doc/ | design review table, corner and crossing tables, notes on each design failure met |
 
 ## Not met or not done
 
-- Supply current after trim misses for 2 of the 30 mismatch samples at ff_hot, which stay above
-  8.925 mA even at trim 0. M3's and the buffer sink's currents still follow VDD through their
-  drain voltages, and that spread plus 3 % of mismatch just overruns the trim range.
-- vctrl still creeps up towards its code-0 level at the end of the hold, so it sits up to 0.08 mV
-  (0.007 LSB) below that level while the stages are awake, and the project's wake_hold row misses.
-- vctrl at code 0 reaches 0.94 V at ss_hot, above the specification's 0.1 to 0.9 V control.
-- The drawn core (with DRC, LVS, extraction and the extracted-core rows), the real-number model,
-  the logic bench, the sequencer's flow run and three of the four planted faults are not built.
-- The blocks have not been run at the crossings of the specification's ranges.
-- The stretch rows IIP3 and S22 miss.
+- The project rows wake_hold and wake_envelope miss by a hair: vctrl dips up to 0.019 mV (ff_cold)
+  under its code-0 level while the stages wake, and the output envelope reaches 1.00008 of its
+  code-0 level at ff_hot. Most of the old miss was the bench reading that level inside
+  the first code step; what is left is the GCT channel nodes and the supply settling into vctrl
+  (doc/notes/wake_hold_step_edge.md). Three attempts are recorded in signoff/pending.
+- At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under 10, and the
+  dac_loop bench prints no figure there (doc/crossings.md).
+- The real-number model, the logic bench, the sequencer's flow run and two of the four planted
+  faults (the model's and the logic's) are not built.
+- The specification's own LU.b and wide-metal script is not written, for the reason above.
+- Against the plan's targets (not the specification's limits): range 21.5 dB at ff_hot against 22 dB,
+  S11 -9.28 dB at ss_hot against -9.5 dB, S21 at tt 15.0 dB against 16 dB, extraction costing 2.5 to
+  2.7 dB of S21 against 1 dB, the mismatch spread 2.55 % at ss_cold against 2.5 %, and the supply
+  before trim 7.6 % under 8.5 mA at ss_cold.
+- The stretch row IIP3 misses.
+- CI takes about an hour on 8 cores against the specification's aim of 30 minutes, because the
+  extracted core is simulated finger by finger (doc/notes/ci_time_extracted_core.md).
 
 Each of these stands in signoff/pending with its reason and best figure.

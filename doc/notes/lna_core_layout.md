@@ -18,11 +18,15 @@ Every pin that is not on ground goes up on a vertical strap (Metal3, or the MIM'
 
 | figure | value | run |
 |---|---|---|
-| size | 675.9 by 86.9 um (58,800 um2) | `make layout` |
-| drc, lvs | clean, 29 devices and 12 ports match | `signoff run signoff/lna_core.toml` |
-| extracted wiring | 833 fF, capacitance only | same run |
-| core_s21 | 17.10 (tt), 16.03 (ss_hot), 18.31 (ss_cold), 16.15 (ff_hot), 17.85 (ff_cold) dB, limit 11 dB | same run |
-| core_s21 on the schematic | 14.79, 13.49, 15.69, 14.15, 15.80 dB in the same order | `signoff sim signoff/lna_core.toml core_sparam --schematic`, each corner |
+| size | 865.9 by 102.2 um, 88,565 um2 of cell area | `make layout` |
+| drc, lvs | clean, 34 devices and 12 ports match | `signoff run signoff/lna_core.toml` in the clean-clone CI run |
+| extracted wiring | 1,250 fF, capacitance only | same run |
+| core_s21 | 15.43 (tt), 14.38 (ss_hot), 17.12 (ss_cold), 14.45 (ff_hot), 16.42 (ff_cold) dB, limit 11 dB | same run |
+
+The figures are for the stage sizes with the cascoded M3, the 10 pF output block drawn as two
+plates and the cascoded buffer sink. A first drawing of the earlier sizes gave 17.10 dB of core_s21
+at tt against 14.79 dB on its schematic, where the whole circuit now loses 2.5 dB of S21 to
+extraction (see the note on the extracted core's gain).
 
 The layout fault (tests/faults/vdd_line_on_signal_track.patch) draws the VDD line over the top signal track, and LVS reports the short.
 

@@ -1,0 +1,7 @@
+# CI time on the extracted core
+
+Once every whole-circuit row ran on the extracted lna_core, the clean-clone `bash .ci/run` grew from 16 minutes to about an hour on this machine's 8 cores. signoff simulates the extracted transistors finger by finger, and the core has about 500 fingers (M3 88, M1 77, the buffer sink and its cascode 86 each), so every time step costs several times what the schematic's multi-finger instances did. In that run a wake at one corner took 10 to 15 minutes, the wake_tone bench 15 to 18 minutes, the kick bench up to 15 minutes at ss_cold, a codes run about 2.5 minutes and a trim sample about 30 seconds.
+
+The trim bench was cut first. It now sets the trim pins with `alter`, so no reset is needed between the 16 operating points, and only the two operating points it reports get the short transient check. At tt on the extracted core that took a sample from 50 s to 28 s with the same 16 currents to five digits. A tmax of 2 ns in place of 0.2 ns in the wake transient gave the same figures (gain 16.271 dB, hold -0.0130 mV at tt) but saved little time, so the wake bench was left as it was.
+
+What is left is the fingers themselves. Fewer, wider fingers in the RF devices and their replicas, or a shorter transient plan for the wake and wake_tone benches, are the ways to bring CI back towards the specification's 30 minutes; neither is in this change.
