@@ -227,7 +227,7 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        sits low enough for the bench's reference, the buffer sink is cascoded, and the trim is
        centred again (42-unit fixed leg, 84 to 114 %).
      - Row supply_trimmed, 30 samples at every corner: every sample trims to 8.422 to 8.580 mA (CI,
-       met). The reported untrimmed_spread row gives 1.98 to 2.55 % sigma over mean, so ss_cold
+       met). The reported untrimmed_spread row gives 2.01 to 2.60 % sigma over mean, so ss_cold
        is just over the plan's 2.5 %, and the supply before trim sits 7.6 % under 8.5 mA at
        ss_cold and 6.5 % over at ff_hot.
    * - R18

@@ -53,10 +53,13 @@ which carries no wire loads once drawn (`signoff sim signoff/semper_gain.toml sp
 | vctrl against its code-0 level during the wake (project row) | at least 0 mV | -0.0129 mV | -0.0190 mV (ff_cold) | | missed, pending |
 | IIP3 at code 31 (stretch) | at least -12 dBm | -22.9 dBm | | | missed |
 | S22 at code 31 (stretch) | at most -10 dB | -16.78 dB | -15.15 dB (ff_cold) | -16.17 dB (ff_cold) | met |
-| supply spread before trim, sigma over mean (reported) | | 2.25 % | 2.55 % (ss_cold) | | |
+| supply spread before trim, sigma over mean (reported) | | 2.29 % | 2.60 % (ss_cold) | | |
 | range at node A and in stage 2, at 2.3 GHz (reported) | | 10.23 and 14.47 dB | 9.13 and 12.42 dB (ff_hot) | | |
 
-At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench, CI),
+At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench, CI; in
+that run a probe of M3's gate, a net the extracted core does not name, voided the bench after it
+printed these lines, so signoff recorded the two reported rows as not measured, and the probe has
+since been taken out),
 so the loaded stage does more of the work than the interstage detuning that the specification names
 as the main mechanism. The input 1 dB compression point at code 31 is -32.7 dBm at tt (iip3 bench,
 CI), set by the GCT leaking on the channel's negative swings, and IIP3 is -22.9 dBm.
@@ -130,7 +133,7 @@ not built.
 - The specification's own LU.b and wide-metal script is not written, for the reason above.
 - Against the plan's targets (not the specification's limits): range 21.5 dB at ff_hot against 22 dB,
   S11 -9.28 dB at ss_hot against -9.5 dB, S21 at tt 15.0 dB against 16 dB, extraction costing 2.5 to
-  2.7 dB of S21 against 1 dB, the mismatch spread 2.55 % at ss_cold against 2.5 %, and the supply
+  2.7 dB of S21 against 1 dB, the mismatch spread 2.60 % at ss_cold against 2.5 %, and the supply
   before trim 7.6 % under 8.5 mA at ss_cold.
 - The stretch row IIP3 misses.
 - CI takes about an hour on 8 cores against the specification's aim of 30 minutes, because the
