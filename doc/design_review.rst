@@ -63,7 +63,8 @@ First review (R1 to R14)
        the LNA down.
      - enable low sets pd asynchronously and clears code and the synchroniser.
      - tests/sequencer_tb.sv (enable falling with the clock stopped, enable toggling in the hold
-       and the ramp), run by make test-rtl. The logic bench row is not built yet (pending).
+       and the ramp), run by make test-rtl, and the same cases around the model in
+       bench/logic_tb.sv (row logic_bench, make logic).
    * - R7
      - medium
      - The CI budget left out fault reruns, and a transient trim search would cost 3,000 CPU s.
