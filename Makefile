@@ -13,6 +13,7 @@ include mk/rtl.mk
 include mk/tests.mk
 include mk/sweep.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # whole LNA at typical over codes 0 to 31
 codes:
@@ -37,7 +38,7 @@ signoff: rtl layout
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-sweep test-make signoff
+test: rtl test-rtl test-measures test-sweep test-flow test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \
