@@ -79,6 +79,27 @@ not written: signoff's drc runs the kit's whole KLayout deck, which holds those 
 Mn.e, TM2.bR), and the project keeps no second copy of a check that signoff makes. The same reason
 stands in signoff/pending.
 
+## The sequencer's flow
+
+The flow bench takes rtl/lna_sequencer.sv through the kit's stock OpenROAD flow on a 100 um die
+(flow/config.mk, flow/lna_sequencer.sdc) and judges the routed netlist in OpenSTA, one corner at a
+time with its SPEF and propagated clocks. flow/run_flow.py runs the whole of it in about 75 s on two
+cores, and `make flow` calls it outside signoff. The figures below are from
+`signoff sim signoff/semper_gain.toml flow` on this tree, not yet from a CI run.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
+|---|---|---|---|
+| setup slack, 5 % derate | 23.18 ns | 24.10 ns | at least 0 |
+| hold slack, 5 % derate | 0.381 ns | 0.101 ns | at least 0 |
+| violations after detailed routing | 0 | | at most 0 |
+| power in power-down, estimate | | 4.78 uW (3.62 uA at 1.32 V) | |
+
+The power-down figure runs the 32 MHz clock with enable low, so only the synchroniser and the clock
+gate see the clock. CTS is told to build the gated tree only, because every buffer on the
+free-running clock would toggle in power-down (doc/notes/flow.md). Beside the transistors' 1.84 uA at
+ff_hot the macro draws about 5.5 uA in power-down. The parsing of the flow's logs and of OpenSTA's
+reports has its own tests (tests/flow_tests.py).
+
 ## Sweeps outside CI
 
 `make corners` runs the codes bench at every corner on the extracted core, once without mismatch
@@ -93,12 +114,14 @@ whose parsing has its own tests (tests/sweep_tests.py).
 
 The machine needs ngspice, Icarus Verilog, Yosys, KLayout, Magic, netgen, the IHP SG13G2 PDK under
 `$PDK_ROOT` and the sign-off command `signoff`, which is a tool the project needs and does not carry.
+The sequencer's flow also needs OpenROAD and OpenSTA (`openroad` and `sta` on the path) and the
+OpenROAD flow scripts under `$FLOW_HOME`, whose Yosys must have the slang front end built in.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
 ```
 bash .ci/run     # installs the packages it uses, builds, signs off and tests
-make test        # the tests: sequencer testbench, bench measurement tests, sweep tests, make checks, signoff run
+make test        # the tests: sequencer testbench, bench measurement tests, sweep and flow tests, make checks, signoff run
 ```
 
 `make codes` prints S21 at 2.3 GHz and the worst S11 over the band for each of the 32 codes at tt.
@@ -116,7 +139,8 @@ not built.
 | bench/ | the ngspice benches and the sequencer harness for d_cosim |
 | signoff/ | semper_gain.toml and lna_core.toml, the locked limits files and the pending list |
 | tools/ | sweep.py, which runs the corner and crossing sweeps |
-| tests/ | sequencer testbench, known-answer tests of the benches' measurements and of the sweeps, planted faults |
+| flow/ | the sequencer's OpenROAD flow configuration, its SDC and the script that runs and judges it |
+| tests/ | sequencer testbench, known-answer tests of the benches' measurements, of the sweeps and of the flow script, planted faults |
 | doc/ | design review table, corner and crossing tables, notes on each design failure met |
 
 ## Not met or not done
@@ -128,8 +152,10 @@ not built.
   (doc/notes/wake_hold_step_edge.md). Three attempts are recorded in signoff/pending.
 - At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under 10, and the
   dac_loop bench prints no figure there (doc/crossings.md).
-- The real-number model, the logic bench, the sequencer's flow run and two of the four planted
-  faults (the model's and the logic's) are not built.
+- The real-number model, the logic bench and two of the four planted faults (the model's and the
+  logic's) are not built.
+- The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
+  3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
 - The specification's own LU.b and wide-metal script is not written, for the reason above.
 - Against the plan's targets (not the specification's limits): range 21.5 dB at ff_hot against 22 dB,
   S11 -9.28 dB at ss_hot against -9.5 dB, S21 at tt 15.0 dB against 16 dB, extraction costing 2.5 to
