@@ -29,6 +29,18 @@ while k < 32
   let const.s11_all[const.k] = s11_band
   let vctrl_code = const.vctrl_all[const.k]
   echo "code $&k vctrl $&vctrl_code s21_db $&s21_mid s11_max_db $&s11_band"
+
+  * band curves at the two ends of the range, printed without an equals sign
+  if (k eq 0) or (k eq 31)
+    let point = 0
+    while point < 9
+      let f_ghz = real(frequency[point])/1e9
+      let s11_point = db(s_1_1[point])
+      let s21_point = db(s_2_1[point])
+      echo "band code $&k f_ghz $&f_ghz s11_db $&s11_point s21_db $&s21_point"
+      let point = point + 1
+    end
+  end
   setplot const
   let k = k + 1
 end

@@ -31,5 +31,14 @@ let nf_max_db = vecmax(nf)
 let nf_mid_db = nf[20]
 echo "nf_max_db = $&nf_max_db"
 echo "nf_2g3_db = $&nf_mid_db"
+
+* curve over the band, printed without an equals sign
+let point = 0
+while point < 41
+  let f_ghz = real(frequency[point])/1e9
+  let nf_point = nf[point]
+  echo "nf code 31 f_ghz $&f_ghz nf_db $&nf_point"
+  let point = point + 1
+end
 .endc
 .end

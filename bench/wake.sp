@@ -18,7 +18,7 @@ rload rfout 0 50
 .csparam tone_dbm={tone_dbm}
 .csparam t_tone={t_tone}
 .csparam vdd_value={vdd}
-.save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b0) i(vsupply)
+.save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply)
 .save i(l.xdut.xls.lcoil) i(l.xdut.xld1.lcoil) i(l.xdut.xld2.lcoil)
 
 .control
@@ -78,6 +78,27 @@ echo "hold_margin_mv = $&hold_margin_mv"
 meas tran idd_final avg i(vsupply) from=2.7u to=2.9u
 let power_mw = abs(idd_final)*vdd_value*1e3
 echo "power_mw = $&power_mw"
+
+* Wake curve every 10 ns from enable to the end of the run, printed without an equals sign.
+* Each sample is interpolated between the two time points around it, and the code is read
+* at the later one.
+let t_last = time[length(time) - 1]
+let code_out = 16*(v(b4) gt half_vdd) + 8*(v(b3) gt half_vdd) + 4*(v(b2) gt half_vdd) + 2*(v(b1) gt half_vdd) + (v(b0) gt half_vdd)
+let sample = 0
+while sample < 301
+  let t_sample = min(t_enable + sample*10n, t_last)
+  let after = floor(mean(time lt t_sample)*length(time) + 0.5)
+  let before = after - 1
+  let frac = (t_sample - time[before])/(time[after] - time[before])
+  let vctrl_sample = v(xdut.vctrl)[before] + frac*(v(xdut.vctrl)[after] - v(xdut.vctrl)[before])
+  let i1_sample = (i1[before] + frac*(i1[after] - i1[before]))*1e3
+  let i3_sample = (i3[before] + frac*(i3[after] - i3[before]))*1e3
+  let i5_sample = (i5[before] + frac*(i5[after] - i5[before]))*1e3
+  let code_sample = code_out[after]
+  let t_ns = (t_sample - t_enable)*1e9
+  echo "wake t_ns $&t_ns vctrl_v $&vctrl_sample i1_ma $&i1_sample i3_ma $&i3_sample i5_ma $&i5_sample code $&code_sample"
+  let sample = sample + 1
+end
 
 * tone gain: one 100 ns window at 2.3 GHz, a whole number of periods
 linearize v(rfout)
