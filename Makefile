@@ -4,8 +4,9 @@ BENCHES := sparam codes noise wake wake_tone trim powerdown dac_loop iip3 kick s
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
+SPEC    ?= build/signoff/semper_gain/spec
 
-.PHONY: all codes sim signoff test test-make pending clean
+.PHONY: all codes sim plots signoff test test-make pending clean
 
 all: rtl
 
@@ -30,6 +31,11 @@ sim: rtl
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# datasheet plots under doc/ from a signoff run's logs; SPEC names another output folder,
+# RUN what made it
+plots:
+	python3 tools/plots.py --spec $(SPEC) $(if $(RUN),--run "$(RUN)")
+
 # Both configurations run, and either one failing fails the target.
 signoff: rtl layout
 	@status=0; signoff run signoff/lna_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
@@ -37,7 +43,7 @@ signoff: rtl layout
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-sweep test-make signoff
+test: rtl test-rtl test-measures test-sweep test-plots test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \

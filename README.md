@@ -98,10 +98,15 @@ everything that failed is on the pending list.
 
 ```
 bash .ci/run     # installs the packages it uses, builds, signs off and tests
-make test        # the tests: sequencer testbench, bench measurement tests, sweep tests, make checks, signoff run
+make test        # the tests: sequencer testbench, bench measurement tests, sweep and plot tests, make checks, signoff run
 ```
 
 `make codes` prints S21 at 2.3 GHz and the worst S11 over the band for each of the 32 codes at tt.
+`make plots` draws doc/gain_vs_code.png, doc/band.png and doc/wake.png from the curves that the
+codes, noise, wake and wake_tone benches print in the logs of a `signoff run` (SPEC=folder reads
+another run's spec folder, RUN=text names the run in each picture's caption). It needs codes and
+noise at all five corners and the two wake benches at tt, and stops without drawing anything when
+a log, a corner or a point of a curve is missing or unreadable.
 `make sim BENCH=name CORNER=name` runs one bench at one corner, and refuses an unknown bench or
 corner. `make layout` draws the core under build/layout/. `make pending` prints what is not met or
 not built.
@@ -115,8 +120,8 @@ not built.
 | rtl/ | lna_sequencer.sv and its d_cosim wrapper |
 | bench/ | the ngspice benches and the sequencer harness for d_cosim |
 | signoff/ | semper_gain.toml and lna_core.toml, the locked limits files and the pending list |
-| tools/ | sweep.py, which runs the corner and crossing sweeps |
-| tests/ | sequencer testbench, known-answer tests of the benches' measurements and of the sweeps, planted faults |
+| tools/ | sweep.py, which runs the corner and crossing sweeps, and plots.py, which draws the datasheet plots |
+| tests/ | sequencer testbench, known-answer tests of the benches' measurements, the sweeps and the plots, planted faults |
 | doc/ | design review table, corner and crossing tables, notes on each design failure met |
 
 ## Not met or not done
