@@ -158,8 +158,7 @@ def read_all(spec):
 
 def worst_corner(curves, pick):
     """The corner whose curve is worst by pick (max or min of its values)."""
-    chosen = pick(CORNERS, key=lambda corner: pick(curves[corner]))
-    return chosen
+    return pick(CORNERS, key=lambda corner: pick(curves[corner]))
 
 
 def band_corners(data):
