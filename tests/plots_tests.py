@@ -46,7 +46,7 @@ def close(value, expected):
 
 def test_gain_by_code(folder):
     data = plots.read_all(CASES)
-    tt, ss_cold = data["codes"]["tt"], data["codes"]["ss_cold"]
+    tt = data["codes"]["tt"]
     ok = (close(tt["s21_db"][7], -3.75) and close(tt["s21_db"][31], 14.25) and close(tt["vctrl_v"][7], 0.6625)
           and close(data["codes"]["ff_hot"]["s21_db"][0], -8.2))
     return ok, f"tt code 7 {tt['s21_db'][7]} dB at {tt['vctrl_v'][7]} V, code 31 {tt['s21_db'][31]} dB " \
