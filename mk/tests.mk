@@ -1,9 +1,17 @@
 # Known-answer tests of the benches' measurement code
 
-.PHONY: test-measures test-flow
+.PHONY: test-measures test-flow test-model test-plots
 
 test-measures:
 	python3 tests/bench_measures.py
 
 test-flow:
 	python3 tests/flow_tests.py
+
+# model bench's own measurement code
+test-model:
+	python3 tests/model_bench_tests.py
+
+# parsing and drawing of the datasheet plots, on made-up run logs
+test-plots:
+	python3 tests/plots_tests.py
