@@ -180,7 +180,7 @@ def known_parameters(path, drop=None, garble=None):
 
     With the core's own noise at zero and the channel at 290 K, code 31 (vc 0.5 V, 100 ohm in series)
     gives S21 = S11 = -6.02 dB and NF = 10 log(1 + 100/50) = 4.77 dB; code 0 (vc 1 V, 50 ohm) gives
-    S21 = -3.52 dB and S11 = -9.54 dB."""
+    S21 = -3.52 dB and S11 = 20 log(1/3) = -9.54 dB."""
     tie = 1e3
     lines = ["# known-answer parameters", "vdd 1.2", "temp_c 16.85", "clock_period_ns 31.25",
              "idd_on_ma 8.5", "idd_off_ma 0.001", "tau_dac_ns 10", "tau_bias_ns 50"]
@@ -215,7 +215,7 @@ def test_model_known_network(folder):
     code31 = response[31][bench.MID]
     code0 = response[0][bench.MID]
     expected31 = (20 * math.log10(0.5), 20 * math.log10(0.5), 10 * math.log10(3))
-    expected0 = (20 * math.log10(100 / 150), 20 * math.log10(0.2))
+    expected0 = (20 * math.log10(100 / 150), 20 * math.log10(1 / 3))
     ok = all(abs(a - b) < 0.01 for a, b in zip(code31[2:5], expected31))
     ok = ok and all(abs(a - b) < 0.01 for a, b in zip(code0[2:4], expected0))
     # the wake: within one LSB from code 30, reached on the 49th clock edge after enable
