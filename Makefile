@@ -1,6 +1,6 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake wake_tone trim powerdown dac_loop iip3 kick split compression bias_check bias_split sequencer_cosim
+BENCHES := sparam codes noise wake wake_tone trim powerdown dac_loop iip3 kick split compression bias_check bias_split sequencer_cosim model logic flow
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
@@ -16,6 +16,7 @@ include mk/sweep.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/model.mk
 
 # whole LNA at typical over codes 0 to 31
 codes:
