@@ -105,8 +105,11 @@ First review (R1 to R14)
      - The sequencer's clock ran in power-down, and 14 flip-flops at 32 MHz draw more than the
        power-down limit at the fast corner.
      - The sequencer gates its clock in power-down, so only the synchroniser toggles.
-     - tests/sequencer_tb.sv checks that the gated clock is still while pd is high. The flow's
-       power estimate is not built yet (pending).
+     - tests/sequencer_tb.sv checks that the gated clock is still while pd is high. The flow
+       bench's power estimate at the fast corner, with the clock running and enable low, is
+       4.78 uW (3.62 uA at 1.32 V), above the plan's 3 uA share because the two synchroniser
+       flip-flops' clock pins take most of it (pending as sequencer_pd_share). With the
+       transistors' 1.84 uA the macro stays near 5.5 uA against the 10 uA limit.
    * - R13
      - low
      - The plan's IIP3 was optimistic.
@@ -160,8 +163,9 @@ with the shortest run that shows it.
        own noise divides by a source 1.235 times too noisy at 85 C, and the hot corner reads about
        0.5 dB low.
      - The noise bench makes the source and load resistors noiseless and forms F as 1 plus the
-       amplifier's input-referred noise over 4kT0R with T0 = 290 K, at every corner. The model
-       must use the same definition when it is built.
+       amplifier's input-referred noise over 4kT0R with T0 = 290 K, at every corner. The model's
+       core noise comes from a block run with the same noiseless source and load, and the GCT
+       channel's own noise is added at the corner's temperature against a 290 K source.
      - Row noise_figure at every corner. Handled in the bench from the start.
    * - S4
      - medium
@@ -173,7 +177,9 @@ with the shortest run that shows it.
        22 kohm, so M3 is up before M1, and the envelope rises to the code-0 level without
        passing it.
      - Project row wake_envelope (wake_tone bench, tone from before enable to the end of the
-       hold) at every corner.
+       hold) at every corner. The logic bench also checks, around the real-number model, that
+       the gain never rises above its code-0 level from enable until the ramp starts (row
+       logic_bench).
 
 Review of the first cut (R15 to R22)
 ------------------------------------
