@@ -326,8 +326,8 @@ from a block run that holds vctrl with a source at 0 V in place of the DAC, and 
 not traced further.
 
 IIP3 at code 31 is -22.9 dBm at tt (stretch limit -12 dBm, missed), and the input 1 dB compression
-point is -32.7 dBm. The GCT conducts on each negative swing of its channel at code 31, which sets
-both (doc/notes/gct_code31_compression.md).
+point is -32.7 dBm (iip3 bench). The GCT conducts on each negative swing of its channel at code
+31, which sets both (doc/notes/gct_code31_compression.md).
 
 Gain against code
 -----------------

@@ -33,16 +33,17 @@ First review (R1 to R14)
      - vctrl and the GCT gate are pulled to VDD in power-down, and the divider's ground leg opens.
      - Project row wake_hold from the wake bench: the lowest vctrl while any stage carries more
        than 10 % of its final current, up to the end of the hold, less the code-0 level. It misses
-       by some tens of uV, because vctrl still creeps up towards its code-0 level at the end of
-       the hold, so it is pending. Rows function and wake_vctrl are met.
+       by a few uV (-0.019 mV worst, ff_cold, CI run of commit 388820c), because vctrl dips under
+       its code-0 level while the stages wake, so it is pending with three recorded attempts.
+       Rows function and wake_vctrl are met.
    * - R3
      - high
      - Long-channel mirrors feeding minimum-length RF devices lose 30 % of current at ss_hot,
        because Vth falls with L in this kit.
      - Each RF bias diode is a replica of its device (same L and finger width), inside the stage's
        own subcircuit. Long mirrors copy diodes of their own L.
-     - Rows s21_max at ss_hot, supply_trimmed (pending: M3's and the buffer's drain voltages
-       still move their currents with VDD) and untrimmed_spread at every corner. M1's replica
+     - Rows s21_max at ss_hot, supply_trimmed (met: 8.422 to 8.580 mA over 150 samples, CI run
+       of commit 388820c) and untrimmed_spread at every corner. M1's replica
        also copies its cascode, for the same reason.
    * - R4
      - medium
@@ -71,9 +72,10 @@ First review (R1 to R14)
      - Trim searches 16 operating points in one run, and the two it reports (the chosen code and
        trim 8) are each checked by a short transient from them. iip3 runs at tt only, and no
        fault is aimed at trim.
-     - CI wall time, printed by .ci/run: 3360 s on this machine's 8 cores with every bench at
-       every corner on the extracted core, 150 trim samples and the fault reruns, against the aim
-       of 30 minutes (note on CI time on the extracted core).
+     - CI wall time, printed by .ci/run: 4141 s on this machine's 8 cores (clean-clone run of
+       commit 388820c) with every bench at every corner on the extracted core, 150 trim samples,
+       the model, logic and flow benches and the fault reruns, against the aim of 30 minutes
+       (note on CI time on the extracted core). Pending as ci_time.
    * - R8
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
@@ -186,7 +188,7 @@ Review of the first cut (R15 to R22)
 
 The landed first cut was read as a designer reads it and checked with runs its own benches did
 not make. Its findings, in our words, with what was done and where it is covered now. Figures
-named CI are from the clean-clone ``bash .ci/run`` of this tree on the extracted core; the tables
+named CI are from the clean-clone ``bash .ci/run`` of commit 388820c on the extracted core; the tables
 in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make crossings``.
 
 .. list-table::

@@ -23,13 +23,15 @@ of the whole circuit runs on its extracted netlist.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 1dfdbc3, 3360 s of wall time), where
-`signoff run signoff/semper_gain.toml` simulates the whole circuit with lna_core extracted by Magic
-from the drawn layout (capacitance only) and the DAC, bias generator and coils as schematics.
-Worst is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of
-30 mismatch samples at each. The schematic column is the same bench on the schematic of the core,
-which carries no wire loads once drawn (`signoff sim signoff/semper_gain.toml sparam codes noise
---schematic`, every corner). Nothing is from the real-number model yet, because it does not exist.
+The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 388820c, 4141 s
+of wall time), where `signoff run signoff/semper_gain.toml` simulates the whole circuit with lna_core
+extracted by Magic from the drawn layout (capacitance only) and the DAC, bias generator and coils as
+schematics. signoff's table calls every row of this configuration "on the schematic", because it is
+of kind models; the run's lna_core netlist is Magic's extraction. Worst is the worst of the five
+corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of 30 mismatch samples at each. The
+schematic column is the same bench on the schematic of the core, which carries no wire loads once
+drawn (`signoff sim signoff/semper_gain.toml sparam codes noise --schematic`, every corner, on the
+same stage sizes). doc/datasheet.rst gives every figure at every corner, with the plots.
 
 | row | limit | tt | worst corner | schematic worst | status |
 |---|---|---|---|---|---|
@@ -40,12 +42,18 @@ which carries no wire loads once drawn (`signoff sim signoff/semper_gain.toml sp
 | S11 over band, every code | at most -8 dB | -11.67 dB | -9.28 dB (ss_hot) | -10.66 dB (ss_hot) | met |
 | drain current error 1 us after enable, ramp running | at most 1 % | 0.022 % | 0.158 % (ss_cold) | | met |
 | vctrl error 2 us after enable | at most 1 LSB | 0.0000 LSB | 0.0001 LSB (ss_hot) | | met |
-| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | 8.429 to 8.576 mA | 8.422 mA (ff_cold sample 9) to 8.580 mA (ff_hot sample 19) | | met |
+| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | | 8.422 mA (ff_cold sample 9) to 8.580 mA (ff_hot sample 19) | | met |
 | power at code 31 | at most 20 mW | 9.89 mW | | | met |
 | power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 1.84 uA | | met |
 | gain of the whole circuit woken by the sequencer | at least 11 dB | 16.32 dB | 15.14 dB (ss_hot) | | met |
 | mu, 0.1 to 20 GHz, all 32 codes | at least 1 | 1.143 | 1.110 (ff_cold) | 1.111 (ff_cold) | met |
 | DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.8 deg | 85.3 deg (ff_hot) | | met |
+| model against transistors, S21 at 2.3 GHz, every code | at most 1 dB | 0.011 dB | 0.016 dB (ss_cold) | | met |
+| failed checks of the logic bench around the model | 0 | 0 of 1578 | | | met |
+| outputs unknown after reset, RTL and gate netlist | 0 | 0 | | | met |
+| routing violations of the sequencer | 0 | 0 | | | met |
+| setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 23.18 and 0.101 ns | | | met |
+| control range of the model (project row) | at least 20 dB | 24.70 dB | 21.55 dB (ff_hot) | | met |
 | vctrl at code 0 (project row) | at most 0.9 V | 0.747 V | 0.862 V (ss_hot) | | met |
 | vctrl at code 31 (project row) | at least 0.1 V | 0.342 V | 0.220 V (ff_hot) | | met |
 | stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.4e-4 | 3.2e-4 (ss_cold) | | met |
@@ -56,13 +64,29 @@ which carries no wire loads once drawn (`signoff sim signoff/semper_gain.toml sp
 | supply spread before trim, sigma over mean (reported) | | 2.29 % | 2.60 % (ss_cold) | | |
 | range at node A and in stage 2, at 2.3 GHz (reported) | | 10.23 and 14.47 dB | 9.13 and 12.42 dB (ff_hot) | | |
 
-At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench, CI; in
-that run a probe of M3's gate, a net the extracted core does not name, voided the bench after it
-printed these lines, so signoff recorded the two reported rows as not measured, and the probe has
-since been taken out),
-so the loaded stage does more of the work than the interstage detuning that the specification names
-as the main mechanism. The input 1 dB compression point at code 31 is -32.7 dBm at tt (iip3 bench,
-CI), set by the GCT leaking on the channel's negative swings, and IIP3 is -22.9 dBm.
+All four planted faults are caught in that run: the bias generator's power-down switch on the wrong
+polarity (gain -109 dB against 11 dB), the DAC feedback divider's upper unit drawn at a tenth of its
+length (the model's range falls to 9.4 dB at ff_hot against 20 dB), the sequencer's hold counter one
+cycle short (302 failed checks), and, in signoff/lna_core.toml, a VDD line drawn over a signal track
+(LVS).
+
+At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench), so the
+loaded stage does more of the work than the interstage detuning that the specification names as the
+main mechanism. The input 1 dB compression point at code 31 is -32.7 dBm at tt and IIP3 -22.9 dBm
+(iip3 bench, same run), set by the GCT leaking on the channel's negative swings.
+
+## The model and the logic bench
+
+model/semper_gain_model.sv composes the macro from block two-ports: the core with its coils as a
+four-port with the GCT off, the GCT channel's two-port against its gate voltage, and vctrl against
+code from the DAC. tools/model_bench.py runs those blocks at the corner it is given through
+signoff, writes the model's parameter file, runs the model in Icarus at every code and the whole
+circuit at every code, and prints the gap (`make model CORNER=tt`, about 3 minutes). Its parsing
+and the model's network maths have tests on a network with a known answer
+(tests/model_bench_tests.py). The logic bench (tools/logic_bench.sh, `make logic`) runs the
+sequencer and the model through a self-checking testbench and a reset test, on the RTL and on a
+Yosys netlist of the sequencer, with the tt parameter file in tests/cases/model_params_tt.txt,
+which `make model-params` regenerates.
 
 ## The drawn core
 
@@ -84,8 +108,8 @@ stands in signoff/pending.
 The flow bench takes rtl/lna_sequencer.sv through the kit's stock OpenROAD flow on a 100 um die
 (flow/config.mk, flow/lna_sequencer.sdc) and judges the routed netlist in OpenSTA, one corner at a
 time with its SPEF and propagated clocks. flow/run_flow.py runs the whole of it in about 75 s on two
-cores, and `make flow` calls it outside signoff. The figures below are from
-`signoff sim signoff/semper_gain.toml flow` on this tree, not yet from a CI run.
+cores, and `make flow` calls it outside signoff. The figures below are from the CI run of commit
+388820c, the same as `signoff sim signoff/semper_gain.toml flow` gave before it.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -147,7 +171,7 @@ not built.
 | flow/ | the sequencer's OpenROAD flow configuration, its SDC and the script that runs and judges it |
 | model/ | the real-number model of the macro |
 | tests/ | sequencer testbench, known-answer tests of the benches' measurements, the sweeps, the flow script, the model bench and the plots, planted faults |
-| doc/ | design review table, corner and crossing tables, notes on each design failure met |
+| doc/ | datasheet and its plots, design review table, corner and crossing tables, notes on each design failure met |
 
 ## Not met or not done
 
@@ -158,8 +182,6 @@ not built.
   (doc/notes/wake_hold_step_edge.md). Three attempts are recorded in signoff/pending.
 - At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under 10, and the
   dac_loop bench prints no figure there (doc/crossings.md).
-- The real-number model, the logic bench and two of the four planted faults (the model's and the
-  logic's) are not built.
 - The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
   3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
 - The specification's own LU.b and wide-metal script is not written, for the reason above.
@@ -168,7 +190,7 @@ not built.
   2.7 dB of S21 against 1 dB, the mismatch spread 2.60 % at ss_cold against 2.5 %, and the supply
   before trim 7.6 % under 8.5 mA at ss_cold.
 - The stretch row IIP3 misses.
-- CI takes about an hour on 8 cores against the specification's aim of 30 minutes, because the
+- CI takes 69 minutes on 8 cores against the specification's aim of 30 minutes, because the
   extracted core is simulated finger by finger (doc/notes/ci_time_extracted_core.md).
 
 Each of these stands in signoff/pending with its reason and best figure.
