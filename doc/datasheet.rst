@@ -6,7 +6,8 @@ devices. A 5-bit code sets the gain continuously over more than 20 dB. The code 
 whose output, vctrl, sets the channel resistance of a gain-control transistor (GCT) across the
 second stage. A wake-up sequencer brings the macro up at the lowest gain and ramps the code one
 step a clock cycle, so the stage that follows never sees a gain spike. The macro takes a 50 uA
-reference, trims its own supply current with four bits, and draws under 2 uA in power-down.
+reference and trims its own supply current with four bits. In power-down its transistors draw
+1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
 clean-clone run of ``bash .ci/run`` on commit 388820c (4141 s of wall time on 8 cores), in which
@@ -321,7 +322,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - 1522
      - model
 
-The model's NF reads 0.02 to 0.03 dB under the noise bench's at every corner. Its core noise comes
+The model's NF reads 0.02 to 0.04 dB under the noise bench's at every corner. Its core noise comes
 from a block run that holds vctrl with a source at 0 V in place of the DAC, and that difference was
 not traced further.
 
@@ -428,7 +429,7 @@ Not met
   DAC loop gain at code 31 falls under 10 and the loop bench gives no phase margin there
   (doc/crossings.md).
 - The sequencer's power-down estimate is above the plan's 3 uA share.
-- CI takes 69 minutes against an aim of 30, because the extracted core is simulated finger by
-  finger.
+- CI takes about an hour against an aim of 30 minutes (4141 s in the run of 388820c, 3458 s in the
+  run of ca6427c), because the extracted core is simulated finger by finger.
 
 Each stands in signoff/pending with its figures and reason.

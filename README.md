@@ -30,8 +30,10 @@ schematics. signoff's table calls every row of this configuration "on the schema
 of kind models; the run's lna_core netlist is Magic's extraction. Worst is the worst of the five
 corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of 30 mismatch samples at each. The
 schematic column is the same bench on the schematic of the core, which carries no wire loads once
-drawn (`signoff sim signoff/semper_gain.toml sparam codes noise --schematic`, every corner, on the
-same stage sizes). doc/datasheet.rst gives every figure at every corner, with the plots.
+drawn (`signoff sim signoff/semper_gain.toml sparam codes noise --schematic`, every corner, run on
+commit 1dfdbc3; no circuit or layout file has changed since, and codes and noise rerun that way on
+this tree gave the same worst S11 and NF, -10.66 dB and 3.70 dB at ss_hot). doc/datasheet.rst gives
+every figure at every corner, with the plots.
 
 | row | limit | tt | worst corner | schematic worst | status |
 |---|---|---|---|---|---|
@@ -190,7 +192,8 @@ not built.
   2.7 dB of S21 against 1 dB, the mismatch spread 2.60 % at ss_cold against 2.5 %, and the supply
   before trim 7.6 % under 8.5 mA at ss_cold.
 - The stretch row IIP3 misses.
-- CI takes 69 minutes on 8 cores against the specification's aim of 30 minutes, because the
+- CI takes about an hour on 8 cores (4141 s in the run of 388820c, 3458 s in the run of ca6427c)
+  against the specification's aim of 30 minutes, because the
   extracted core is simulated finger by finger (doc/notes/ci_time_extracted_core.md).
 
 Each of these stands in signoff/pending with its reason and best figure.
