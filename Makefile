@@ -19,7 +19,7 @@ include mk/flow.mk
 include mk/model.mk
 
 # whole LNA at typical over codes 0 to 31
-codes:
+codes: merged
 	@mkdir -p build
 	signoff sim $(CONFIG) codes --corner tt > build/codes.log 2>&1 || { cat build/codes.log; exit 1; }
 	@printf '%-5s %-9s %-12s %s\n' code vctrl_V s21_2g3_dB s11_worst_dB
@@ -29,7 +29,7 @@ codes:
 	@grep -E '^(range_db|least_step_db|s11_max_db|gain_min_code) =' build/signoff/semper_gain.sim.codes/spec/codes/tt/run.log
 
 # one bench at one corner
-sim: rtl
+sim: rtl merged
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -40,13 +40,13 @@ plots:
 	python3 tools/plots.py --spec $(SPEC) $(if $(RUN),--run "$(RUN)")
 
 # Both configurations run, and either one failing fails the target.
-signoff: rtl layout
+signoff: rtl merged
 	@status=0; signoff run signoff/lna_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-sweep test-logic test-flow test-model test-plots test-make signoff
+test: rtl test-rtl test-measures test-merge test-sweep test-logic test-flow test-model test-plots test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \

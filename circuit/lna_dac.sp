@@ -201,6 +201,10 @@ xrrep idac_rep vctrl vss rsil w=2u l=2u
 * under the GCT's threshold at tt, so code 31 leaves the GCT nearly off at every corner
 xreplica vctrl vctrl out vss sg13_lv_nmos w=128u l=0.13u ng=64
 xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filter to VDD in power-down
-xcvctrl vctrl vss cparasitic c=10f
+* 10 pF on vctrl: with the replica's 1/gm (about 9 kohm) a pole near 85 ns, slower than the
+* amplifier's and the bias feeds' last settling from below, so after a wake vctrl comes down
+* to its code-0 level from above and is still falling at the end of the hold. vctrl is
+* outside the amplifier's loop, so the loop keeps its margin. 4 pF (34 ns) was too fast.
+xcvctrl vctrl vss cap_cmim w=81.6u l=81.6u
 
 .ends lna_dac

@@ -2,10 +2,10 @@
 
 .PHONY: model model-params
 
-model:
+model: merged
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # tests/cases/model_params_tt.txt is generated: the model bench's parameter file at tt, copied
-model-params:
+model-params: merged
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/semper_gain.sim.model/spec/model/tt/model_params.txt tests/cases/model_params_tt.txt

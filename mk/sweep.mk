@@ -2,10 +2,10 @@
 
 .PHONY: corners crossings test-sweep
 
-corners: rtl
+corners: rtl merged
 	python3 tools/sweep.py corners
 
-crossings: rtl
+crossings: rtl merged
 	python3 tools/sweep.py crossings
 
 test-sweep:

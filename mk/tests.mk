@@ -1,6 +1,6 @@
 # Known-answer tests of the benches' measurement code
 
-.PHONY: test-measures test-flow test-model test-plots
+.PHONY: test-measures test-flow test-model test-plots test-merge
 
 test-measures:
 	python3 tests/bench_measures.py
@@ -15,3 +15,7 @@ test-model:
 # parsing and drawing of the datasheet plots, on made-up run logs
 test-plots:
 	python3 tests/plots_tests.py
+
+# merging of the extracted core's parallel fingers, with one ngspice check of m
+test-merge:
+	python3 tests/merge_fingers_tests.py

@@ -16,3 +16,5 @@ about 1.2 nA into vctrl, which over the replica's 4 uA accounts for the 11 uV th
 gate-source voltage gained. So the channel nodes' settling is most of what is left, and the
 supply a little. Any creep upward at the end of the hold reads as a negative margin, so the row
 needs vctrl still falling, or still, at that point. No fourth change was made.
+
+A fourth change, a pole of its own on vctrl, met both rows (note on the pole on vctrl).
