@@ -76,7 +76,9 @@ xrs2 tap2 xrs2_mid vss rsil w=0.5u l=30u
 xrs2p xrs2_mid tap1 vss rppd w=2u l=1.0u
 xrs1 tap1 xrs1_mid vss rsil w=0.5u l=30u
 xrs1p xrs1_mid tap0 vss rppd w=2u l=1.0u
-xrsbot tap0 string_leg vss rppd w=2u l=14.2u $ tap 0 near 22 mV, so the buffer output sits near 44 mV at code 31
+* tap 0 near 27 mV, so the buffer output sits at 50 to 63 mV at code 31, where its output stage
+* in triode still keeps the loop gain above 14 at ss with bcs passives, 1.08 V and 85 C
+xrsbot tap0 string_leg vss rppd w=2u l=17.9u
 xmsleg string_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the string in power-down
 xcstring idac_string vss cparasitic c=20f
 
@@ -172,7 +174,7 @@ xcload load vss cparasitic c=10f
 xcstage1 stage1 vss cparasitic c=10f
 
 * output stage
-* The output device runs in triode at code 31 (38 to 50 mV). At 0.2 um its threshold keeps
+* The output device runs in triode at code 31 (50 to 63 mV). At 0.2 um its threshold keeps
 * its gate within reach of the load mirror's drain at every corner, while the width
 * keeps it in weak inversion, where its gain in triode stays above 1.2.
 xoutput out stage1 vss vss sg13_lv_nmos w=24u l=0.2u ng=8

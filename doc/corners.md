@@ -2,7 +2,7 @@
 
 # Gain against code at every corner, with mismatch
 
-Each corner ran the codes bench (S21 at 2.3 GHz and S11 over the band at every code) once without mismatch and on 10 fixed-seed mismatch samples, every device of the kit drawn with its mismatch, so the bias mirrors, the DAC string and the GCT replica among them. Figures are from the schematic.
+Each corner ran the codes bench (S21 at 2.3 GHz and S11 over the band at every code) once without mismatch and on 10 fixed-seed mismatch samples, every device of the kit drawn with its mismatch, so the bias mirrors, the DAC string and the GCT replica among them. The RF core is its extracted netlist (Magic's, with identical parallel fingers merged) and the other blocks their schematics; signoff's lines say 'on the schematic' for every row of this configuration, which is of kind models.
 
 ## tt
 
@@ -10,27 +10,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner tt --out b
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 24.700 | 0.1725 | 30 to 31 | 0 | 16.599 | -11.667 | 0.340 to 0.739 |
-| sample 1 | 24.962 | 0.2022 | 30 to 31 | 0 | 16.726 | -11.682 | 0.342 to 0.744 |
-| sample 2 | 24.859 | 0.1711 | 30 to 31 | 0 | 16.813 | -11.679 | 0.340 to 0.742 |
-| sample 3 | 24.995 | 0.1650 | 30 to 31 | 0 | 16.399 | -11.631 | 0.338 to 0.749 |
-| sample 4 | 24.772 | 0.1879 | 30 to 31 | 0 | 15.964 | -11.384 | 0.346 to 0.748 |
-| sample 5 | 24.591 | 0.1816 | 30 to 31 | 0 | 16.287 | -11.464 | 0.341 to 0.735 |
-| sample 6 | 24.556 | 0.1594 | 30 to 31 | 0 | 17.234 | -11.614 | 0.335 to 0.728 |
-| sample 7 | 24.818 | 0.1754 | 30 to 31 | 0 | 16.526 | -11.644 | 0.338 to 0.739 |
-| sample 8 | 24.726 | 0.1608 | 30 to 31 | 0 | 17.183 | -11.908 | 0.340 to 0.738 |
-| sample 9 | 24.770 | 0.1600 | 30 to 31 | 0 | 16.281 | -11.428 | 0.338 to 0.743 |
-| sample 10 | 24.595 | 0.1480 | 30 to 31 | 0 | 16.347 | -11.432 | 0.336 to 0.737 |
+| nominal | 24.861 | 0.2235 | 30 to 31 | 0 | 16.463 | -11.672 | 0.351 to 0.749 |
+| sample 1 | 25.169 | 0.2229 | 30 to 31 | 0 | 16.566 | -11.496 | 0.350 to 0.755 |
+| sample 2 | 24.787 | 0.2438 | 30 to 31 | 0 | 16.004 | -11.651 | 0.354 to 0.749 |
+| sample 3 | 24.746 | 0.1997 | 30 to 31 | 0 | 16.613 | -11.683 | 0.345 to 0.739 |
+| sample 4 | 25.212 | 0.2583 | 30 to 31 | 0 | 16.180 | -11.595 | 0.354 to 0.766 |
+| sample 5 | 24.917 | 0.2151 | 30 to 31 | 0 | 16.439 | -11.698 | 0.349 to 0.751 |
+| sample 6 | 24.987 | 0.2262 | 30 to 31 | 0 | 16.725 | -11.739 | 0.350 to 0.749 |
+| sample 7 | 24.878 | 0.2398 | 30 to 31 | 0 | 16.276 | -11.710 | 0.353 to 0.748 |
+| sample 8 | 25.117 | 0.2497 | 30 to 31 | 0 | 16.543 | -11.539 | 0.352 to 0.754 |
+| sample 9 | 25.335 | 0.3109 | 30 to 31 | 0 | 16.855 | -11.692 | 0.357 to 0.766 |
+| sample 10 | 24.922 | 0.2432 | 30 to 31 | 0 | 16.315 | -11.868 | 0.353 to 0.754 |
 
 signoff's verdicts:
 
-- codes tt: range_db=24.7, least_step_db=0.17249, s11_max_db=-11.667, gain_min_code=0
-- codes tt mismatch: range_db=24.556..24.995(sigma 0.152), least_step_db=0.148..0.20218(sigma 0.016), s11_max_db=-11.908..-11.384(sigma 0.16), gain_min_code=0
-- row control_range, met on the schematic: 24.6996 dB (at least 20) at tt
-- row monotonic, met on the schematic: 0.172493 dB (at least 0) at tt
-- row s11, met on the schematic: -11.667 dB (at most -8) at tt
-- row sweep_range, met on the schematic: 24.5559 dB (at least 20) at tt sample 6; 10 values from 24.556 to 24.995
-- row sweep_monotonic, met on the schematic: 0.147996 dB (at least 0) at tt sample 10; 10 values from 0.148 to 0.20218
+- codes tt: range_db=24.861, least_step_db=0.22347, s11_max_db=-11.672, gain_min_code=0
+- codes tt mismatch: range_db=24.746..25.335(sigma 0.193), least_step_db=0.1997..0.31089(sigma 0.0302), s11_max_db=-11.868..-11.496(sigma 0.105), gain_min_code=0
+- row control_range, met on the schematic: 24.8607 dB (at least 20) at tt
+- row monotonic, met on the schematic: 0.223471 dB (at least 0) at tt
+- row s11, met on the schematic: -11.6721 dB (at most -8) at tt
+- row sweep_range, met on the schematic: 24.7463 dB (at least 20) at tt sample 3; 10 values from 24.746 to 25.335
+- row sweep_monotonic, met on the schematic: 0.199704 dB (at least 0) at tt sample 3; 10 values from 0.1997 to 0.31089
 
 ## ss_hot
 
@@ -38,27 +38,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ss_hot --o
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 26.259 | 0.2018 | 30 to 31 | 0 | 15.420 | -9.283 | 0.355 to 0.842 |
-| sample 1 | 26.420 | 0.2331 | 30 to 31 | 0 | 15.555 | -9.295 | 0.357 to 0.848 |
-| sample 2 | 26.422 | 0.1992 | 30 to 31 | 0 | 15.613 | -9.288 | 0.354 to 0.846 |
-| sample 3 | 26.330 | 0.1941 | 30 to 31 | 0 | 15.220 | -9.254 | 0.353 to 0.854 |
-| sample 4 | 26.159 | 0.2012 | 0 to 1 | 0 | 14.819 | -9.069 | 0.362 to 0.853 |
-| sample 5 | 26.189 | 0.2137 | 30 to 31 | 0 | 15.184 | -9.150 | 0.356 to 0.839 |
-| sample 6 | 26.384 | 0.1870 | 30 to 31 | 0 | 16.019 | -9.242 | 0.349 to 0.832 |
-| sample 7 | 26.297 | 0.1988 | 30 to 31 | 0 | 15.358 | -9.263 | 0.352 to 0.842 |
-| sample 8 | 26.416 | 0.1916 | 30 to 31 | 0 | 15.944 | -9.460 | 0.355 to 0.843 |
-| sample 9 | 26.306 | 0.1845 | 30 to 31 | 0 | 15.176 | -9.122 | 0.351 to 0.847 |
-| sample 10 | 26.189 | 0.1729 | 30 to 31 | 0 | 15.178 | -9.116 | 0.350 to 0.840 |
+| nominal | 26.274 | 0.2195 | 0 to 1 | 0 | 15.283 | -9.285 | 0.366 to 0.854 |
+| sample 1 | 26.538 | 0.2109 | 0 to 1 | 0 | 15.427 | -9.141 | 0.365 to 0.859 |
+| sample 2 | 26.055 | 0.1644 | 0 to 1 | 0 | 14.848 | -9.267 | 0.370 to 0.855 |
+| sample 3 | 26.304 | 0.2333 | 30 to 31 | 0 | 15.463 | -9.301 | 0.359 to 0.843 |
+| sample 4 | 26.362 | 0.1662 | 0 to 1 | 0 | 15.094 | -9.245 | 0.368 to 0.871 |
+| sample 5 | 26.248 | 0.2064 | 0 to 1 | 0 | 15.269 | -9.296 | 0.364 to 0.855 |
+| sample 6 | 26.422 | 0.2244 | 0 to 1 | 0 | 15.549 | -9.328 | 0.365 to 0.854 |
+| sample 7 | 26.197 | 0.1905 | 0 to 1 | 0 | 15.118 | -9.325 | 0.369 to 0.854 |
+| sample 8 | 26.486 | 0.2120 | 0 to 1 | 0 | 15.395 | -9.201 | 0.367 to 0.859 |
+| sample 9 | 26.557 | 0.1961 | 0 to 1 | 0 | 15.622 | -9.308 | 0.373 to 0.873 |
+| sample 10 | 26.186 | 0.1888 | 0 to 1 | 0 | 15.170 | -9.460 | 0.369 to 0.860 |
 
 signoff's verdicts:
 
-- codes ss_hot: range_db=26.259, least_step_db=0.2018, s11_max_db=-9.283, gain_min_code=0
-- codes ss_hot mismatch: range_db=26.159..26.422(sigma 0.102), least_step_db=0.17294..0.23308(sigma 0.0166), s11_max_db=-9.4597..-9.0688(sigma 0.115), gain_min_code=0
-- row control_range, met on the schematic: 26.2587 dB (at least 20) at ss_hot
-- row monotonic, met on the schematic: 0.201797 dB (at least 0) at ss_hot
-- row s11, met on the schematic: -9.28299 dB (at most -8) at ss_hot
-- row sweep_range, met on the schematic: 26.1591 dB (at least 20) at ss_hot sample 4; 10 values from 26.159 to 26.422
-- row sweep_monotonic, met on the schematic: 0.172935 dB (at least 0) at ss_hot sample 10; 10 values from 0.17294 to 0.23308
+- codes ss_hot: range_db=26.274, least_step_db=0.21953, s11_max_db=-9.2854, gain_min_code=0
+- codes ss_hot mismatch: range_db=26.055..26.557(sigma 0.167), least_step_db=0.1644..0.23331(sigma 0.0227), s11_max_db=-9.4604..-9.1414(sigma 0.0847), gain_min_code=0
+- row control_range, met on the schematic: 26.2744 dB (at least 20) at ss_hot
+- row monotonic, met on the schematic: 0.219527 dB (at least 0) at ss_hot
+- row s11, met on the schematic: -9.28537 dB (at most -8) at ss_hot
+- row sweep_range, met on the schematic: 26.0551 dB (at least 20) at ss_hot sample 2; 10 values from 26.055 to 26.557
+- row sweep_monotonic, met on the schematic: 0.164396 dB (at least 0) at ss_hot sample 2; 10 values from 0.1644 to 0.23331
 
 ## ss_cold
 
@@ -66,27 +66,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ss_cold --
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 27.027 | 0.2872 | 0 to 1 | 0 | 17.757 | -9.999 | 0.474 to 0.842 |
-| sample 1 | 27.103 | 0.2616 | 0 to 1 | 0 | 17.730 | -10.007 | 0.476 to 0.847 |
-| sample 2 | 27.235 | 0.2919 | 0 to 1 | 0 | 17.986 | -10.012 | 0.474 to 0.847 |
-| sample 3 | 27.223 | 0.2276 | 0 to 1 | 0 | 17.585 | -9.972 | 0.472 to 0.854 |
-| sample 4 | 26.877 | 0.2268 | 0 to 1 | 0 | 17.026 | -9.734 | 0.480 to 0.852 |
-| sample 5 | 26.864 | 0.2924 | 0 to 1 | 0 | 17.384 | -9.810 | 0.475 to 0.838 |
-| sample 6 | 27.104 | 0.3693 | 0 to 1 | 0 | 18.423 | -9.943 | 0.468 to 0.830 |
-| sample 7 | 27.055 | 0.2607 | 0 to 1 | 0 | 17.637 | -9.981 | 0.472 to 0.843 |
-| sample 8 | 27.200 | 0.3323 | 0 to 1 | 0 | 18.383 | -10.214 | 0.473 to 0.841 |
-| sample 9 | 27.142 | 0.2798 | 0 to 1 | 0 | 17.503 | -9.788 | 0.471 to 0.846 |
-| sample 10 | 27.025 | 0.2938 | 0 to 1 | 0 | 17.596 | -9.787 | 0.470 to 0.840 |
+| nominal | 26.844 | 0.2402 | 0 to 1 | 0 | 17.352 | -10.008 | 0.485 to 0.853 |
+| sample 1 | 27.164 | 0.2244 | 0 to 1 | 0 | 17.480 | -9.844 | 0.485 to 0.859 |
+| sample 2 | 26.457 | 0.1885 | 0 to 1 | 0 | 16.768 | -9.976 | 0.488 to 0.851 |
+| sample 3 | 26.913 | 0.2855 | 0 to 1 | 0 | 17.561 | -10.001 | 0.479 to 0.841 |
+| sample 4 | 26.857 | 0.1583 | 0 to 1 | 0 | 16.905 | -9.939 | 0.489 to 0.872 |
+| sample 5 | 26.913 | 0.2150 | 0 to 1 | 0 | 17.390 | -10.033 | 0.483 to 0.856 |
+| sample 6 | 26.966 | 0.2503 | 0 to 1 | 0 | 17.616 | -10.069 | 0.484 to 0.852 |
+| sample 7 | 26.684 | 0.2084 | 0 to 1 | 0 | 17.070 | -10.054 | 0.487 to 0.852 |
+| sample 8 | 26.981 | 0.2284 | 0 to 1 | 0 | 17.322 | -9.903 | 0.486 to 0.859 |
+| sample 9 | 26.905 | 0.2007 | 0 to 1 | 0 | 17.359 | -10.037 | 0.492 to 0.870 |
+| sample 10 | 26.734 | 0.1997 | 0 to 1 | 0 | 17.161 | -10.186 | 0.487 to 0.858 |
 
 signoff's verdicts:
 
-- codes ss_cold: range_db=27.027, least_step_db=0.28719, s11_max_db=-9.9991, gain_min_code=0
-- codes ss_cold mismatch: range_db=26.864..27.235(sigma 0.131), least_step_db=0.22684..0.36932(sigma 0.0439), s11_max_db=-10.214..-9.7337(sigma 0.146), gain_min_code=0
-- row control_range, met on the schematic: 27.0269 dB (at least 20) at ss_cold
-- row monotonic, met on the schematic: 0.287194 dB (at least 0) at ss_cold
-- row s11, met on the schematic: -9.99914 dB (at most -8) at ss_cold
-- row sweep_range, met on the schematic: 26.8645 dB (at least 20) at ss_cold sample 5; 10 values from 26.864 to 27.235
-- row sweep_monotonic, met on the schematic: 0.226839 dB (at least 0) at ss_cold sample 4; 10 values from 0.22684 to 0.36932
+- codes ss_cold: range_db=26.844, least_step_db=0.2402, s11_max_db=-10.008, gain_min_code=0
+- codes ss_cold mismatch: range_db=26.457..27.164(sigma 0.193), least_step_db=0.15827..0.28545(sigma 0.0348), s11_max_db=-10.186..-9.8438(sigma 0.0958), gain_min_code=0
+- row control_range, met on the schematic: 26.8442 dB (at least 20) at ss_cold
+- row monotonic, met on the schematic: 0.240204 dB (at least 0) at ss_cold
+- row s11, met on the schematic: -10.008 dB (at most -8) at ss_cold
+- row sweep_range, met on the schematic: 26.4566 dB (at least 20) at ss_cold sample 2; 10 values from 26.457 to 27.164
+- row sweep_monotonic, met on the schematic: 0.158272 dB (at least 0) at ss_cold sample 4; 10 values from 0.15827 to 0.28545
 
 ## ff_hot
 
@@ -94,27 +94,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ff_hot --o
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 21.550 | 0.1089 | 30 to 31 | 0 | 15.709 | -14.365 | 0.219 to 0.625 |
-| sample 1 | 21.898 | 0.1257 | 30 to 31 | 0 | 15.867 | -14.386 | 0.221 to 0.631 |
-| sample 2 | 21.679 | 0.1076 | 30 to 31 | 0 | 15.886 | -14.372 | 0.218 to 0.628 |
-| sample 3 | 21.920 | 0.1043 | 30 to 31 | 0 | 15.548 | -14.328 | 0.217 to 0.634 |
-| sample 4 | 21.735 | 0.1173 | 30 to 31 | 0 | 15.175 | -14.113 | 0.225 to 0.634 |
-| sample 5 | 21.464 | 0.1145 | 30 to 31 | 0 | 15.461 | -14.190 | 0.220 to 0.622 |
-| sample 6 | 21.321 | 0.1019 | 30 to 31 | 0 | 16.292 | -14.316 | 0.213 to 0.615 |
-| sample 7 | 21.702 | 0.1101 | 30 to 31 | 0 | 15.675 | -14.334 | 0.217 to 0.625 |
-| sample 8 | 21.527 | 0.1031 | 30 to 31 | 0 | 16.245 | -14.561 | 0.219 to 0.625 |
-| sample 9 | 21.619 | 0.1020 | 30 to 31 | 0 | 15.422 | -14.130 | 0.216 to 0.629 |
-| sample 10 | 21.414 | 0.0955 | 30 to 31 | 0 | 15.496 | -14.154 | 0.215 to 0.623 |
+| nominal | 21.825 | 0.1353 | 30 to 31 | 0 | 15.631 | -14.371 | 0.228 to 0.634 |
+| sample 1 | 22.145 | 0.1352 | 30 to 31 | 0 | 15.764 | -14.196 | 0.228 to 0.640 |
+| sample 2 | 21.960 | 0.1484 | 30 to 31 | 0 | 15.275 | -14.383 | 0.233 to 0.636 |
+| sample 3 | 21.643 | 0.1236 | 30 to 31 | 0 | 15.815 | -14.403 | 0.223 to 0.626 |
+| sample 4 | 22.350 | 0.1531 | 30 to 31 | 0 | 15.445 | -14.336 | 0.232 to 0.650 |
+| sample 5 | 21.873 | 0.1304 | 30 to 31 | 0 | 15.628 | -14.363 | 0.227 to 0.635 |
+| sample 6 | 21.981 | 0.1374 | 30 to 31 | 0 | 15.875 | -14.402 | 0.228 to 0.635 |
+| sample 7 | 21.928 | 0.1455 | 30 to 31 | 0 | 15.524 | -14.412 | 0.231 to 0.634 |
+| sample 8 | 22.122 | 0.1491 | 30 to 31 | 0 | 15.719 | -14.256 | 0.230 to 0.639 |
+| sample 9 | 22.447 | 0.1832 | 30 to 31 | 0 | 16.069 | -14.410 | 0.235 to 0.651 |
+| sample 10 | 21.990 | 0.1474 | 30 to 31 | 0 | 15.535 | -14.599 | 0.231 to 0.640 |
 
 signoff's verdicts:
 
-- codes ff_hot: range_db=21.55, least_step_db=0.10894, s11_max_db=-14.365, gain_min_code=0
-- codes ff_hot mismatch: range_db=21.321..21.92(sigma 0.198), least_step_db=0.095465..0.12574(sigma 0.00892), s11_max_db=-14.561..-14.113(sigma 0.141), gain_min_code=0
-- row control_range, met on the schematic: 21.5496 dB (at least 20) at ff_hot
-- row monotonic, met on the schematic: 0.108938 dB (at least 0) at ff_hot
-- row s11, met on the schematic: -14.3647 dB (at most -8) at ff_hot
-- row sweep_range, met on the schematic: 21.3211 dB (at least 20) at ff_hot sample 6; 10 values from 21.321 to 21.92
-- row sweep_monotonic, met on the schematic: 0.095465 dB (at least 0) at ff_hot sample 10; 10 values from 0.095465 to 0.12574
+- codes ff_hot: range_db=21.825, least_step_db=0.13528, s11_max_db=-14.371, gain_min_code=0
+- codes ff_hot mismatch: range_db=21.643..22.447(sigma 0.233), least_step_db=0.12359..0.18318(sigma 0.0163), s11_max_db=-14.599..-14.196(sigma 0.106), gain_min_code=0
+- row control_range, met on the schematic: 21.8247 dB (at least 20) at ff_hot
+- row monotonic, met on the schematic: 0.135283 dB (at least 0) at ff_hot
+- row s11, met on the schematic: -14.3711 dB (at most -8) at ff_hot
+- row sweep_range, met on the schematic: 21.6433 dB (at least 20) at ff_hot sample 3; 10 values from 21.643 to 22.447
+- row sweep_monotonic, met on the schematic: 0.123585 dB (at least 0) at ff_hot sample 3; 10 values from 0.12359 to 0.18318
 
 ## ff_cold
 
@@ -122,25 +122,25 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ff_cold --
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 21.820 | 0.1765 | 30 to 31 | 0 | 17.465 | -14.692 | 0.343 to 0.647 |
-| sample 1 | 22.214 | 0.2117 | 30 to 31 | 0 | 17.541 | -14.668 | 0.345 to 0.652 |
-| sample 2 | 22.012 | 0.1755 | 30 to 31 | 0 | 17.698 | -14.660 | 0.342 to 0.651 |
-| sample 3 | 22.323 | 0.1668 | 30 to 31 | 0 | 17.280 | -14.727 | 0.340 to 0.656 |
-| sample 4 | 22.020 | 0.1918 | 30 to 31 | 0 | 16.818 | -14.517 | 0.347 to 0.656 |
-| sample 5 | 21.660 | 0.1854 | 30 to 31 | 0 | 17.093 | -14.570 | 0.343 to 0.644 |
-| sample 6 | 21.453 | 0.1604 | 30 to 31 | 0 | 18.113 | -14.711 | 0.337 to 0.636 |
-| sample 7 | 22.022 | 0.1847 | 30 to 31 | 0 | 17.379 | -14.722 | 0.341 to 0.649 |
-| sample 8 | 21.694 | 0.1603 | 30 to 31 | 0 | 18.082 | -14.322 | 0.341 to 0.646 |
-| sample 9 | 21.908 | 0.1643 | 30 to 31 | 0 | 17.112 | -14.522 | 0.340 to 0.651 |
-| sample 10 | 21.641 | 0.1495 | 30 to 31 | 0 | 17.242 | -14.547 | 0.338 to 0.645 |
+| nominal | 22.124 | 0.2292 | 30 to 31 | 0 | 17.296 | -14.688 | 0.352 to 0.657 |
+| sample 1 | 22.507 | 0.2300 | 30 to 31 | 0 | 17.366 | -14.617 | 0.352 to 0.662 |
+| sample 2 | 22.095 | 0.2470 | 30 to 31 | 0 | 16.811 | -14.707 | 0.355 to 0.656 |
+| sample 3 | 21.844 | 0.2030 | 30 to 31 | 0 | 17.429 | -14.685 | 0.347 to 0.647 |
+| sample 4 | 22.852 | 0.2751 | 30 to 31 | 0 | 16.922 | -14.722 | 0.357 to 0.674 |
+| sample 5 | 22.296 | 0.2212 | 30 to 31 | 0 | 17.273 | -14.644 | 0.350 to 0.659 |
+| sample 6 | 22.200 | 0.2301 | 30 to 31 | 0 | 17.537 | -14.588 | 0.351 to 0.655 |
+| sample 7 | 22.187 | 0.2420 | 30 to 31 | 0 | 17.091 | -14.623 | 0.353 to 0.656 |
+| sample 8 | 22.451 | 0.2606 | 30 to 31 | 0 | 17.337 | -14.678 | 0.353 to 0.662 |
+| sample 9 | 22.863 | 0.3213 | 30 to 31 | 0 | 17.640 | -14.669 | 0.358 to 0.672 |
+| sample 10 | 22.347 | 0.2465 | 30 to 31 | 0 | 17.113 | -14.393 | 0.354 to 0.661 |
 
 signoff's verdicts:
 
-- codes ff_cold: range_db=21.82, least_step_db=0.1765, s11_max_db=-14.692, gain_min_code=0
-- codes ff_cold mismatch: range_db=21.453..22.323(sigma 0.276), least_step_db=0.14945..0.2117(sigma 0.0185), s11_max_db=-14.727..-14.322(sigma 0.127), gain_min_code=0
-- row control_range, met on the schematic: 21.8199 dB (at least 20) at ff_cold
-- row monotonic, met on the schematic: 0.176505 dB (at least 0) at ff_cold
-- row s11, met on the schematic: -14.6917 dB (at most -8) at ff_cold
-- row sweep_range, met on the schematic: 21.4533 dB (at least 20) at ff_cold sample 6; 10 values from 21.453 to 22.323
-- row sweep_monotonic, met on the schematic: 0.149453 dB (at least 0) at ff_cold sample 10; 10 values from 0.14945 to 0.2117
+- codes ff_cold: range_db=22.124, least_step_db=0.22919, s11_max_db=-14.688, gain_min_code=0
+- codes ff_cold mismatch: range_db=21.844..22.863(sigma 0.32), least_step_db=0.20297..0.32132(sigma 0.0328), s11_max_db=-14.722..-14.393(sigma 0.0939), gain_min_code=0
+- row control_range, met on the schematic: 22.1238 dB (at least 20) at ff_cold
+- row monotonic, met on the schematic: 0.229186 dB (at least 0) at ff_cold
+- row s11, met on the schematic: -14.6879 dB (at most -8) at ff_cold
+- row sweep_range, met on the schematic: 21.8441 dB (at least 20) at ff_cold sample 3; 10 values from 21.844 to 22.863
+- row sweep_monotonic, met on the schematic: 0.20297 dB (at least 0) at ff_cold sample 3; 10 values from 0.20297 to 0.32132
 

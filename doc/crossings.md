@@ -2,7 +2,7 @@
 
 # The blocks at the crossings of the specification's ranges
 
-Each crossing ran the shortest bench of each block once, on the schematic: codes, sparam and noise for the RF core inside the whole LNA, dac_loop for the DAC amplifier, trim at trim 8 and powerdown for the bias generator. The verdicts are signoff's own lines against the specification's limits, with no mismatch.
+Each crossing ran the shortest bench of each block once: codes, sparam and noise for the RF core inside the whole LNA, dac_loop for the DAC amplifier, trim at trim 8 and powerdown for the bias generator. The RF core is its extracted netlist (Magic's, with identical parallel fingers merged) and the other blocks their schematics; signoff's lines say 'on the schematic' for every row of this configuration, which is of kind models. The verdicts are signoff's own lines against the specification's limits, with no mismatch.
 
 | crossing | process | VDD V | temp C | passives | what it crosses |
 |---|---|---|---|---|---|
@@ -17,137 +17,137 @@ Each crossing ran the shortest bench of each block once, on the schematic: codes
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_typ_cold --out build/sweep/crossings/ss_typ_cold --samples 0 -j 1`
 
-- codes ss_typ_cold: range_db=24.866, least_step_db=0.31672, s11_max_db=-11.875, gain_min_code=0
-- sparam ss_typ_cold: s21_min_db=15.639, s22_max_db=-15.417, s11_code31_max_db=-11.875, mu_code0=1.1343, mu_code1=1.1343, mu_code2=1.1343, mu_code3=1.1343, mu_code4=1.1343, mu_code5=1.1343, mu_code6=1.1343, mu_code7=1.1343, mu_code8=1.1343, mu_code9=1.1343, mu_code10=1.1343, mu_code11=1.1343, mu_code12=1.1343, mu_code13=1.1343, mu_code14=1.1343, mu_code15=1.1343, mu_code16=1.1343, mu_code17=1.1343, mu_code18=1.1343, mu_code19=1.1343, mu_code20=1.1343, mu_code21=1.1343, mu_code22=1.1343, mu_code23=1.1343, mu_code24=1.1343, mu_code25=1.1343, mu_code26=1.1343 and 6 more
-- noise ss_typ_cold: nf_max_db=2.5943, nf_2g3_db=2.2078
-- dac_loop ss_typ_cold: loop_ugf_hz=6.4406e+06..8.5659e+06, loop_phase_deg=-88.02..-81.766, loop_bw_hz=6.0691e+06..8.0046e+06, pm_code0=91.981, pm_code15=94.233, pm_code31=98.234, phase_margin_deg=91.981, unity_gain_hz=8.292e+06, closed_loop_bw_hz=6.0691e+06, vctrl_code0_v=0.80737, vctrl_code15_v=0.64437, vctrl_code31_v=0.47169, lsb_mv=10.828, idd_dac_ua=36.301, idac_feed_ua=24.049
+- codes ss_typ_cold: range_db=24.897, least_step_db=0.34826, s11_max_db=-11.885, gain_min_code=0
+- sparam ss_typ_cold: s21_min_db=15.386, s22_max_db=-15.377, s11_code31_max_db=-11.885, mu_code0=1.1343, mu_code1=1.1343, mu_code2=1.1343, mu_code3=1.1343, mu_code4=1.1343, mu_code5=1.1343, mu_code6=1.1343, mu_code7=1.1343, mu_code8=1.1343, mu_code9=1.1343, mu_code10=1.1343, mu_code11=1.1343, mu_code12=1.1343, mu_code13=1.1343, mu_code14=1.1343, mu_code15=1.1343, mu_code16=1.1343, mu_code17=1.1343, mu_code18=1.1343, mu_code19=1.1343, mu_code20=1.1343, mu_code21=1.1343, mu_code22=1.1343, mu_code23=1.1343, mu_code24=1.1343, mu_code25=1.1343, mu_code26=1.1343 and 6 more
+- noise ss_typ_cold: nf_max_db=2.6158, nf_2g3_db=2.2267
+- dac_loop ss_typ_cold: loop_ugf_hz=5.8738e+06..6.8528e+06, loop_phase_deg=-89.409..-83.886, loop_bw_hz=5.5677e+06..6.6348e+06, pm_code0=90.591, pm_code15=92.925, pm_code31=96.114, phase_margin_deg=90.591, unity_gain_hz=6.6634e+06, closed_loop_bw_hz=5.5677e+06, vctrl_code0_v=0.81762, vctrl_code15_v=0.65466, vctrl_code31_v=0.48153, lsb_mv=10.842, idd_dac_ua=36.278, idac_feed_ua=24.047
 - trim ss_typ_cold: idd_ma=8.4673, idd_untrimmed_ma=7.866, trim_code=12
-- powerdown ss_typ_cold: idd_a=-4.399e-10, iref_a=2.924e-11, idd_ua=0.00046914, vdd_only_ua=0.0004399, iref_pin_ua=2.924e-05
-- row s21_max, met on the schematic: 15.6391 dB (at least 11) at ss_typ_cold
-- row control_range, met on the schematic: 24.8661 dB (at least 20) at ss_typ_cold
-- row monotonic, met on the schematic: 0.31672 dB (at least 0) at ss_typ_cold
-- row noise_figure, met on the schematic: 2.5943 dB (at most 5) at ss_typ_cold
-- row s11, met on the schematic: -11.8747 dB (at most -8) at ss_typ_cold
-- row powerdown_current, met on the schematic: 0.000469137 uA (at most 10) at ss_typ_cold
+- powerdown ss_typ_cold: idd_a=-4.3974e-10, iref_a=2.924e-11, idd_ua=0.00046898, vdd_only_ua=0.00043974, iref_pin_ua=2.924e-05
+- row s21_max, met on the schematic: 15.386 dB (at least 11) at ss_typ_cold
+- row control_range, met on the schematic: 24.8968 dB (at least 20) at ss_typ_cold
+- row monotonic, met on the schematic: 0.348263 dB (at least 0) at ss_typ_cold
+- row noise_figure, met on the schematic: 2.6158 dB (at most 5) at ss_typ_cold
+- row s11, met on the schematic: -11.885 dB (at most -8) at ss_typ_cold
+- row powerdown_current, met on the schematic: 0.000468983 uA (at most 10) at ss_typ_cold
 - row lna_stability, met on the schematic: 1.13429 (at least 1) at ss_typ_cold
-- row dac_stability, met on the schematic: 91.9805 deg (at least 60) at ss_typ_cold
-- row s22, met on the schematic: -15.4173 dB (at most -10) at ss_typ_cold
-- row vctrl_ceiling, met on the schematic: 0.807367 V (at most 0.9) at ss_typ_cold
-- row vctrl_floor, met on the schematic: 0.471686 V (at least 0.1) at ss_typ_cold
-- row sweep_supply, measured on the schematic: 7.86598 mA (no limit) at ss_typ_cold
+- row dac_stability, met on the schematic: 90.5907 deg (at least 60) at ss_typ_cold
+- row s22, met on the schematic: -15.3769 dB (at most -10) at ss_typ_cold
+- row vctrl_ceiling, met on the schematic: 0.817622 V (at most 0.9) at ss_typ_cold
+- row vctrl_floor, met on the schematic: 0.481531 V (at least 0.1) at ss_typ_cold
+- row sweep_supply, measured on the schematic: 7.86597 mA (no limit) at ss_typ_cold
 
 ## ff_typ_hot_low
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_typ_hot_low --out build/sweep/crossings/ff_typ_hot_low --samples 0 -j 1`
 
-- codes ff_typ_hot_low: range_db=24.107, least_step_db=0.14294, s11_max_db=-11.178, gain_min_code=0
-- sparam ff_typ_hot_low: s21_min_db=13.712, s22_max_db=-17.34, s11_code31_max_db=-11.178, mu_code0=1.1487, mu_code1=1.1487, mu_code2=1.1487, mu_code3=1.1487, mu_code4=1.1487, mu_code5=1.1487, mu_code6=1.1487, mu_code7=1.1487, mu_code8=1.1487, mu_code9=1.1487, mu_code10=1.1487, mu_code11=1.1487, mu_code12=1.1487, mu_code13=1.1487, mu_code14=1.1487, mu_code15=1.1487, mu_code16=1.1487, mu_code17=1.1487, mu_code18=1.1487, mu_code19=1.1487, mu_code20=1.1487, mu_code21=1.1487, mu_code22=1.1487, mu_code23=1.1487, mu_code24=1.1487, mu_code25=1.1487, mu_code26=1.1487 and 6 more
-- noise ff_typ_hot_low: nf_max_db=3.8468, nf_2g3_db=3.305
-- dac_loop ff_typ_hot_low: loop_ugf_hz=3.5712e+06..6.2284e+06, loop_phase_deg=-91.529..-83.583, loop_bw_hz=3.7775e+06..6.4095e+06, pm_code0=88.471, pm_code15=90.744, pm_code31=96.417, phase_margin_deg=88.471, unity_gain_hz=6.156e+06, closed_loop_bw_hz=3.7775e+06, vctrl_code0_v=0.68769, vctrl_code15_v=0.46439, vctrl_code31_v=0.22493, lsb_mv=14.928, idd_dac_ua=39.566, idac_feed_ua=24.585
-- trim ff_typ_hot_low: idd_ma=8.4901, idd_untrimmed_ma=8.3373, trim_code=9
+- codes ff_typ_hot_low: range_db=24.268, least_step_db=0.18036, s11_max_db=-11.182, gain_min_code=0
+- sparam ff_typ_hot_low: s21_min_db=13.627, s22_max_db=-17.322, s11_code31_max_db=-11.182, mu_code0=1.1487, mu_code1=1.1487, mu_code2=1.1487, mu_code3=1.1487, mu_code4=1.1487, mu_code5=1.1487, mu_code6=1.1487, mu_code7=1.1487, mu_code8=1.1487, mu_code9=1.1487, mu_code10=1.1487, mu_code11=1.1487, mu_code12=1.1487, mu_code13=1.1487, mu_code14=1.1487, mu_code15=1.1487, mu_code16=1.1487, mu_code17=1.1487, mu_code18=1.1487, mu_code19=1.1487, mu_code20=1.1487, mu_code21=1.1487, mu_code22=1.1487, mu_code23=1.1487, mu_code24=1.1487, mu_code25=1.1487, mu_code26=1.1487 and 6 more
+- noise ff_typ_hot_low: nf_max_db=3.8577, nf_2g3_db=3.3149
+- dac_loop ff_typ_hot_low: loop_ugf_hz=3.6808e+06..5.2357e+06, loop_phase_deg=-91.658..-85.594, loop_bw_hz=3.7958e+06..5.3604e+06, pm_code0=88.342, pm_code15=90.548, pm_code31=94.406, phase_margin_deg=88.342, unity_gain_hz=5.1486e+06, closed_loop_bw_hz=3.7958e+06, vctrl_code0_v=0.69848, vctrl_code15_v=0.47532, vctrl_code31_v=0.23538, lsb_mv=14.939, idd_dac_ua=39.547, idac_feed_ua=24.584
+- trim ff_typ_hot_low: idd_ma=8.4901, idd_untrimmed_ma=8.3372, trim_code=9
 - powerdown ff_typ_hot_low: idd_a=-1.3431e-06, iref_a=2.8969e-07, idd_ua=1.6328, vdd_only_ua=1.3431, iref_pin_ua=0.28969
-- row s21_max, met on the schematic: 13.7116 dB (at least 11) at ff_typ_hot_low
-- row control_range, met on the schematic: 24.1069 dB (at least 20) at ff_typ_hot_low
-- row monotonic, met on the schematic: 0.142943 dB (at least 0) at ff_typ_hot_low
-- row noise_figure, met on the schematic: 3.84678 dB (at most 5) at ff_typ_hot_low
-- row s11, met on the schematic: -11.1785 dB (at most -8) at ff_typ_hot_low
+- row s21_max, met on the schematic: 13.6275 dB (at least 11) at ff_typ_hot_low
+- row control_range, met on the schematic: 24.2676 dB (at least 20) at ff_typ_hot_low
+- row monotonic, met on the schematic: 0.180358 dB (at least 0) at ff_typ_hot_low
+- row noise_figure, met on the schematic: 3.85768 dB (at most 5) at ff_typ_hot_low
+- row s11, met on the schematic: -11.1821 dB (at most -8) at ff_typ_hot_low
 - row powerdown_current, met on the schematic: 1.63279 uA (at most 10) at ff_typ_hot_low
 - row lna_stability, met on the schematic: 1.1487 (at least 1) at ff_typ_hot_low
-- row dac_stability, met on the schematic: 88.4714 deg (at least 60) at ff_typ_hot_low
-- row s22, met on the schematic: -17.3397 dB (at most -10) at ff_typ_hot_low
-- row vctrl_ceiling, met on the schematic: 0.687689 V (at most 0.9) at ff_typ_hot_low
-- row vctrl_floor, met on the schematic: 0.224929 V (at least 0.1) at ff_typ_hot_low
-- row sweep_supply, measured on the schematic: 8.33726 mA (no limit) at ff_typ_hot_low
+- row dac_stability, met on the schematic: 88.3417 deg (at least 60) at ff_typ_hot_low
+- row s22, met on the schematic: -17.322 dB (at most -10) at ff_typ_hot_low
+- row vctrl_ceiling, met on the schematic: 0.698481 V (at most 0.9) at ff_typ_hot_low
+- row vctrl_floor, met on the schematic: 0.235384 V (at least 0.1) at ff_typ_hot_low
+- row sweep_supply, measured on the schematic: 8.33725 mA (no limit) at ff_typ_hot_low
 
 ## ss_bcs_hot
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_bcs_hot --out build/sweep/crossings/ss_bcs_hot --samples 0 -j 1`
 
-- codes ss_bcs_hot: range_db=21.313, least_step_db=0.10196, s11_max_db=-13.806, gain_min_code=0
-- sparam ss_bcs_hot: s21_min_db=12.432, s22_max_db=-16.495, s11_code31_max_db=-13.806, mu_code0=1.1248, mu_code1=1.1248, mu_code2=1.1248, mu_code3=1.1248, mu_code4=1.1248, mu_code5=1.1248, mu_code6=1.1248, mu_code7=1.1248, mu_code8=1.1248, mu_code9=1.1248, mu_code10=1.1248, mu_code11=1.1248, mu_code12=1.1248, mu_code13=1.1248, mu_code14=1.1248, mu_code15=1.1248, mu_code16=1.1248, mu_code17=1.1248, mu_code18=1.1248, mu_code19=1.1248, mu_code20=1.1248, mu_code21=1.1248, mu_code22=1.1248, mu_code23=1.1248, mu_code24=1.1248, mu_code25=1.1248, mu_code26=1.1248 and 6 more
-- noise ss_bcs_hot: nf_max_db=3.799, nf_2g3_db=3.3377
-- dac_loop ss_bcs_hot: loop_ugf_hz=3.8084e+06..6.2497e+06, loop_phase_deg=-95.208..-84.819, loop_bw_hz=4.3034e+06..6.9078e+06
+- codes ss_bcs_hot: range_db=21.579, least_step_db=0.12842, s11_max_db=-13.81, gain_min_code=0
+- sparam ss_bcs_hot: s21_min_db=12.368, s22_max_db=-16.485, s11_code31_max_db=-13.81, mu_code0=1.1248, mu_code1=1.1248, mu_code2=1.1248, mu_code3=1.1248, mu_code4=1.1248, mu_code5=1.1248, mu_code6=1.1248, mu_code7=1.1248, mu_code8=1.1248, mu_code9=1.1248, mu_code10=1.1248, mu_code11=1.1248, mu_code12=1.1248, mu_code13=1.1248, mu_code14=1.1248, mu_code15=1.1248, mu_code16=1.1248, mu_code17=1.1248, mu_code18=1.1248, mu_code19=1.1248, mu_code20=1.1248, mu_code21=1.1248, mu_code22=1.1248, mu_code23=1.1248, mu_code24=1.1248, mu_code25=1.1248, mu_code26=1.1248 and 6 more
+- noise ss_bcs_hot: nf_max_db=3.8087, nf_2g3_db=3.3466
+- dac_loop ss_bcs_hot: loop_ugf_hz=3.7951e+06..5.2408e+06, loop_phase_deg=-95.369..-87.505, loop_bw_hz=4.1512e+06..5.7389e+06, pm_code0=84.631, pm_code15=86.82, pm_code31=92.495, phase_margin_deg=84.631, unity_gain_hz=5.1664e+06, closed_loop_bw_hz=4.1512e+06, vctrl_code0_v=0.75519, vctrl_code15_v=0.56323, vctrl_code31_v=0.35911, lsb_mv=12.777, idd_dac_ua=36.967, idac_feed_ua=24.197
 - trim ss_bcs_hot: idd_ma=8.4749, idd_untrimmed_ma=7.8789, trim_code=12
 - powerdown ss_bcs_hot: idd_a=-5.9002e-08, iref_a=2.8705e-08, idd_ua=0.087707, vdd_only_ua=0.059002, iref_pin_ua=0.028705
-- row s21_max, met on the schematic: 12.432 dB (at least 11) at ss_bcs_hot
-- row control_range, met on the schematic: 21.313 dB (at least 20) at ss_bcs_hot
-- row monotonic, met on the schematic: 0.101962 dB (at least 0) at ss_bcs_hot
-- row noise_figure, met on the schematic: 3.79898 dB (at most 5) at ss_bcs_hot
-- row s11, met on the schematic: -13.8063 dB (at most -8) at ss_bcs_hot
-- row powerdown_current, met on the schematic: 0.0877074 uA (at most 10) at ss_bcs_hot
+- row s21_max, met on the schematic: 12.3685 dB (at least 11) at ss_bcs_hot
+- row control_range, met on the schematic: 21.5794 dB (at least 20) at ss_bcs_hot
+- row monotonic, met on the schematic: 0.128421 dB (at least 0) at ss_bcs_hot
+- row noise_figure, met on the schematic: 3.8087 dB (at most 5) at ss_bcs_hot
+- row s11, met on the schematic: -13.8103 dB (at most -8) at ss_bcs_hot
+- row powerdown_current, met on the schematic: 0.0877073 uA (at most 10) at ss_bcs_hot
 - row lna_stability, met on the schematic: 1.12484 (at least 1) at ss_bcs_hot
-- row s22, met on the schematic: -16.4951 dB (at most -10) at ss_bcs_hot
-- row sweep_supply, measured on the schematic: 7.87889 mA (no limit) at ss_bcs_hot
-- **failed:** row vctrl_ceiling: no verdict, because its bench printed no figure for it (failed)
-- **failed:** row vctrl_floor: no verdict, because its bench printed no figure for it (failed)
-- **failed:** row dac_stability: no verdict, because its bench printed no figure for it (failed)
+- row dac_stability, met on the schematic: 84.6309 deg (at least 60) at ss_bcs_hot
+- row s22, met on the schematic: -16.4852 dB (at most -10) at ss_bcs_hot
+- row vctrl_ceiling, met on the schematic: 0.755186 V (at most 0.9) at ss_bcs_hot
+- row vctrl_floor, met on the schematic: 0.359111 V (at least 0.1) at ss_bcs_hot
+- row sweep_supply, measured on the schematic: 7.87888 mA (no limit) at ss_bcs_hot
 
 ## ss_bcs_cold
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_bcs_cold --out build/sweep/crossings/ss_bcs_cold --samples 0 -j 1`
 
-- codes ss_bcs_cold: range_db=22.041, least_step_db=0.22002, s11_max_db=-14.652, gain_min_code=0
-- sparam ss_bcs_cold: s21_min_db=15.021, s22_max_db=-14.814, s11_code31_max_db=-14.652, mu_code0=1.11, mu_code1=1.11, mu_code2=1.11, mu_code3=1.11, mu_code4=1.11, mu_code5=1.11, mu_code6=1.11, mu_code7=1.11, mu_code8=1.11, mu_code9=1.11, mu_code10=1.11, mu_code11=1.11, mu_code12=1.11, mu_code13=1.11, mu_code14=1.11, mu_code15=1.11, mu_code16=1.11, mu_code17=1.11, mu_code18=1.11, mu_code19=1.11, mu_code20=1.11, mu_code21=1.11, mu_code22=1.11, mu_code23=1.11, mu_code24=1.11, mu_code25=1.11, mu_code26=1.11 and 6 more
-- noise ss_bcs_cold: nf_max_db=2.4575, nf_2g3_db=2.145
-- dac_loop ss_bcs_cold: loop_ugf_hz=6.528e+06..8.9413e+06, loop_phase_deg=-92.198..-85.133, loop_bw_hz=6.7146e+06..9.202e+06, pm_code0=87.802, pm_code15=89.955, pm_code31=94.867, phase_margin_deg=87.802, unity_gain_hz=8.7133e+06, closed_loop_bw_hz=6.7146e+06, vctrl_code0_v=0.76456, vctrl_code15_v=0.62031, vctrl_code31_v=0.46796, lsb_mv=9.5678, idd_dac_ua=36.39, idac_feed_ua=24.058
+- codes ss_bcs_cold: range_db=22.258, least_step_db=0.28767, s11_max_db=-14.664, gain_min_code=0
+- sparam ss_bcs_cold: s21_min_db=14.838, s22_max_db=-14.79, s11_code31_max_db=-14.664, mu_code0=1.11, mu_code1=1.11, mu_code2=1.11, mu_code3=1.11, mu_code4=1.11, mu_code5=1.11, mu_code6=1.11, mu_code7=1.11, mu_code8=1.11, mu_code9=1.11, mu_code10=1.11, mu_code11=1.11, mu_code12=1.11, mu_code13=1.11, mu_code14=1.11, mu_code15=1.11, mu_code16=1.11, mu_code17=1.11, mu_code18=1.11, mu_code19=1.11, mu_code20=1.11, mu_code21=1.11, mu_code22=1.11, mu_code23=1.11, mu_code24=1.11, mu_code25=1.11, mu_code26=1.11 and 6 more
+- noise ss_bcs_cold: nf_max_db=2.4743, nf_2g3_db=2.1598
+- dac_loop ss_bcs_cold: loop_ugf_hz=6.0719e+06..7.2849e+06, loop_phase_deg=-93.144..-87.207, loop_bw_hz=6.1996e+06..7.5989e+06, pm_code0=86.856, pm_code15=89.056, pm_code31=92.793, phase_margin_deg=86.856, unity_gain_hz=7.1078e+06, closed_loop_bw_hz=6.1996e+06, vctrl_code0_v=0.7738, vctrl_code15_v=0.62958, vctrl_code31_v=0.47673, lsb_mv=9.5832, idd_dac_ua=36.371, idac_feed_ua=24.056
 - trim ss_bcs_cold: idd_ma=8.4628, idd_untrimmed_ma=7.8606, trim_code=12
-- powerdown ss_bcs_cold: idd_a=-4.3986e-10, iref_a=2.924e-11, idd_ua=0.0004691, vdd_only_ua=0.00043986, iref_pin_ua=2.924e-05
-- row s21_max, met on the schematic: 15.0211 dB (at least 11) at ss_bcs_cold
-- row control_range, met on the schematic: 22.041 dB (at least 20) at ss_bcs_cold
-- row monotonic, met on the schematic: 0.220019 dB (at least 0) at ss_bcs_cold
-- row noise_figure, met on the schematic: 2.45752 dB (at most 5) at ss_bcs_cold
-- row s11, met on the schematic: -14.6517 dB (at most -8) at ss_bcs_cold
-- row powerdown_current, met on the schematic: 0.0004691 uA (at most 10) at ss_bcs_cold
+- powerdown ss_bcs_cold: idd_a=-4.3982e-10, iref_a=2.924e-11, idd_ua=0.00046906, vdd_only_ua=0.00043982, iref_pin_ua=2.924e-05
+- row s21_max, met on the schematic: 14.8379 dB (at least 11) at ss_bcs_cold
+- row control_range, met on the schematic: 22.2581 dB (at least 20) at ss_bcs_cold
+- row monotonic, met on the schematic: 0.287669 dB (at least 0) at ss_bcs_cold
+- row noise_figure, met on the schematic: 2.47426 dB (at most 5) at ss_bcs_cold
+- row s11, met on the schematic: -14.6644 dB (at most -8) at ss_bcs_cold
+- row powerdown_current, met on the schematic: 0.000469058 uA (at most 10) at ss_bcs_cold
 - row lna_stability, met on the schematic: 1.11003 (at least 1) at ss_bcs_cold
-- row dac_stability, met on the schematic: 87.8017 deg (at least 60) at ss_bcs_cold
-- row s22, met on the schematic: -14.8137 dB (at most -10) at ss_bcs_cold
-- row vctrl_ceiling, met on the schematic: 0.764564 V (at most 0.9) at ss_bcs_cold
-- row vctrl_floor, met on the schematic: 0.467962 V (at least 0.1) at ss_bcs_cold
-- row sweep_supply, measured on the schematic: 7.86061 mA (no limit) at ss_bcs_cold
+- row dac_stability, met on the schematic: 86.8556 deg (at least 60) at ss_bcs_cold
+- row s22, met on the schematic: -14.7895 dB (at most -10) at ss_bcs_cold
+- row vctrl_ceiling, met on the schematic: 0.773804 V (at most 0.9) at ss_bcs_cold
+- row vctrl_floor, met on the schematic: 0.476725 V (at least 0.1) at ss_bcs_cold
+- row sweep_supply, measured on the schematic: 7.86059 mA (no limit) at ss_bcs_cold
 
 ## ff_wcs_hot
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_wcs_hot --out build/sweep/crossings/ff_wcs_hot --samples 0 -j 1`
 
-- codes ff_wcs_hot: range_db=26.655, least_step_db=0.21269, s11_max_db=-9.7893, gain_min_code=0
-- sparam ff_wcs_hot: s21_min_db=15.505, s22_max_db=-18.563, s11_code31_max_db=-9.7893, mu_code0=1.1789, mu_code1=1.1789, mu_code2=1.1789, mu_code3=1.1789, mu_code4=1.1789, mu_code5=1.1789, mu_code6=1.1789, mu_code7=1.1789, mu_code8=1.1789, mu_code9=1.1789, mu_code10=1.1789, mu_code11=1.1789, mu_code12=1.1789, mu_code13=1.1789, mu_code14=1.1789, mu_code15=1.1789, mu_code16=1.1789, mu_code17=1.1789, mu_code18=1.1789, mu_code19=1.1789, mu_code20=1.1789, mu_code21=1.1789, mu_code22=1.1789, mu_code23=1.1789, mu_code24=1.1789, mu_code25=1.1789, mu_code26=1.1789 and 6 more
-- noise ff_wcs_hot: nf_max_db=3.8901, nf_2g3_db=3.2918
-- dac_loop ff_wcs_hot: loop_ugf_hz=3.6382e+06..6.2744e+06, loop_phase_deg=-86.914..-81.34, loop_bw_hz=3.5497e+06..5.8736e+06, pm_code0=93.086, pm_code15=95.311, pm_code31=98.66, phase_margin_deg=93.086, unity_gain_hz=6.1898e+06, closed_loop_bw_hz=3.5497e+06, vctrl_code0_v=0.75373, vctrl_code15_v=0.50089, vctrl_code31_v=0.22859, lsb_mv=16.94, idd_dac_ua=42.163, idac_feed_ua=24.887
+- codes ff_wcs_hot: range_db=26.709, least_step_db=0.27317, s11_max_db=-9.793, gain_min_code=0
+- sparam ff_wcs_hot: s21_min_db=15.386, s22_max_db=-18.528, s11_code31_max_db=-9.793, mu_code0=1.1789, mu_code1=1.1789, mu_code2=1.1789, mu_code3=1.1789, mu_code4=1.1789, mu_code5=1.1789, mu_code6=1.1789, mu_code7=1.1789, mu_code8=1.1789, mu_code9=1.1789, mu_code10=1.1789, mu_code11=1.1789, mu_code12=1.1789, mu_code13=1.1789, mu_code14=1.1789, mu_code15=1.1789, mu_code16=1.1789, mu_code17=1.1789, mu_code18=1.1789, mu_code19=1.1789, mu_code20=1.1789, mu_code21=1.1789, mu_code22=1.1789, mu_code23=1.1789, mu_code24=1.1789, mu_code25=1.1789, mu_code26=1.1789 and 6 more
+- noise ff_wcs_hot: nf_max_db=3.902, nf_2g3_db=3.3026
+- dac_loop ff_wcs_hot: loop_ugf_hz=3.752e+06..5.2227e+06, loop_phase_deg=-87.466..-82.824, loop_bw_hz=3.6005e+06..4.9422e+06, pm_code0=92.534, pm_code15=94.721, pm_code31=97.176, phase_margin_deg=92.534, unity_gain_hz=5.136e+06, closed_loop_bw_hz=3.6005e+06, vctrl_code0_v=0.76572, vctrl_code15_v=0.51304, vctrl_code31_v=0.24046, lsb_mv=16.944, idd_dac_ua=42.146, idac_feed_ua=24.886
 - trim ff_wcs_hot: idd_ma=8.4241, idd_untrimmed_ma=9.0551, trim_code=4
 - powerdown ff_wcs_hot: idd_a=-1.5212e-06, iref_a=3.1732e-07, idd_ua=1.8385, vdd_only_ua=1.5212, iref_pin_ua=0.31732
-- row s21_max, met on the schematic: 15.5046 dB (at least 11) at ff_wcs_hot
-- row control_range, met on the schematic: 26.6553 dB (at least 20) at ff_wcs_hot
-- row monotonic, met on the schematic: 0.212694 dB (at least 0) at ff_wcs_hot
-- row noise_figure, met on the schematic: 3.89011 dB (at most 5) at ff_wcs_hot
-- row s11, met on the schematic: -9.7893 dB (at most -8) at ff_wcs_hot
+- row s21_max, met on the schematic: 15.3862 dB (at least 11) at ff_wcs_hot
+- row control_range, met on the schematic: 26.7094 dB (at least 20) at ff_wcs_hot
+- row monotonic, met on the schematic: 0.273167 dB (at least 0) at ff_wcs_hot
+- row noise_figure, met on the schematic: 3.90197 dB (at most 5) at ff_wcs_hot
+- row s11, met on the schematic: -9.79304 dB (at most -8) at ff_wcs_hot
 - row powerdown_current, met on the schematic: 1.83853 uA (at most 10) at ff_wcs_hot
 - row lna_stability, met on the schematic: 1.1789 (at least 1) at ff_wcs_hot
-- row dac_stability, met on the schematic: 93.0857 deg (at least 60) at ff_wcs_hot
-- row s22, met on the schematic: -18.5631 dB (at most -10) at ff_wcs_hot
-- row vctrl_ceiling, met on the schematic: 0.753728 V (at most 0.9) at ff_wcs_hot
-- row vctrl_floor, met on the schematic: 0.228585 V (at least 0.1) at ff_wcs_hot
-- row sweep_supply, measured on the schematic: 9.05513 mA (no limit) at ff_wcs_hot
+- row dac_stability, met on the schematic: 92.5337 deg (at least 60) at ff_wcs_hot
+- row s22, met on the schematic: -18.5284 dB (at most -10) at ff_wcs_hot
+- row vctrl_ceiling, met on the schematic: 0.765722 V (at most 0.9) at ff_wcs_hot
+- row vctrl_floor, met on the schematic: 0.240462 V (at least 0.1) at ff_wcs_hot
+- row sweep_supply, measured on the schematic: 9.05512 mA (no limit) at ff_wcs_hot
 
 ## ff_wcs_cold
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_wcs_cold --out build/sweep/crossings/ff_wcs_cold --samples 0 -j 1`
 
-- codes ff_wcs_cold: range_db=27.186, least_step_db=0.35004, s11_max_db=-10.266, gain_min_code=0
-- sparam ff_wcs_cold: s21_min_db=17.136, s22_max_db=-16.572, s11_code31_max_db=-10.266, mu_code0=1.1612, mu_code1=1.1612, mu_code2=1.1612, mu_code3=1.1612, mu_code4=1.1612, mu_code5=1.1612, mu_code6=1.1612, mu_code7=1.1612, mu_code8=1.1612, mu_code9=1.1612, mu_code10=1.1612, mu_code11=1.1612, mu_code12=1.1612, mu_code13=1.1612, mu_code14=1.1612, mu_code15=1.1612, mu_code16=1.1612, mu_code17=1.1612, mu_code18=1.1612, mu_code19=1.1612, mu_code20=1.1612, mu_code21=1.1612, mu_code22=1.1612, mu_code23=1.1612, mu_code24=1.1612, mu_code25=1.1612, mu_code26=1.1612 and 6 more
-- noise ff_wcs_cold: nf_max_db=2.6577, nf_2g3_db=2.2207
-- dac_loop ff_wcs_cold: loop_ugf_hz=6.6762e+06..9.6581e+06, loop_phase_deg=-83.84..-78.123, loop_bw_hz=5.6559e+06..8.0253e+06, pm_code0=96.16, pm_code15=98.028, pm_code31=101.88, phase_margin_deg=96.16, unity_gain_hz=9.2869e+06, closed_loop_bw_hz=5.6559e+06, vctrl_code0_v=0.74247, vctrl_code15_v=0.55367, vctrl_code31_v=0.35174, lsb_mv=12.604, idd_dac_ua=42.962, idac_feed_ua=24.829
+- codes ff_wcs_cold: range_db=27.149, least_step_db=0.30885, s11_max_db=-10.275, gain_min_code=0
+- sparam ff_wcs_cold: s21_min_db=16.87, s22_max_db=-16.512, s11_code31_max_db=-10.275, mu_code0=1.1612, mu_code1=1.1612, mu_code2=1.1612, mu_code3=1.1612, mu_code4=1.1612, mu_code5=1.1612, mu_code6=1.1612, mu_code7=1.1612, mu_code8=1.1612, mu_code9=1.1612, mu_code10=1.1612, mu_code11=1.1612, mu_code12=1.1612, mu_code13=1.1612, mu_code14=1.1612, mu_code15=1.1612, mu_code16=1.1612, mu_code17=1.1612, mu_code18=1.1612, mu_code19=1.1612, mu_code20=1.1612, mu_code21=1.1612, mu_code22=1.1612, mu_code23=1.1612, mu_code24=1.1612, mu_code25=1.1612, mu_code26=1.1612 and 6 more
+- noise ff_wcs_cold: nf_max_db=2.6763, nf_2g3_db=2.237
+- dac_loop ff_wcs_cold: loop_ugf_hz=6.3966e+06..7.74e+06, loop_phase_deg=-84.267..-79.471, loop_bw_hz=5.4463e+06..6.6848e+06, pm_code0=95.734, pm_code15=97.85, pm_code31=100.53, phase_margin_deg=95.734, unity_gain_hz=7.508e+06, closed_loop_bw_hz=5.4463e+06, vctrl_code0_v=0.75417, vctrl_code15_v=0.56544, vctrl_code31_v=0.36334, lsb_mv=12.607, idd_dac_ua=42.941, idac_feed_ua=24.828
 - trim ff_wcs_cold: idd_ma=8.5674, idd_untrimmed_ma=8.5674, trim_code=8
 - powerdown ff_wcs_cold: idd_a=-2.1252e-08, iref_a=1.1903e-09, idd_ua=0.022443, vdd_only_ua=0.021252, iref_pin_ua=0.0011903
-- row s21_max, met on the schematic: 17.1364 dB (at least 11) at ff_wcs_cold
-- row control_range, met on the schematic: 27.186 dB (at least 20) at ff_wcs_cold
-- row monotonic, met on the schematic: 0.350043 dB (at least 0) at ff_wcs_cold
-- row noise_figure, met on the schematic: 2.6577 dB (at most 5) at ff_wcs_cold
-- row s11, met on the schematic: -10.2664 dB (at most -8) at ff_wcs_cold
-- row powerdown_current, met on the schematic: 0.0224427 uA (at most 10) at ff_wcs_cold
+- row s21_max, met on the schematic: 16.8699 dB (at least 11) at ff_wcs_cold
+- row control_range, met on the schematic: 27.1492 dB (at least 20) at ff_wcs_cold
+- row monotonic, met on the schematic: 0.308855 dB (at least 0) at ff_wcs_cold
+- row noise_figure, met on the schematic: 2.67628 dB (at most 5) at ff_wcs_cold
+- row s11, met on the schematic: -10.2749 dB (at most -8) at ff_wcs_cold
+- row powerdown_current, met on the schematic: 0.0224425 uA (at most 10) at ff_wcs_cold
 - row lna_stability, met on the schematic: 1.1612 (at least 1) at ff_wcs_cold
-- row dac_stability, met on the schematic: 96.1597 deg (at least 60) at ff_wcs_cold
-- row s22, met on the schematic: -16.5722 dB (at most -10) at ff_wcs_cold
-- row vctrl_ceiling, met on the schematic: 0.742468 V (at most 0.9) at ff_wcs_cold
-- row vctrl_floor, met on the schematic: 0.351744 V (at least 0.1) at ff_wcs_cold
-- row sweep_supply, measured on the schematic: 8.56737 mA (no limit) at ff_wcs_cold
+- row dac_stability, met on the schematic: 95.7335 deg (at least 60) at ff_wcs_cold
+- row s22, met on the schematic: -16.5118 dB (at most -10) at ff_wcs_cold
+- row vctrl_ceiling, met on the schematic: 0.75417 V (at most 0.9) at ff_wcs_cold
+- row vctrl_floor, met on the schematic: 0.363344 V (at least 0.1) at ff_wcs_cold
+- row sweep_supply, measured on the schematic: 8.56736 mA (no limit) at ff_wcs_cold
 

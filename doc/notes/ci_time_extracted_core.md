@@ -10,3 +10,24 @@ With the model bench (about 3 minutes a corner, most of it the transistor run at
 logic and flow benches and the model and logic faults, the clean-clone run of commit 388820c took
 4141 s: 3373 s for the whole-circuit rows and 638 s for the three whole-circuit faults, of which
 the bias fault's wake at tt is the longest.
+
+The fingers were the cost. Magic writes each finger as an instance of its own, and the 521 fingers
+of the core fall into 34 groups whose members have the same model, sizes, gate and bulk, and whose
+drain and source join the same two nets (a finger drawn the other way round, with its areas and
+perimeters swapped, belongs to the same group). Each group is one device in parallel, so
+tools/merge_fingers.py (`make merged`) writes it as one instance with m, and
+signoff/semper_gain.toml gives that netlist as lna_core's extracted one. signoff matches it against
+the schematic in every run (netgen: circuits match uniquely) and keeps Magic's capacitors as they
+are. The codes bench at tt gave the same S21 at every code to within 1e-5 dB (`signoff sim ... codes`,
+Magic's netlist against the merged one), and tests/merge_fingers_tests.py checks in ngspice that the
+kit's model with m carries exactly the current of the fingers one by one. One run at one corner took
+190 s for wake (10 to 15 minutes before) and 370 to 390 s for wake_tone (about 20 minutes before),
+and the clean-clone CI run of commit 09ef3e0 took 1220 s: 925 s for the whole-circuit rows and 152 s
+for the three whole-circuit faults, with both configurations at SIGNOFF PASS.
+
+Under mismatch each merged instance draws one threshold and mobility shift with its sigma divided by
+the square root of m, which is the spread of m independent fingers in parallel to first order, and
+one width and length shift for all its fingers, as the schematic's multi-finger device does.
+
+The bias fault now fails the power-down row (one corner, a short transient) in place of
+function_typical, whose wake run at tt was the longest single run of the fault phase.
