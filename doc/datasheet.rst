@@ -10,12 +10,14 @@ reference and trims its own supply current with four bits. In power-down its tra
 1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit 388820c (4141 s of wall time on 8 cores), in which
+clean-clone run of ``bash .ci/run`` on commit 81544de (1312 s of wall time on 8 cores), in which
 ``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
 Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
-schematics. signoff's own table labels every row of this configuration "on the schematic", since
-the configuration is of kind models. The run's lna_core netlist is Magic's extraction, and its
-notes name only the coils, the DAC and the bias generator as simulated without layout. Rows marked
+schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
+with m (tools/merge_fingers.py), and signoff matches that netlist against the schematic in the run.
+signoff's own table labels every row of this configuration "on the schematic", since the
+configuration is of kind models, and its notes name only the coils, the DAC and the bias generator
+as simulated without layout. Rows marked
 *model* are the real-number model's, with its parameters from block runs at the same corner.
 
 Pins
@@ -139,51 +141,51 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - source
    * - S21 at code 31, lowest over band (dB)
      - >= 11
-     - 15.00
-     - 13.62
-     - 16.04
-     - 14.32
-     - 16.08
+     - 14.89
+     - 13.51
+     - 15.70
+     - 14.25
+     - 15.94
      - extracted
    * - control range at 2.3 GHz (dB)
      - >= 20
-     - 24.70
-     - 26.26
-     - 27.03
-     - 21.55
+     - 24.86
+     - 26.27
+     - 26.84
      - 21.82
+     - 22.12
      - extracted
    * - least step, code k to k+1 (dB)
      - >= 0
-     - 0.172
-     - 0.202
-     - 0.287
-     - 0.109
-     - 0.177
+     - 0.223
+     - 0.220
+     - 0.240
+     - 0.135
+     - 0.229
      - extracted
    * - NF at code 31, highest over band (dB)
      - <= 5.0
-     - 3.22
-     - 4.18
-     - 2.77
-     - 3.49
-     - 2.34
+     - 3.23
+     - 4.20
+     - 2.80
+     - 3.50
+     - 2.36
      - extracted
    * - S11, every code, highest over band (dB)
      - <= -8
      - -11.67
-     - -9.28
-     - -10.00
-     - -14.36
+     - -9.29
+     - -10.01
+     - -14.37
      - -14.69
      - extracted
    * - S22 at code 31, highest over band (dB, stretch)
      - <= -10
-     - -16.78
-     - -17.95
-     - -15.95
-     - -16.69
-     - -15.15
+     - -16.75
+     - -17.92
+     - -15.88
+     - -16.68
+     - -15.13
      - extracted
    * - mu, 0.1 to 20 GHz, every code
      - >= 1
@@ -195,7 +197,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - ringing after an input kick, every code
      - <= 0.01
-     - 1.4e-4
+     - 1.3e-4
      - 1.3e-4
      - 3.2e-4
      - 6.2e-5
@@ -203,11 +205,11 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - gain woken by the sequencer to code 31 (dB)
      - >= 11
-     - 16.32
-     - 15.14
-     - 17.31
-     - 15.49
-     - 17.16
+     - 16.17
+     - 15.00
+     - 16.90
+     - 15.40
+     - 16.97
      - extracted
    * - drain current error 1 us after enable (%)
      - <= 1
@@ -215,15 +217,31 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - 0.135
      - 0.158
      - 0.003
-     - 0.004
+     - 0.005
      - extracted
    * - vctrl error 2 us after enable (LSB)
      - <= 1
-     - 0.0000
-     - 0.0001
-     - 0.0000
-     - 0.0000
-     - 0.0000
+     - 0.013
+     - 0.034
+     - 0.004
+     - 0.018
+     - 0.002
+     - extracted
+   * - vctrl against its code-0 level during the wake (mV)
+     - >= 0
+     - 0.001207
+     - 0.003166
+     - 0.000742
+     - 0.000683
+     - 0.000026
+     - extracted
+   * - output envelope during the wake over its code-0 level
+     - <= 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - extracted
    * - power at code 31 (mW)
      - <= 20 at tt
@@ -235,7 +253,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - supply after trim, 30 samples a corner (mA)
      - 8.075 to 8.925
-     - 8.422 to 8.580 over all 150 samples
+     - 8.408 to 8.578 over all 150 samples
      -
      -
      -
@@ -243,11 +261,11 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - spread before trim, sigma over mean (%)
      - reported
-     - 2.29
-     - 2.13
-     - 2.60
-     - 2.01
-     - 2.50
+     - 1.93
+     - 1.81
+     - 2.16
+     - 1.68
+     - 2.07
      - extracted
    * - power-down current, VDD and IREF pin (uA)
      - <= 10 at ff_hot
@@ -259,51 +277,51 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - vctrl at code 0 (V)
      - <= 0.9
-     - 0.747
-     - 0.862
-     - 0.850
-     - 0.633
-     - 0.654
+     - 0.757
+     - 0.873
+     - 0.861
+     - 0.643
+     - 0.663
      - schematic DAC
    * - vctrl at code 31 (V)
      - >= 0.1
-     - 0.342
-     - 0.358
-     - 0.475
-     - 0.220
-     - 0.344
+     - 0.352
+     - 0.369
+     - 0.486
+     - 0.230
+     - 0.353
      - schematic DAC
    * - DAC amplifier phase margin (deg)
      - >= 60
-     - 90.8
-     - 92.3
-     - 95.8
-     - 85.3
-     - 88.2
+     - 90.2
+     - 91.1
+     - 94.1
+     - 85.7
+     - 88.1
      - schematic DAC
    * - model against transistors, S21 at 2.3 GHz, every code (dB)
      - <= 1
      - 0.011
      - 0.011
-     - 0.016
+     - 0.015
      - 0.006
-     - 0.005
+     - 0.004
      - model
    * - control range (dB)
      - >= 20
-     - 24.70
-     - 26.26
-     - 27.02
-     - 21.55
+     - 24.86
+     - 26.27
+     - 26.83
      - 21.82
+     - 22.12
      - model
    * - NF at code 31, highest over band (dB)
      -
      - 3.20
      - 4.15
-     - 2.74
+     - 2.75
      - 3.47
-     - 2.32
+     - 2.33
      - model
    * - supply current at code 31 (mA)
      -
@@ -315,27 +333,27 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - model
    * - wake to vctrl within 1 LSB of code 31 (ns)
      -
-     - 1534
-     - 1548
-     - 1523
-     - 1543
-     - 1522
+     - 1682
+     - 1738
+     - 1644
+     - 1701
+     - 1622
      - model
 
-The model's NF reads 0.02 to 0.04 dB under the noise bench's at every corner. Its core noise comes
+The model's NF reads 0.03 to 0.05 dB under the noise bench's at every corner. Its core noise comes
 from a block run that holds vctrl with a source at 0 V in place of the DAC, and that difference was
 not traced further.
 
-IIP3 at code 31 is -22.9 dBm at tt (stretch limit -12 dBm, missed), and the input 1 dB compression
-point is -32.7 dBm (iip3 bench). The GCT conducts on each negative swing of its channel at code
+IIP3 at code 31 is -23.5 dBm at tt (stretch limit -12 dBm, missed), and the input 1 dB compression
+point is -33.0 dBm (iip3 bench). The GCT conducts on each negative swing of its channel at code
 31, which sets both (doc/notes/gct_code31_compression.md).
 
 Gain against code
 -----------------
 
 The gain falls at every step down to code 0 at every corner. Most of the range comes from stage 2
-and the buffer (12.4 to 16.0 dB at 2.3 GHz), the rest from the detuning of the interstage node
-(9.1 to 11.1 dB), as printed by the split bench.
+and the buffer (12.7 to 16.1 dB at 2.3 GHz), the rest from the detuning of the interstage node
+(9.1 to 10.8 dB), as printed by the split bench.
 
 .. image:: gain_vs_code.png
 
@@ -352,12 +370,13 @@ Wake-up
 
 When enable rises the synchroniser releases pd on the third clock edge. The stage currents settle
 to 1 % within 1 us (the model's bias time constants are 190 to 340 ns), vctrl falls from VDD to
-its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle. vctrl is within
-1 LSB of code 31 about 1.53 us after enable in the model, and 2 us after enable in the wake bench
-the error is under 0.001 LSB at every corner. The output envelope stays at or under its code-0
-level during the hold to within 0.008 % (1.00008 at ff_hot, the only corner over 1), and vctrl dips
-at most 0.019 mV under its code-0 level (ff_cold) while the stages wake. Both misses are listed
-below.
+its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle. vctrl carries a
+10 pF capacitor, which with the DAC replica's 1/gm makes a pole of about 85 ns (the model's DAC
+time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
+falling when the hold ends, and the ramp reaches the output smoothed. vctrl is within 1 LSB of
+code 31 1.62 to 1.74 us after enable in the model, and 2 us after enable in the wake bench the
+error is at most 0.034 LSB. During the hold the output envelope never passes its code-0 level and
+vctrl never falls under it, at every corner.
 
 .. image:: wake.png
 
@@ -421,15 +440,7 @@ code-0 gain before the ramp starts.
 Not met
 -------
 
-- vctrl dips up to 0.019 mV (ff_cold) under its code-0 level while the stages wake, and the output
-  envelope reaches 1.00008 of its code-0 level at ff_hot (project rows wake_hold and
-  wake_envelope). What is left is the GCT channel nodes and the supply settling into vctrl.
 - IIP3 misses its stretch limit, as above.
-- At ss transistors with fast passives, 1.08 V and 85 C, a crossing outside the five corners, the
-  DAC loop gain at code 31 falls under 10 and the loop bench gives no phase margin there
-  (doc/crossings.md).
 - The sequencer's power-down estimate is above the plan's 3 uA share.
-- CI takes about an hour against an aim of 30 minutes (4141 s in the run of 388820c, 3458 s in the
-  run of ca6427c), because the extracted core is simulated finger by finger.
 
 Each stands in signoff/pending with its figures and reason.

@@ -32,18 +32,20 @@ First review (R1 to R14)
        through code-31 gain before vctrl climbed.
      - vctrl and the GCT gate are pulled to VDD in power-down, and the divider's ground leg opens.
      - Project row wake_hold from the wake bench: the lowest vctrl while any stage carries more
-       than 10 % of its final current, up to the end of the hold, less the code-0 level. It misses
-       by a few uV (-0.019 mV worst, ff_cold, CI run of commit 388820c), because vctrl dips under
-       its code-0 level while the stages wake, so it is pending with three recorded attempts.
-       Rows function and wake_vctrl are met.
+       than 10 % of its final current, up to the end of the hold, less the code-0 level. It missed
+       by a few uV after three changes, because the DAC amplifier and the GCT channel nodes still
+       settled from below at the end of the hold. vctrl now has a 10 pF pole of its own (about
+       85 ns), so it comes down from above and is still falling when the hold ends: met at every
+       corner (0.000026 mV at ff_cold to 0.0032 mV at ss_hot, CI run of commit 81544de; note on
+       the pole on vctrl). Rows function and wake_vctrl are met.
    * - R3
      - high
      - Long-channel mirrors feeding minimum-length RF devices lose 30 % of current at ss_hot,
        because Vth falls with L in this kit.
      - Each RF bias diode is a replica of its device (same L and finger width), inside the stage's
        own subcircuit. Long mirrors copy diodes of their own L.
-     - Rows s21_max at ss_hot, supply_trimmed (met: 8.422 to 8.580 mA over 150 samples, CI run
-       of commit 388820c) and untrimmed_spread at every corner. M1's replica
+     - Rows s21_max at ss_hot, supply_trimmed (met: 8.408 to 8.578 mA over 150 samples, CI run
+       of commit 81544de) and untrimmed_spread at every corner. M1's replica
        also copies its cascode, for the same reason.
    * - R4
      - medium
@@ -72,10 +74,11 @@ First review (R1 to R14)
      - Trim searches 16 operating points in one run, and the two it reports (the chosen code and
        trim 8) are each checked by a short transient from them. iip3 runs at tt only, and no
        fault is aimed at trim.
-     - CI wall time, printed by .ci/run: 4141 s on this machine's 8 cores (clean-clone run of
-       commit 388820c) with every bench at every corner on the extracted core, 150 trim samples,
-       the model, logic and flow benches and the fault reruns, against the aim of 30 minutes
-       (note on CI time on the extracted core). Pending as ci_time.
+     - CI wall time, printed by .ci/run: 1312 s on this machine's 8 cores (clean-clone run of
+       commit 81544de) with every bench at every corner on the extracted core, 150 trim samples,
+       the model, logic and flow benches and the fault reruns, under the aim of 30 minutes. It
+       was 4141 s while the extracted core was simulated finger by finger (note on CI time on
+       the extracted core).
    * - R8
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.
@@ -179,16 +182,16 @@ with the shortest run that shows it.
        22 kohm, so M3 is up before M1, and the envelope rises to the code-0 level without
        passing it.
      - Project row wake_envelope (wake_tone bench, tone from before enable to the end of the
-       hold) at every corner. The logic bench also checks, around the real-number model, that
-       the gain never rises above its code-0 level from enable until the ramp starts (row
-       logic_bench).
+       hold) at every corner, met: the largest window is the last one of the hold at every
+       corner (CI). The logic bench also checks, around the real-number model, that the gain
+       never rises above its code-0 level from enable until the ramp starts (row logic_bench).
 
 Review of the first cut (R15 to R22)
 ------------------------------------
 
 The landed first cut was read as a designer reads it and checked with runs its own benches did
 not make. Its findings, in our words, with what was done and where it is covered now. Figures
-named CI are from the clean-clone ``bash .ci/run`` of commit 388820c on the extracted core; the tables
+named CI are from the clean-clone ``bash .ci/run`` of commit 81544de on the extracted core; the tables
 in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make crossings``.
 
 .. list-table::
@@ -212,7 +215,7 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        and mismatch sample (doc/corners.md), the split bench's two reported rows, which print the
        range at node A and in stage 2 at every corner, and the project rows vctrl_ceiling and
        vctrl_floor (met). The specification describes the mechanism as mainly detuning the
-       interstage match. The split gives stage 2 and the buffer 14.5 dB (59 %) of the range and
+       interstage match. The split gives stage 2 and the buffer 14.7 dB (59 %) of the range and
        node A 10.2 dB (41 %) at tt (CI), so the loaded stage carries the larger share.
    * - R16
      - high
@@ -223,8 +226,8 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        within 0.2 dB of the .ac gain and IM3 moves 2.7 to 3.3 dB per dB. With none, the run fails.
        Known-answer tests cover a cubic, a coil and a capacitor at the output (the worst tone and
        product picked in both orders), a squashed fundamental, a fifth-order term and fixed spurs.
-     - Stretch row iip3: -22.9 dBm at tt on the extracted core, from the pair at 15 and 21 dB below
-       the -32.7 dBm compression point, where IM3 moves 3.1 dB per dB (CI). The compression point
+     - Stretch row iip3: -23.5 dBm at tt on the extracted core, from the pair at 15 and 21 dB below
+       the -33.0 dBm compression point, where IM3 moves 3.1 dB per dB (CI). The compression point
        is set by the GCT leaking at code 31 (note on GCT compression at code 31), and the row
        misses, as it stands in signoff/pending.
    * - R17
@@ -235,18 +238,19 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
      - M3 is cascoded with a stacked replica, every bias mirror is a self-cascode, the IREF pin
        sits low enough for the bench's reference, the buffer sink is cascoded, and the trim is
        centred again (42-unit fixed leg, 84 to 114 %).
-     - Row supply_trimmed, 30 samples at every corner: every sample trims to 8.422 to 8.580 mA (CI,
-       met). The reported untrimmed_spread row gives 2.01 to 2.60 % sigma over mean, so ss_cold
-       is just over the plan's 2.5 %, and the supply before trim sits 7.6 % under 8.5 mA at
-       ss_cold and 6.5 % over at ff_hot.
+     - Row supply_trimmed, 30 samples at every corner: every sample trims to 8.408 to 8.578 mA (CI,
+       met). The reported untrimmed_spread row gives 1.68 to 2.16 % sigma over mean, within the
+       plan's 2.5 %, and the supply before trim sits 7.7 % under 8.5 mA at ss_cold and 6.5 % over
+       at ff_hot.
    * - R18
      - medium
      - With slow MOS and fast passives at 85 C and 1.08 V the range and S21 margins vanished.
      - ``make crossings`` runs each block's shortest bench at six crossings and commits its
        table, failures included.
-     - doc/crossings.md. Every RF row holds at every crossing on the extracted core. The DAC loop
-       at ss_bcs_hot has a loop gain under 10 at code 31, so dac_loop prints no figure there; it is
-       listed in signoff/pending.
+     - doc/crossings.md. Every row holds at every crossing, on the extracted core for the RF rows.
+       The DAC loop at ss_bcs_hot first had a loop gain of 9.5 at code 31, under the 10 that
+       dac_loop needs before it reads a margin. Tap 0 was raised, and the loop gain there is now
+       14.6 with 84.6 degrees of margin (note on the DAC output stage in triode).
    * - R19
      - high
      - Capping the branch at half of gm3 with a stage-2 gain near 3 leaves about 20 dB of range.

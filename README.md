@@ -23,58 +23,63 @@ of the whole circuit runs on its extracted netlist.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 388820c, 4141 s
-of wall time), where `signoff run signoff/semper_gain.toml` simulates the whole circuit with lna_core
-extracted by Magic from the drawn layout (capacitance only) and the DAC, bias generator and coils as
-schematics. signoff's table calls every row of this configuration "on the schematic", because it is
-of kind models; the run's lna_core netlist is Magic's extraction. Worst is the worst of the five
+The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 81544de, 1312 s
+of wall time on 8 cores, both configurations at SIGNOFF PASS). There `signoff run
+signoff/semper_gain.toml` simulates the whole circuit with lna_core as the netlist that Magic
+extracts from the drawn layout (capacitance only), each group of identical parallel fingers written
+as one instance with m (written by tools/merge_fingers.py, and matched by signoff against the
+schematic in the run), and the DAC, bias generator and coils as schematics. signoff's table calls every row of this
+configuration "on the schematic", because it is of kind models. Worst is the worst of the five
 corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of 30 mismatch samples at each. The
 schematic column is the same bench on the schematic of the core, which carries no wire loads once
 drawn (`signoff sim signoff/semper_gain.toml sparam codes noise --schematic`, every corner, run on
-commit 1dfdbc3; no circuit or layout file has changed since, and codes and noise rerun that way on
-this tree gave the same worst S11 and NF, -10.66 dB and 3.70 dB at ss_hot). doc/datasheet.rst gives
-every figure at every corner, with the plots.
+the same tree). doc/datasheet.rst gives every figure at every corner, with the plots.
 
 | row | limit | tt | worst corner | schematic worst | status |
 |---|---|---|---|---|---|
-| S21 at code 31, lowest over 2.1 to 2.5 GHz | at least 11 dB | 15.00 dB | 13.62 dB (ss_hot) | 16.35 dB (ss_hot) | met |
-| control range at 2.3 GHz | at least 20 dB | 24.70 dB | 21.55 dB (ff_hot) | 22.72 dB (ff_hot) | met |
-| least step of S21, code k to k+1 | at least 0 dB | 0.172 dB | 0.109 dB (ff_hot) | 0.135 dB (ff_hot) | met |
-| noise figure at code 31, highest over band, 290 K source | at most 5.0 dB | 3.22 dB | 4.18 dB (ss_hot) | 3.70 dB (ss_hot) | met |
-| S11 over band, every code | at most -8 dB | -11.67 dB | -9.28 dB (ss_hot) | -10.66 dB (ss_hot) | met |
+| S21 at code 31, lowest over 2.1 to 2.5 GHz | at least 11 dB | 14.89 dB | 13.51 dB (ss_hot) | 16.17 dB (ss_hot) | met |
+| control range at 2.3 GHz | at least 20 dB | 24.86 dB | 21.82 dB (ff_hot) | 23.00 dB (ff_hot) | met |
+| least step of S21, code k to k+1 | at least 0 dB | 0.223 dB | 0.135 dB (ff_hot) | 0.167 dB (ff_hot) | met |
+| noise figure at code 31, highest over band, 290 K source | at most 5.0 dB | 3.23 dB | 4.20 dB (ss_hot) | 3.71 dB (ss_hot) | met |
+| S11 over band, every code | at most -8 dB | -11.67 dB | -9.29 dB (ss_hot) | -10.67 dB (ss_hot) | met |
 | drain current error 1 us after enable, ramp running | at most 1 % | 0.022 % | 0.158 % (ss_cold) | | met |
-| vctrl error 2 us after enable | at most 1 LSB | 0.0000 LSB | 0.0001 LSB (ss_hot) | | met |
-| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | | 8.422 mA (ff_cold sample 9) to 8.580 mA (ff_hot sample 19) | | met |
+| vctrl error 2 us after enable | at most 1 LSB | 0.013 LSB | 0.034 LSB (ss_hot) | | met |
+| supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | | 8.408 mA (ff_cold sample 28) to 8.578 mA (ff_hot sample 24) | | met |
 | power at code 31 | at most 20 mW | 9.89 mW | | | met |
 | power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 1.84 uA | | met |
-| gain of the whole circuit woken by the sequencer | at least 11 dB | 16.32 dB | 15.14 dB (ss_hot) | | met |
+| gain of the whole circuit woken by the sequencer | at least 11 dB | 16.17 dB | 15.00 dB (ss_hot) | | met |
 | mu, 0.1 to 20 GHz, all 32 codes | at least 1 | 1.143 | 1.110 (ff_cold) | 1.111 (ff_cold) | met |
-| DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.8 deg | 85.3 deg (ff_hot) | | met |
-| model against transistors, S21 at 2.3 GHz, every code | at most 1 dB | 0.011 dB | 0.016 dB (ss_cold) | | met |
+| DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.2 deg | 85.7 deg (ff_hot) | | met |
+| model against transistors, S21 at 2.3 GHz, every code | at most 1 dB | 0.011 dB | 0.015 dB (ss_cold) | | met |
 | failed checks of the logic bench around the model | 0 | 0 of 1578 | | | met |
 | outputs unknown after reset, RTL and gate netlist | 0 | 0 | | | met |
 | routing violations of the sequencer | 0 | 0 | | | met |
 | setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 23.18 and 0.101 ns | | | met |
-| control range of the model (project row) | at least 20 dB | 24.70 dB | 21.55 dB (ff_hot) | | met |
-| vctrl at code 0 (project row) | at most 0.9 V | 0.747 V | 0.862 V (ss_hot) | | met |
-| vctrl at code 31 (project row) | at least 0.1 V | 0.342 V | 0.220 V (ff_hot) | | met |
-| stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.4e-4 | 3.2e-4 (ss_cold) | | met |
-| output envelope during the wake over its code-0 level (project row) | at most 1 | 1.0 | 1.00008 (ff_hot) | | missed, pending |
-| vctrl against its code-0 level during the wake (project row) | at least 0 mV | -0.0129 mV | -0.0190 mV (ff_cold) | | missed, pending |
-| IIP3 at code 31 (stretch) | at least -12 dBm | -22.9 dBm | | | missed |
-| S22 at code 31 (stretch) | at most -10 dB | -16.78 dB | -15.15 dB (ff_cold) | -16.17 dB (ff_cold) | met |
-| supply spread before trim, sigma over mean (reported) | | 2.29 % | 2.60 % (ss_cold) | | |
-| range at node A and in stage 2, at 2.3 GHz (reported) | | 10.23 and 14.47 dB | 9.13 and 12.42 dB (ff_hot) | | |
+| control range of the model (project row) | at least 20 dB | 24.86 dB | 21.82 dB (ff_hot) | | met |
+| vctrl at code 0 (project row) | at most 0.9 V | 0.757 V | 0.873 V (ss_hot) | | met |
+| vctrl at code 31 (project row) | at least 0.1 V | 0.352 V | 0.230 V (ff_hot) | | met |
+| stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.3e-4 | 3.2e-4 (ss_cold) | | met |
+| output envelope during the wake over its code-0 level (project row) | at most 1 | 1 | 1 (every corner) | | met |
+| vctrl against its code-0 level during the wake (project row) | at least 0 mV | 0.0012 mV | 0.000026 mV (ff_cold) | | met |
+| IIP3 at code 31 (stretch) | at least -12 dBm | -23.5 dBm | | | missed |
+| S22 at code 31 (stretch) | at most -10 dB | -16.75 dB | -15.13 dB (ff_cold) | -16.17 dB (ff_cold) | met |
+| supply spread before trim, sigma over mean (reported) | | 1.93 % | 2.16 % (ss_cold) | | |
+| range at node A and in stage 2, at 2.3 GHz (reported) | | 10.18 and 14.68 dB | 9.13 and 12.70 dB (ff_hot) | | |
+
+The wake rows are met because vctrl now has a pole of its own, 10 pF against the replica's 1/gm
+(about 85 ns), so after a wake it comes down to its code-0 level from above and is still falling when
+the hold ends. Their margins are a fraction of a uV by the rows' own definition: the hold ends at the
+lowest vctrl so far, and the envelope's last window is its largest (doc/notes/wake_hold_vctrl_pole.md).
 
 All four planted faults are caught in that run: the bias generator's power-down switch on the wrong
-polarity (gain -109 dB against 11 dB), the DAC feedback divider's upper unit drawn at a tenth of its
-length (the model's range falls to 9.4 dB at ff_hot against 20 dB), the sequencer's hold counter one
-cycle short (302 failed checks), and, in signoff/lna_core.toml, a VDD line drawn over a signal track
-(LVS).
+polarity (10164 uA in power-down at ff_hot against 10 uA), the DAC feedback divider's upper unit
+drawn at a tenth of its length (the model's range falls to 9.84 dB at ff_hot against 20 dB), the
+sequencer's hold counter one cycle short (302 failed checks), and, in signoff/lna_core.toml, a VDD
+line drawn over a signal track (LVS).
 
-At tt stage 2 and the buffer carry 14.47 dB of the range and node A 10.23 dB (split bench), so the
+At tt stage 2 and the buffer carry 14.68 dB of the range and node A 10.18 dB (split bench), so the
 loaded stage does more of the work than the interstage detuning that the specification names as the
-main mechanism. The input 1 dB compression point at code 31 is -32.7 dBm at tt and IIP3 -22.9 dBm
+main mechanism. The input 1 dB compression point at code 31 is -33.0 dBm at tt and IIP3 -23.5 dBm
 (iip3 bench, same run), set by the GCT leaking on the channel's negative swings.
 
 ## The model and the logic bench
@@ -111,7 +116,7 @@ The flow bench takes rtl/lna_sequencer.sv through the kit's stock OpenROAD flow 
 (flow/config.mk, flow/lna_sequencer.sdc) and judges the routed netlist in OpenSTA, one corner at a
 time with its SPEF and propagated clocks. flow/run_flow.py runs the whole of it in about 75 s on two
 cores, and `make flow` calls it outside signoff. The figures below are from the CI run of commit
-388820c, the same as `signoff sim signoff/semper_gain.toml flow` gave before it.
+81544de, the same as the run of 388820c gave.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -130,11 +135,10 @@ reports has its own tests (tests/flow_tests.py).
 
 `make corners` runs the codes bench at every corner on the extracted core, once without mismatch
 and on 10 fixed-seed mismatch samples, and writes doc/corners.md. Every run keeps its lowest gain at
-code 0 and a least step of 0.095 dB or more. `make crossings` runs each block's shortest bench at six
-crossings of the specification's ranges and writes doc/crossings.md. Every RF row holds at every
-crossing. At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under the
-bench's floor of 10, which stands in signoff/pending. Both tables are generated by tools/sweep.py,
-whose parsing has its own tests (tests/sweep_tests.py).
+code 0, a range of 21.64 dB or more and a least step of 0.124 dB or more. `make crossings` runs each
+block's shortest bench at six crossings of the specification's ranges and writes doc/crossings.md.
+Every row holds at every crossing. Both tables are generated by tools/sweep.py, whose parsing has its
+own tests (tests/sweep_tests.py).
 
 ## Setting up
 
@@ -147,7 +151,7 @@ everything that failed is on the pending list.
 
 ```
 bash .ci/run     # installs the packages it uses, builds, signs off and tests
-make test        # the tests: sequencer testbench, bench measurement tests, sweep, flow, model-bench and plot tests, make checks, signoff run
+make test        # the tests: sequencer testbench, bench measurement tests, finger merge, sweep, flow, model-bench and plot tests, make checks, signoff run
 ```
 
 `make codes` prints S21 at 2.3 GHz and the worst S11 over the band for each of the 32 codes at tt.
@@ -169,31 +173,21 @@ not built.
 | rtl/ | lna_sequencer.sv and its d_cosim wrapper |
 | bench/ | the ngspice benches and the sequencer harness for d_cosim |
 | signoff/ | semper_gain.toml and lna_core.toml, the locked limits files and the pending list |
-| tools/ | sweep.py (corner and crossing sweeps), model_bench.py (the model bench), logic_bench.sh (the logic bench) and plots.py (the datasheet plots) |
+| tools/ | sweep.py (corner and crossing sweeps), model_bench.py (the model bench), logic_bench.sh (the logic bench), plots.py (the datasheet plots) and merge_fingers.py (the extracted core with its parallel fingers merged) |
 | flow/ | the sequencer's OpenROAD flow configuration, its SDC and the script that runs and judges it |
 | model/ | the real-number model of the macro |
-| tests/ | sequencer testbench, known-answer tests of the benches' measurements, the sweeps, the flow script, the model bench and the plots, planted faults |
+| tests/ | sequencer testbench, known-answer tests of the benches' measurements, the sweeps, the flow script, the model bench, the plots and the finger merge, planted faults |
 | doc/ | datasheet and its plots, design review table, corner and crossing tables, notes on each design failure met |
 
 ## Not met or not done
 
-- The project rows wake_hold and wake_envelope miss by a hair: vctrl dips up to 0.019 mV (ff_cold)
-  under its code-0 level while the stages wake, and the output envelope reaches 1.00008 of its
-  code-0 level at ff_hot. Most of the old miss was the bench reading that level inside
-  the first code step; what is left is the GCT channel nodes and the supply settling into vctrl
-  (doc/notes/wake_hold_step_edge.md). Three attempts are recorded in signoff/pending.
-- At ss with fast passives, 1.08 V and 85 C the DAC loop gain at code 31 falls under 10, and the
-  dac_loop bench prints no figure there (doc/crossings.md).
 - The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
   3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
 - The specification's own LU.b and wide-metal script is not written, for the reason above.
-- Against the plan's targets (not the specification's limits): range 21.5 dB at ff_hot against 22 dB,
-  S11 -9.28 dB at ss_hot against -9.5 dB, S21 at tt 15.0 dB against 16 dB, extraction costing 2.5 to
-  2.7 dB of S21 against 1 dB, the mismatch spread 2.60 % at ss_cold against 2.5 %, and the supply
-  before trim 7.6 % under 8.5 mA at ss_cold.
+- Against the plan's targets (not the specification's limits): range 21.82 dB at ff_hot against
+  22 dB, S11 -9.29 dB at ss_hot against -9.5 dB, S21 at tt 14.89 dB against 16 dB, extraction costing
+  2.1 to 2.7 dB of S21 against 1 dB, and the supply before trim 7.7 % under 8.5 mA at ss_cold against
+  about 6 %.
 - The stretch row IIP3 misses.
-- CI takes about an hour on 8 cores (4141 s in the run of 388820c, 3458 s in the run of ca6427c)
-  against the specification's aim of 30 minutes, because the
-  extracted core is simulated finger by finger (doc/notes/ci_time_extracted_core.md).
 
 Each of these stands in signoff/pending with its reason and best figure.

@@ -34,5 +34,6 @@ Runs (`signoff sim signoff/semper_gain.toml wake`, one corner each):
 - extracted core, 10 pF: +0.00091 (tt), +0.00023 (ff_hot), +0.00017 mV (ff_cold).
 
 The margins are a fraction of a uV because the hold ends at the lowest vctrl; a falling vctrl
-gives a margin of zero or just over it, not a larger one. The whole run's figures are in the
-README.
+gives a margin of zero or just over it, not a larger one. In the clean-clone CI run of commit
+81544de (merged extracted core) wake_hold reads 0.000026 mV (ff_cold) to 0.0032 mV (ss_hot), and
+wake_envelope 1 at every corner.
