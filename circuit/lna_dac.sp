@@ -208,5 +208,6 @@ xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filte
 * to its code-0 level from above and is still falling at the end of the hold. vctrl is
 * outside the amplifier's loop, so the loop keeps its margin. 4 pF (34 ns) was too fast.
 xcvctrl vctrl vss cap_cmim w=81.6u l=81.6u
+xcvctrl_wire vctrl vss cparasitic c=10f
 
 .ends lna_dac

@@ -18,8 +18,9 @@ perimeters swapped, belongs to the same group). Each group is one device in para
 tools/merge_fingers.py (`make merged`) writes it as one instance with m, and
 signoff/semper_gain.toml gives that netlist as lna_core's extracted one. signoff matches it against
 the schematic in every run (netgen: circuits match uniquely) and keeps Magic's capacitors as they
-are. The codes bench at tt gave the same S21 at every code to within 1e-5 dB (`signoff sim ... codes`,
-Magic's netlist against the merged one), and tests/merge_fingers_tests.py checks in ngspice that the
+are. The codes bench at tt gave the same S21 and S11 at every code, to the six digits it prints, on
+Magic's netlist and on the merged one (`signoff sim ... codes --corner tt`, the same tree, with a copy
+of the configuration that leaves out the extracted key), and tests/merge_fingers_tests.py checks in ngspice that the
 kit's model with m carries exactly the current of the fingers one by one. One run at one corner took
 190 s for wake (10 to 15 minutes before) and 370 to 390 s for wake_tone (about 20 minutes before),
 and the clean-clone CI run of commit 09ef3e0 took 1220 s: 925 s for the whole-circuit rows and 152 s

@@ -8,9 +8,9 @@ At the crossing of ss transistors with bcs passives, 1.08 V and 85 C (make cross
 code 31 fell to 9.5, under the 10 that bench/dac_loop.sp needs before it reads a phase margin, so the
 bench printed no margin there. The bcs string sets tap 0 lower, and the output stage ran deeper in
 triode. Tap 0's resistor grew from 14.2 to 17.9 um, which lifts every tap by about 5 mV and vctrl by
-about 10 mV. The output now sits at 50 (ff_hot) to 63 mV (ss_cold) at code 31, and the loop gain at
+about 10 mV (0.862 to 0.873 V at code 0 at ss_hot). The output now sits at 50 (ff_hot) to 63 mV (ss_cold) at code 31, and the loop gain at
 code 31 is 14.6 at that crossing and 16.9 (ff_hot) to 42 (ss_cold) at the five corners, with phase
 margins of 85 to 94 degrees (`signoff sim ... dac_loop`, schematic DAC, a design copy of the bench
 that also printed the loop gain at 10 Hz and the output at code 31). vctrl at code 0 rose to 0.873 V
-at ss_hot, under the 0.9 V ceiling, and the range at ff_hot grew from 21.55 to 21.83 dB (codes bench,
-merged extracted core), because the GCT is a little more on at code 0 and still off at code 31.
+at ss_hot, under the 0.9 V ceiling, and the range at ff_hot grew from 21.55 dB (CI run of commit
+388820c) to 21.83 dB (codes bench at ff_hot, `signoff sim`, merged extracted core), because the GCT is a little more on at code 0 and still off at code 31.

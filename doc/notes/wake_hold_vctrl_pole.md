@@ -23,11 +23,13 @@ Fix: 10 pF (cap_cmim) on vctrl. With the replica's 1/gm of about 9 kohm it makes
 85 ns, slower than the tails above, so vctrl comes down from VDD after a wake and is still
 falling at the end of the hold, 0.12 mV over its settled level at ff_cold. The hold then ends at
 vctrl's lowest point so far, which is what the rows ask. vctrl is outside the amplifier's loop,
-so the loop is not loaded at its crossover: phase margin 85.75 deg at ff_hot (dac_loop bench,
-extracted core). A code step now settles in about 85 ns, which smooths the ramp, and vctrl is
-within 0.02 LSB of code 31 at 2 us.
+so the loop is not loaded at its crossover: phase margin 85.7 deg at ff_hot, the worst corner
+(dac_loop bench, which runs the DAC and bias generator as schematics, CI run of commit 81544de). A code step now
+settles in about 85 ns, which smooths the ramp, and vctrl is within 0.034 LSB of code 31 at 2 us
+at every corner (clean-clone CI run of commit 81544de).
 
-Runs (`signoff sim signoff/semper_gain.toml wake`, one corner each):
+Runs (`signoff sim signoff/semper_gain.toml wake`, one corner each, before tap 0 of the string was
+raised; the extracted runs on Magic's netlist as it comes, before the fingers were merged):
 - schematic, 4 pF: -0.0020 mV at ff_cold, still a miss, so the pole was too fast;
 - schematic, 10 pF: +0.00040 (tt), +0.00095 (ss_hot), +0.00095 (ss_cold), +0.000034 (ff_hot),
   +0.00012 mV (ff_cold);
