@@ -10,7 +10,7 @@ reference and trims its own supply current with four bits. In power-down its tra
 1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit 81544de (1312 s of wall time on 8 cores), in which
+clean-clone run of ``bash .ci/run`` on commit 3e098fb (1274 s of wall time on 8 cores), in which
 ``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
 Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
 schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
@@ -229,11 +229,11 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - vctrl against its code-0 level during the wake (mV)
      - >= 0
-     - 0.001207
-     - 0.003166
-     - 0.000742
-     - 0.000683
-     - 0.000026
+     - 0.001421
+     - 0.002263
+     - 0.000265
+     - 0.000722
+     - 0.000085
      - extracted
    * - output envelope during the wake over its code-0 level
      - <= 1
@@ -333,7 +333,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - model
    * - wake to vctrl within 1 LSB of code 31 (ns)
      -
-     - 1682
+     - 1683
      - 1738
      - 1644
      - 1701

@@ -36,7 +36,7 @@ First review (R1 to R14)
        by a few uV after three changes, because the DAC amplifier and the GCT channel nodes still
        settled from below at the end of the hold. vctrl now has a 10 pF pole of its own (about
        85 ns), so it comes down from above and is still falling when the hold ends: met at every
-       corner (0.000026 mV at ff_cold to 0.0032 mV at ss_hot, CI run of commit 81544de; note on
+       corner (0.000085 mV at ff_cold to 0.0023 mV at ss_hot, CI run of commit 3e098fb; note on
        the pole on vctrl). Rows function and wake_vctrl are met.
    * - R3
      - high
@@ -45,7 +45,7 @@ First review (R1 to R14)
      - Each RF bias diode is a replica of its device (same L and finger width), inside the stage's
        own subcircuit. Long mirrors copy diodes of their own L.
      - Rows s21_max at ss_hot, supply_trimmed (met: 8.408 to 8.578 mA over 150 samples, CI run
-       of commit 81544de) and untrimmed_spread at every corner. M1's replica
+       of commit 3e098fb) and untrimmed_spread at every corner. M1's replica
        also copies its cascode, for the same reason.
    * - R4
      - medium
@@ -74,8 +74,8 @@ First review (R1 to R14)
      - Trim searches 16 operating points in one run, and the two it reports (the chosen code and
        trim 8) are each checked by a short transient from them. iip3 runs at tt only, and no
        fault is aimed at trim.
-     - CI wall time, printed by .ci/run: 1312 s on this machine's 8 cores (clean-clone run of
-       commit 81544de) with every bench at every corner on the extracted core, 150 trim samples,
+     - CI wall time, printed by .ci/run: 1274 s on this machine's 8 cores (clean-clone run of
+       commit 3e098fb) with every bench at every corner on the extracted core, 150 trim samples,
        the model, logic and flow benches and the fault reruns, under the aim of 30 minutes. It
        was 4141 s while the extracted core was simulated finger by finger (note on CI time on
        the extracted core).
@@ -191,7 +191,7 @@ Review of the first cut (R15 to R22)
 
 The landed first cut was read as a designer reads it and checked with runs its own benches did
 not make. Its findings, in our words, with what was done and where it is covered now. Figures
-named CI are from the clean-clone ``bash .ci/run`` of commit 81544de on the extracted core; the tables
+named CI are from the clean-clone ``bash .ci/run`` of commit 3e098fb on the extracted core; the tables
 in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make crossings``.
 
 .. list-table::

@@ -23,7 +23,7 @@ of the whole circuit runs on its extracted netlist.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 81544de, 1312 s
+The figures come from `bash .ci/run` on a clean clone of this tree (the run of commit 3e098fb, 1274 s
 of wall time on 8 cores, both configurations at SIGNOFF PASS). There `signoff run
 signoff/semper_gain.toml` simulates the whole circuit with lna_core as the netlist that Magic
 extracts from the drawn layout (capacitance only), each group of identical parallel fingers written
@@ -33,7 +33,8 @@ configuration "on the schematic", because it is of kind models. Worst is the wor
 corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, for trim, of 30 mismatch samples at each. The
 schematic column is the same bench on the schematic of the core, which carries no wire loads once
 drawn (`signoff sim signoff/semper_gain.toml sparam codes noise --schematic`, every corner, run on
-the same tree). doc/datasheet.rst gives every figure at every corner, with the plots.
+commit 81544de, whose circuits differ from this tree only by a 10 fF wire load on vctrl).
+doc/datasheet.rst gives every figure at every corner, with the plots.
 
 | row | limit | tt | worst corner | schematic worst | status |
 |---|---|---|---|---|---|
@@ -60,7 +61,7 @@ the same tree). doc/datasheet.rst gives every figure at every corner, with the p
 | vctrl at code 31 (project row) | at least 0.1 V | 0.352 V | 0.230 V (ff_hot) | | met |
 | stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.3e-4 | 3.2e-4 (ss_cold) | | met |
 | output envelope during the wake over its code-0 level (project row) | at most 1 | 1 | 1 (every corner) | | met |
-| vctrl against its code-0 level during the wake (project row) | at least 0 mV | 0.0012 mV | 0.000026 mV (ff_cold) | | met |
+| vctrl against its code-0 level during the wake (project row) | at least 0 mV | 0.0014 mV | 0.000085 mV (ff_cold) | | met |
 | IIP3 at code 31 (stretch) | at least -12 dBm | -23.5 dBm | | | missed |
 | S22 at code 31 (stretch) | at most -10 dB | -16.75 dB | -15.13 dB (ff_cold) | -16.17 dB (ff_cold) | met |
 | supply spread before trim, sigma over mean (reported) | | 1.93 % | 2.16 % (ss_cold) | | |
@@ -116,7 +117,7 @@ The flow bench takes rtl/lna_sequencer.sv through the kit's stock OpenROAD flow 
 (flow/config.mk, flow/lna_sequencer.sdc) and judges the routed netlist in OpenSTA, one corner at a
 time with its SPEF and propagated clocks. flow/run_flow.py runs the whole of it in about 75 s on two
 cores, and `make flow` calls it outside signoff. The figures below are from the CI run of commit
-81544de, the same as the run of 388820c gave.
+3e098fb, the same as the run of 388820c gave.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|

@@ -25,7 +25,8 @@ kit's model with m carries exactly the current of the fingers one by one. One ru
 190 s for wake (10 to 15 minutes before) and 370 to 390 s for wake_tone (about 20 minutes before),
 and the clean-clone CI run of commit 09ef3e0 took 1220 s: 925 s for the whole-circuit rows and 152 s
 for the three whole-circuit faults, with both configurations at SIGNOFF PASS. The run of commit
-81544de, with the DAC's tap 0 raised, took 1312 s (971 s for the rows, 183 s for the faults).
+81544de, with the DAC's tap 0 raised, took 1312 s (971 s for the rows, 183 s for the faults), and
+that of 3e098fb 1274 s.
 
 Under mismatch each merged instance draws one threshold and mobility shift with its sigma divided by
 the square root of m, which is the spread of m independent fingers in parallel to first order, and

@@ -24,9 +24,9 @@ Fix: 10 pF (cap_cmim) on vctrl. With the replica's 1/gm of about 9 kohm it makes
 falling at the end of the hold, 0.12 mV over its settled level at ff_cold. The hold then ends at
 vctrl's lowest point so far, which is what the rows ask. vctrl is outside the amplifier's loop,
 so the loop is not loaded at its crossover: phase margin 85.7 deg at ff_hot, the worst corner
-(dac_loop bench, which runs the DAC and bias generator as schematics, CI run of commit 81544de). A code step now
+(dac_loop bench, which runs the DAC and bias generator as schematics, CI run of commit 3e098fb). A code step now
 settles in about 85 ns, which smooths the ramp, and vctrl is within 0.034 LSB of code 31 at 2 us
-at every corner (clean-clone CI run of commit 81544de).
+at every corner (clean-clone CI run of commit 3e098fb).
 
 Runs (`signoff sim signoff/semper_gain.toml wake`, one corner each, before tap 0 of the string was
 raised; the extracted runs on Magic's netlist as it comes, before the fingers were merged):
@@ -37,5 +37,5 @@ raised; the extracted runs on Magic's netlist as it comes, before the fingers we
 
 The margins are a fraction of a uV because the hold ends at the lowest vctrl; a falling vctrl
 gives a margin of zero or just over it, not a larger one. In the clean-clone CI run of commit
-81544de (merged extracted core) wake_hold reads 0.000026 mV (ff_cold) to 0.0032 mV (ss_hot), and
+3e098fb (merged extracted core) wake_hold reads 0.000085 mV (ff_cold) to 0.0023 mV (ss_hot), and
 wake_envelope 1 at every corner.
