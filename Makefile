@@ -1,6 +1,6 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake wake_tone trim powerdown dac_loop iip3 kick split compression bias_check bias_split sequencer_cosim model logic flow
+BENCHES := sparam codes noise wake wake_tone trim trim_one_supply powerdown dac_loop iip3 kick split compression bias_check bias_split cascode_op sequencer_cosim model logic flow package_sparam package_kick
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
@@ -17,6 +17,7 @@ include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/linearity.mk
 
 # whole LNA at typical over codes 0 to 31
 codes: merged
@@ -39,14 +40,15 @@ sim: rtl merged
 plots:
 	python3 tools/plots.py --spec $(SPEC) $(if $(RUN),--run "$(RUN)")
 
-# Both configurations run, and either one failing fails the target.
+# Every configuration runs, and any one failing fails the target.
 signoff: rtl merged
-	@status=0; signoff run signoff/lna_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	@status=0; for config in signoff/lna_core.toml signoff/lna_dac.toml signoff/lna_bias.toml $(CONFIG); do \
+		signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-merge test-sweep test-logic test-flow test-model test-plots test-make signoff
+test: rtl test-rtl test-measures test-merge test-sweep test-logic test-flow test-model test-plots test-linearity test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \

@@ -26,7 +26,7 @@ xt2_buffer t2 t2_source vdd 0 sg13g2_buf_1
 xt1_buffer t1 t1_source vdd 0 sg13g2_buf_1
 xt0_buffer t0 t0_source vdd 0 sg13g2_buf_1
 
-xdut iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp vdd_bias 0 lna_bias
+xdut iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp idac_low vcas vdd_bias 0 lna_bias
 
 * receiving replicas, as in the stages and the buffer
 * Each replica's source and body sit on a bench source that reads the line current
@@ -42,6 +42,10 @@ xload_ibuf ibuf_mid ibuf_gate ibuf_foot ibuf_foot sg13_lv_nmos w=4u l=0.5u ng=2
 vibuf ibuf_foot 0 0
 xload_amp idac_amp idac_amp amp_foot 0 sg13_lv_nmos w=2u l=1u ng=1
 vidac_amp amp_foot 0 0
+
+* code-31 level resistor and the cascodes' decoupling
+xload_low idac_low 0 0 rppd w=0.5u l=125u b=0
+xload_vcas vcas 0 cap_cmim w=51.6u l=51.6u
 
 * DAC string, about 13 kohm
 xstring1 idac_string string1 0 rppd w=1u l=6u

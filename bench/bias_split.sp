@@ -5,7 +5,7 @@ SEMPER-GAIN bias lines against their share of IREF, and stage currents against t
 .include codepins.inc
 .param trim=8 code=31
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 rsource rfin 0 50
 rload rfout 0 50
 

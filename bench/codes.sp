@@ -5,7 +5,7 @@ SEMPER-GAIN gain against code: S21 at 2.3 GHz and S11 over the band for codes 0 
 .include codepins.inc
 .param trim=8 code=0
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

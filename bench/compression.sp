@@ -6,7 +6,7 @@ SEMPER-GAIN single-tone compression at code 31 and 2.3 GHz, with the peak RF dra
 .param trim=8 code=31
 .param tone_dbm=-40
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * EMF amplitude for the available power into 50 ohm
 vtone tone 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))} 2.3e9)

@@ -11,7 +11,7 @@ xls src1 0 coil l=1.4n
 xld1 vdd d1 coil l=12n
 xld2 vdd d2 coil l=12n
 
-xdut gate src1 d1 d2 rfout vctrl ib1 ib3 ibuf pd vdd 0 lna_core
+xdut gate src1 d1 d2 rfout vctrl ib1 ib3 ibuf vcas pd vdd 0 lna_core
 
 * supply with its bond wire resistance
 vsupply vdd_pin 0 {vdd}
@@ -25,6 +25,11 @@ iib3 vdd ib3 {ib3_nom}
 rib3 vdd ib3 1meg
 iibuf vdd ibuf {ibuf_nom}
 ribuf vdd ibuf 1meg
+
+* cascode gate bias as lna_bias makes it: 40 uA into 7.5 kohm over a diode of one M1 finger
+iivcas vdd vcas 40u
+xvcas_drop vcas vcas_diode 0 rppd w=1u l=28.8u b=0
+xvcas_diode vcas_diode vcas_diode 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * control at the highest gain, power-down low
 vvctrl vctrl_pin 0 0.1

@@ -40,21 +40,23 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 vddbias vdd vdd_bias 0
-xbias iref pd t3 t2 t1 t0 ib1 ib3 ibuf string_feed rep_feed amp_feed vdd_bias 0 lna_bias
+xbias iref pd t3 t2 t1 t0 ib1 ib3 ibuf string_feed rep_feed amp_feed low_feed vcas vdd_bias 0 lna_bias
 
 * DAC feed lines, through ammeters
 vistring string_feed idac_string 0
 virep rep_feed idac_rep 0
 viamp amp_feed idac_amp 0
+vilow low_feed idac_low 0
 
-* stage bias lines end in their replica diodes
+* stage bias lines end in their replica diodes, vcas in the cascodes' decoupling
+xcvcas vcas 0 cap_cmim w=51.6u l=51.6u
 xload_ib1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xload_ib3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 * block under test
 vdddac vdd vdd_dac 0
-xdut b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd_dac 0 lna_dac
+xdut b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp idac_low vdd_dac 0 lna_dac
 
 * GCT gate filter in the gain stage: 20 kohm, 1 pF and 40 fF of wire
 xrfilter vctrl gct_gate 0 rppd w=0.5u l=39.1u

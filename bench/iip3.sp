@@ -9,7 +9,7 @@ SEMPER-GAIN input 1 dB compression point and two-tone IIP3 at code 31
 .param two_tone=1
 .param vtone={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * tones at 2.30 and 2.40 GHz: every product lies on the 100 MHz grid, so 10 ns of record holds whole periods
 vtone1 s1 0 dc 0 ac 1 sin(0 {vtone} 2.30e9)

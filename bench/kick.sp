@@ -5,7 +5,7 @@ SEMPER-GAIN kicked transient at every code: ringing inside stage 2 must die away
 .include codepins.inc
 .param trim=8 code=31
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * A 50 ps kick at the input reaches M3's gate through stage 1 and the interstage cap, so it
 * excites the loop that M3's tuned gate and drain close through Cgd and the GCT branch.

@@ -5,7 +5,7 @@ SEMPER-GAIN noise figure at code 31 over the band, referred to a 290 K source
 .include codepins.inc
 .param trim=8 code=31
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * Source and load resistors are noiseless: F is formed from the amplifier's own input-referred
 * noise over 4kT0R with T0 = 290 K, because the circuit runs at the corner's temperature.

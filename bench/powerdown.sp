@@ -4,7 +4,7 @@ SEMPER-GAIN power-down current: VDD plus the IREF pin, PD high
 .include fixture.inc
 .param trim=15 code=0
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -5,7 +5,7 @@ SEMPER-GAIN S-parameters at code 31 over the band, and mu at every code
 .include codepins.inc
 .param trim=8 code=31
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -5,7 +5,7 @@ SEMPER-GAIN gain split at 2.3 GHz: source EMF to node A and node A to RFOUT, cod
 .include codepins.inc
 .param trim=8 code=31
 
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * 50 ohm source and load, 1 V EMF
 vemf emf 0 dc 0 ac 1

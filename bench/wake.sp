@@ -8,7 +8,7 @@ SEMPER-GAIN wake-up with the sequencer in the loop, then a 2.3 GHz tone
 .param tone_dbm=-40
 .param t_tone=2.9u
 
-xdut rfin rfout iref pd b4 b3 b2 b1 b0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd b4 b3 b2 b1 b0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 vtone tone 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))} 2.3e9 {t_tone})
 rsource tone rfin 50

@@ -6,7 +6,7 @@ SEMPER-GAIN output envelope during the wake, with a 2.3 GHz tone applied through
 .param trim=8
 .param tone_dbm=-40
 
-xdut rfin rfout iref pd b4 b3 b2 b1 b0 trim3 trim2 trim1 trim0 vdd 0 semper_gain
+xdut rfin rfout iref pd b4 b3 b2 b1 b0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain
 
 * the tone starts before enable, so the output shows every gain the macro passes through
 vtone tone 0 dc 0 sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))} 2.3e9 50n)

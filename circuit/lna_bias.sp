@@ -1,5 +1,5 @@
 * Bias generator: IREF mirror with 4-bit trim
-.subckt lna_bias iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp vdd vss
+.subckt lna_bias iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp idac_low vcas vdd vss
 
 * power-down complement
 xinv pd_n pd vdd vss sg13g2_inv_1
@@ -76,11 +76,27 @@ xout_rep rep_mid dac_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xout_rep_top idac_rep dac_gate rep_mid vdd sg13_lv_pmos w=24u l=0.5u ng=2
 xout_amp amp_mid dac_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xout_amp_top idac_amp dac_gate amp_mid vdd sg13_lv_pmos w=60u l=0.5u ng=5
+xout_low low_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 2 uA for the DAC's code-31 level
+xout_low_top idac_low dac_gate low_mid vdd sg13_lv_pmos w=12u l=0.5u ng=1
+
+* cascode gate bias, one M1 VGS plus about 0.3 V
+* A diode at M1's current density under an rppd drop, so vcas follows M1's VGS over process
+* and temperature but not VDD. At ss_cold it sits within about 80 mV of 1.08 V, where the
+* plain feed leaves saturation and gives up a little current, which only lowers vcas.
+xvcas_feed vcas dac_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=20 $ 40 uA at tt
+xvcas_drop vcas vcas_diode vss rppd w=1u l=28.8u b=0 $ 7.5 kohm, 0.3 V at 40 uA
+xvcas_diode vcas_diode vcas_diode vcas_leg vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M1 finger
+* vcas sits at VDD in power-down, where the cascode gates sat in the first release, and comes
+* down to its level after a wake. Rising from 0 V instead, its 4 pF of decoupling took about
+* 100 ns to slew, the replica cascodes were off meanwhile, the stage gates ran high, and the
+* output passed 1.5 times its code-0 level. The leg opens so that no current flows meanwhile.
+xvcas_leg vcas_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * power-down pull-ups and clamps
 * idac_rep is vctrl itself and is left to the DAC, which pulls it to VDD.
 xtrim_off trim_gate pd_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xdac_off dac_gate pd_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xvcas_off vcas pd_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xclamp_ib1 ib1 pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xclamp_ib3 ib3 pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xclamp_ibuf ibuf pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
@@ -98,4 +114,6 @@ xwire_ibuf ibuf vss cparasitic c=80f
 xwire_string idac_string vss cparasitic c=30f
 xwire_rep idac_rep vss cparasitic c=30f
 xwire_amp idac_amp vss cparasitic c=30f
+xwire_low idac_low vss cparasitic c=30f
+xwire_vcas vcas vss cparasitic c=80f
 .ends lna_bias

@@ -1,5 +1,5 @@
 * Gain-control DAC: 32-tap string, switch tree, Miller buffer and GCT replica
-.subckt lna_dac b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd vss
+.subckt lna_dac b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp idac_low vdd vss
 
 * bit and power-down complements
 xinv4 b4_n b4 vdd vss sg13g2_inv_1
@@ -10,70 +10,74 @@ xinv0 b0_n b0 vdd vss sg13g2_inv_1
 xinvpd pd_n pd vdd vss sg13g2_inv_1
 
 * string, fed at the top (tap 31) by idac_string
-* About 550 ohm a segment: about 13 mV an LSB on vctrl at tt and code 0 near 0.75 V, which
+* 550 ohm a segment on average: 13 mV an LSB on vctrl at tt and code 0 near 0.75 V, which
 * keeps code 0 under 0.9 V at the ss corners, where the wcs rsil widens the span by 14 %.
 * Each segment is mostly rsil, whose +3100 ppm/K widens the span when hot, where the GCT
 * needs more overdrive. The short rppd piece trims that coefficient.
-xrs31 idac_string xrs31_mid vss rsil w=0.5u l=30u
-xrs31p xrs31_mid tap30 vss rppd w=2u l=1.0u
-xrs30 tap30 xrs30_mid vss rsil w=0.5u l=30u
-xrs30p xrs30_mid tap29 vss rppd w=2u l=1.0u
-xrs29 tap29 xrs29_mid vss rsil w=0.5u l=30u
-xrs29p xrs29_mid tap28 vss rppd w=2u l=1.0u
-xrs28 tap28 xrs28_mid vss rsil w=0.5u l=30u
-xrs28p xrs28_mid tap27 vss rppd w=2u l=1.0u
-xrs27 tap27 xrs27_mid vss rsil w=0.5u l=30u
-xrs27p xrs27_mid tap26 vss rppd w=2u l=1.0u
-xrs26 tap26 xrs26_mid vss rsil w=0.5u l=30u
-xrs26p xrs26_mid tap25 vss rppd w=2u l=1.0u
-xrs25 tap25 xrs25_mid vss rsil w=0.5u l=30u
-xrs25p xrs25_mid tap24 vss rppd w=2u l=1.0u
-xrs24 tap24 xrs24_mid vss rsil w=0.5u l=30u
-xrs24p xrs24_mid tap23 vss rppd w=2u l=1.0u
-xrs23 tap23 xrs23_mid vss rsil w=0.5u l=30u
-xrs23p xrs23_mid tap22 vss rppd w=2u l=1.0u
-xrs22 tap22 xrs22_mid vss rsil w=0.5u l=30u
-xrs22p xrs22_mid tap21 vss rppd w=2u l=1.0u
-xrs21 tap21 xrs21_mid vss rsil w=0.5u l=30u
-xrs21p xrs21_mid tap20 vss rppd w=2u l=1.0u
-xrs20 tap20 xrs20_mid vss rsil w=0.5u l=30u
-xrs20p xrs20_mid tap19 vss rppd w=2u l=1.0u
-xrs19 tap19 xrs19_mid vss rsil w=0.5u l=30u
-xrs19p xrs19_mid tap18 vss rppd w=2u l=1.0u
-xrs18 tap18 xrs18_mid vss rsil w=0.5u l=30u
-xrs18p xrs18_mid tap17 vss rppd w=2u l=1.0u
-xrs17 tap17 xrs17_mid vss rsil w=0.5u l=30u
-xrs17p xrs17_mid tap16 vss rppd w=2u l=1.0u
-xrs16 tap16 xrs16_mid vss rsil w=0.5u l=30u
-xrs16p xrs16_mid tap15 vss rppd w=2u l=1.0u
-xrs15 tap15 xrs15_mid vss rsil w=0.5u l=30u
-xrs15p xrs15_mid tap14 vss rppd w=2u l=1.0u
-xrs14 tap14 xrs14_mid vss rsil w=0.5u l=30u
-xrs14p xrs14_mid tap13 vss rppd w=2u l=1.0u
-xrs13 tap13 xrs13_mid vss rsil w=0.5u l=30u
-xrs13p xrs13_mid tap12 vss rppd w=2u l=1.0u
-xrs12 tap12 xrs12_mid vss rsil w=0.5u l=30u
-xrs12p xrs12_mid tap11 vss rppd w=2u l=1.0u
-xrs11 tap11 xrs11_mid vss rsil w=0.5u l=30u
-xrs11p xrs11_mid tap10 vss rppd w=2u l=1.0u
-xrs10 tap10 xrs10_mid vss rsil w=0.5u l=30u
-xrs10p xrs10_mid tap9 vss rppd w=2u l=1.0u
-xrs9 tap9 xrs9_mid vss rsil w=0.5u l=30u
-xrs9p xrs9_mid tap8 vss rppd w=2u l=1.0u
-xrs8 tap8 xrs8_mid vss rsil w=0.5u l=30u
-xrs8p xrs8_mid tap7 vss rppd w=2u l=1.0u
-xrs7 tap7 xrs7_mid vss rsil w=0.5u l=30u
-xrs7p xrs7_mid tap6 vss rppd w=2u l=1.0u
-xrs6 tap6 xrs6_mid vss rsil w=0.5u l=30u
-xrs6p xrs6_mid tap5 vss rppd w=2u l=1.0u
-xrs5 tap5 xrs5_mid vss rsil w=0.5u l=30u
-xrs5p xrs5_mid tap4 vss rppd w=2u l=1.0u
-xrs4 tap4 xrs4_mid vss rsil w=0.5u l=30u
-xrs4p xrs4_mid tap3 vss rppd w=2u l=1.0u
-xrs3 tap3 xrs3_mid vss rsil w=0.5u l=30u
-xrs3p xrs3_mid tap2 vss rppd w=2u l=1.0u
-xrs2 tap2 xrs2_mid vss rsil w=0.5u l=30u
-xrs2p xrs2_mid tap1 vss rppd w=2u l=1.0u
+* The segments are spaced for equal gain steps at tt (about 0.83 dB) from the gain against
+* vctrl of a uniform string: 0.7 of the average in the middle, where the GCT turns on, and up
+* to 2.2 times it at the two ends. Segment 1 and tap 0 serve code 31 only, which the low
+* level overrides, so they keep the uniform size.
+xrs31 idac_string xrs31_mid vss rsil w=0.5u l=63.07u
+xrs31p xrs31_mid tap30 vss rppd w=2u l=2.1u
+xrs30 tap30 xrs30_mid vss rsil w=0.5u l=49.21u
+xrs30p xrs30_mid tap29 vss rppd w=2u l=1.64u
+xrs29 tap29 xrs29_mid vss rsil w=0.5u l=41.93u
+xrs29p xrs29_mid tap28 vss rppd w=2u l=1.4u
+xrs28 tap28 xrs28_mid vss rsil w=0.5u l=36.89u
+xrs28p xrs28_mid tap27 vss rppd w=2u l=1.23u
+xrs27 tap27 xrs27_mid vss rsil w=0.5u l=33.7u
+xrs27p xrs27_mid tap26 vss rppd w=2u l=1.12u
+xrs26 tap26 xrs26_mid vss rsil w=0.5u l=31.28u
+xrs26p xrs26_mid tap25 vss rppd w=2u l=1.04u
+xrs25 tap25 xrs25_mid vss rsil w=0.5u l=29.4u
+xrs25p xrs25_mid tap24 vss rppd w=2u l=0.98u
+xrs24 tap24 xrs24_mid vss rsil w=0.5u l=27.9u
+xrs24p xrs24_mid tap23 vss rppd w=2u l=0.93u
+xrs23 tap23 xrs23_mid vss rsil w=0.5u l=26.69u
+xrs23p xrs23_mid tap22 vss rppd w=2u l=0.89u
+xrs22 tap22 xrs22_mid vss rsil w=0.5u l=25.68u
+xrs22p xrs22_mid tap21 vss rppd w=2u l=0.86u
+xrs21 tap21 xrs21_mid vss rsil w=0.5u l=24.83u
+xrs21p xrs21_mid tap20 vss rppd w=2u l=0.83u
+xrs20 tap20 xrs20_mid vss rsil w=0.5u l=23.92u
+xrs20p xrs20_mid tap19 vss rppd w=2u l=0.8u
+xrs19 tap19 xrs19_mid vss rsil w=0.5u l=23.31u
+xrs19p xrs19_mid tap18 vss rppd w=2u l=0.78u
+xrs18 tap18 xrs18_mid vss rsil w=0.5u l=22.79u
+xrs18p xrs18_mid tap17 vss rppd w=2u l=0.76u
+xrs17 tap17 xrs17_mid vss rsil w=0.5u l=22.35u
+xrs17p xrs17_mid tap16 vss rppd w=2u l=0.74u
+xrs16 tap16 xrs16_mid vss rsil w=0.5u l=21.85u
+xrs16p xrs16_mid tap15 vss rppd w=2u l=0.73u
+xrs15 tap15 xrs15_mid vss rsil w=0.5u l=21.53u
+xrs15p xrs15_mid tap14 vss rppd w=2u l=0.72u
+xrs14 tap14 xrs14_mid vss rsil w=0.5u l=21.33u
+xrs14p xrs14_mid tap13 vss rppd w=2u l=0.71u
+xrs13 tap13 xrs13_mid vss rsil w=0.5u l=21.16u
+xrs13p xrs13_mid tap12 vss rppd w=2u l=0.71u
+xrs12 tap12 xrs12_mid vss rsil w=0.5u l=21.12u
+xrs12p xrs12_mid tap11 vss rppd w=2u l=0.7u
+xrs11 tap11 xrs11_mid vss rsil w=0.5u l=21.24u
+xrs11p xrs11_mid tap10 vss rppd w=2u l=0.71u
+xrs10 tap10 xrs10_mid vss rsil w=0.5u l=21.42u
+xrs10p xrs10_mid tap9 vss rppd w=2u l=0.71u
+xrs9 tap9 xrs9_mid vss rsil w=0.5u l=21.99u
+xrs9p xrs9_mid tap8 vss rppd w=2u l=0.73u
+xrs8 tap8 xrs8_mid vss rsil w=0.5u l=22.85u
+xrs8p xrs8_mid tap7 vss rppd w=2u l=0.76u
+xrs7 tap7 xrs7_mid vss rsil w=0.5u l=24.0u
+xrs7p xrs7_mid tap6 vss rppd w=2u l=0.8u
+xrs6 tap6 xrs6_mid vss rsil w=0.5u l=25.8u
+xrs6p xrs6_mid tap5 vss rppd w=2u l=0.86u
+xrs5 tap5 xrs5_mid vss rsil w=0.5u l=28.8u
+xrs5p xrs5_mid tap4 vss rppd w=2u l=0.96u
+xrs4 tap4 xrs4_mid vss rsil w=0.5u l=34.08u
+xrs4p xrs4_mid tap3 vss rppd w=2u l=1.14u
+xrs3 tap3 xrs3_mid vss rsil w=0.5u l=43.49u
+xrs3p xrs3_mid tap2 vss rppd w=2u l=1.45u
+xrs2 tap2 xrs2_mid vss rsil w=0.5u l=67.27u
+xrs2p xrs2_mid tap1 vss rppd w=2u l=2.24u
 xrs1 tap1 xrs1_mid vss rsil w=0.5u l=30u
 xrs1p xrs1_mid tap0 vss rppd w=2u l=1.0u
 * tap 0 near 27 mV, so the buffer output sits at 50 to 63 mV at code 31, where its output stage
@@ -196,18 +200,33 @@ xcfb fb vss cparasitic c=10f
 * The loop-gain bench places its injection source across this resistor.
 xrloop fb inn vss rppd w=0.5u l=1u
 
-* GCT replica, which lifts vctrl above the buffer output by the GCT threshold
-* idac_rep and vctrl are one net. The stub joins the two pins.
-xrrep idac_rep vctrl vss rsil w=2u l=2u
+* GCT replica, which lifts the level above the buffer output by the GCT threshold
+xrrep idac_rep vlevel vss rsil w=2u l=2u $ the stub joins the replica's feed to vlevel
 * 64 fingers of the GCT's L and finger width: at 0.03 uA/um the replica sits about 0.11 V
 * under the GCT's threshold at tt, so code 31 leaves the GCT nearly off at every corner
-xreplica vctrl vctrl out vss sg13_lv_nmos w=128u l=0.13u ng=64
-xvctrl_off vctrl pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vctrl and the GCT filter to VDD in power-down
-* 10 pF on vctrl: with the replica's 1/gm (about 9 kohm) a pole near 85 ns, slower than the
+xreplica vlevel vlevel out vss sg13_lv_nmos w=128u l=0.13u ng=64
+xlevel_off vlevel pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vlevel, vctrl and the GCT filter to VDD in power-down
+* 10 pF on vlevel: with the replica's 1/gm (about 9 kohm) a pole near 85 ns, slower than the
 * amplifier's and the bias feeds' last settling from below, so after a wake vctrl comes down
-* to its code-0 level from above and is still falling at the end of the hold. vctrl is
+* to its code-0 level from above and is still falling at the end of the hold. vlevel is
 * outside the amplifier's loop, so the loop keeps its margin. 4 pF (34 ns) was too fast.
-xcvctrl vctrl vss cap_cmim w=81.6u l=81.6u
+xcvlevel vlevel vss cap_cmim w=81.6u l=81.6u
+xcvlevel_wire vlevel vss cparasitic c=10f
+
+* code-31 level, 2 uA from the bias generator into 65 kohm: near 0.13 V
+* The replica alone drops 0.18 to 0.43 V, so no tap reaches this. At 0.13 V the GCT stays
+* off through the channel's negative swings, which set the compression at code 31.
+xrlow idac_low vss vss rppd w=0.5u l=125u b=0
+xclow idac_low vss cparasitic c=20f
+
+* code 31 selects the low level, unless powered down
+xdecode_high decode_n b4 b3 b2 b1 vdd vss sg13g2_nand4_1
+xdecode sel_low decode_n b0_n pd vdd vss sg13g2_nor3_1
+xdecode_inv sel_low_n sel_low vdd vss sg13g2_inv_1
+* transmission gate from vlevel, wide enough for a few kohm at mid-span at ss_cold
+xpass_n vlevel sel_low_n vctrl vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpass_p vlevel sel_low vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xpass_low idac_low sel_low vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvctrl_wire vctrl vss cparasitic c=10f
 
 .ends lna_dac

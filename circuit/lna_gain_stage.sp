@@ -1,16 +1,18 @@
 * Common-source second stage with the gain-control branch
-.subckt lna_gain_stage in out vctrl ib3 pd vdd vss
+.subckt lna_gain_stage in out vctrl ib3 vcas pd vdd vss
 
 * gain device, 88 fingers of 2 um: 2.5 mA and gm near 29 mS at tt, which holds the GCT branch
 * admittance at code 0 to 0.5 to 0.76 of gm3 over the corners, so the gain has no null in the codes
 xm3 drain3 g3 vss vss sg13_lv_nmos w=176u l=0.13u ng=88
 * cascode, half the width of M3: takes the drain swing and holds M3's drain near its replica's
-xm4 out vdd drain3 vss sg13_lv_nmos w=88u l=0.13u ng=44
+xm4 out vcas drain3 vss sg13_lv_nmos w=88u l=0.13u ng=44
+* cascode gate held at RF beside the device, 2 pF
+xcvcas vcas vss cap_cmim w=36.5u l=36.5u
 
 * gate bias: stacked replica of M3 and its cascode (same L and finger), drawn beside them
 * Four fingers with 105 uA rather than one keep the replica's mismatch near M1's.
 xm3r r3mid ib3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4r ib3 vdd r3mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm4r ib3 vcas r3mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 2 kohm at the gate keeps the node fast, well ahead of M1's
 xrb ib3 g3 vss rppd w=0.5u l=3.7u b=0
 

@@ -1,17 +1,19 @@
 * Cascode input stage with inductive degeneration
-.subckt lna_input_stage gate src out ib1 vdd vss
+.subckt lna_input_stage gate src out ib1 vcas vdd vss
 
 * gain device, 77 fingers of 2 um: 3.3 mA at gm/Id near 10, 19 times the replica's 171 uA
 xm1 drain1 g1 src vss sg13_lv_nmos w=154u l=0.13u ng=77
 * cascode, half the width of M1: its source node stays low-capacitance
-xm2 out vdd drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
+xm2 out vcas drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
+* cascode gate held at RF beside the device, 2 pF (35 ohm at 2.3 GHz)
+xcvcas vcas vss cap_cmim w=36.5u l=36.5u
 
 * gate bias: replica of M1 and its cascode (same L and finger), drawn beside them
 * The cascode puts the replica's drain where M1's sits, so M1 follows VDD and process
 * with it. Six fingers (262 uA) rather than one cut the replica's mismatch, which sets
 * most of the supply spread before trim.
 xm1r r1mid ib1 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm2r ib1 vdd r1mid vss sg13_lv_nmos w=6u l=0.13u ng=3
+xm2r ib1 vcas r1mid vss sg13_lv_nmos w=8u l=0.13u ng=4
 * 22 kohm puts the gate node near 80 ns: M1 then wakes after M3, so the GCT never passes
 * stage 1 straight to the output above the code-0 gain, and it still settles well inside 1 us
 xrb ib1 g1 vss rppd w=0.5u l=42u b=0

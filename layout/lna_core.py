@@ -9,7 +9,7 @@ import pya
 ROOT = os.environ.get("LNA_ROOT", os.getcwd())
 CORE = os.path.join(ROOT, "circuit", "lna_core.sp")
 STAGES = [os.path.join(ROOT, "circuit", name + ".sp")
-          for name in ("lna_input_stage", "lna_gain_stage", "lna_output_buffer")]
+          for name in ("lna_input_stage", "lna_gain_stage", "lna_output_buffer", "lna_decoupling")]
 GDS = os.path.join(ROOT, "build", "layout", "lna_core.gds")
 LIBRARY = "SG13_dev"
 

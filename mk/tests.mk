@@ -1,6 +1,6 @@
 # Known-answer tests of the benches' measurement code
 
-.PHONY: test-measures test-flow test-model test-plots test-merge
+.PHONY: test-measures test-flow test-model test-plots test-merge test-linearity
 
 test-measures:
 	python3 tests/bench_measures.py
@@ -19,3 +19,7 @@ test-plots:
 # merging of the extracted core's parallel fingers, with one ngspice check of m
 test-merge:
 	python3 tests/merge_fingers_tests.py
+
+# the linearity table's reading of iip3 runs, on logs written by the test
+test-linearity:
+	python3 tests/linearity_tests.py

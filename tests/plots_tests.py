@@ -200,8 +200,20 @@ def test_pngs(folder):
         size = path.stat().st_size
         facts.append(f"{path.name} {width}x{height} {size} B")
         ok = ok and (width, height) == (800, 500) and size < 100_000
-        ok = ok and str(CASES) in texts.get("Description", "") and "case logs" in texts["Description"]
-    return ok, ", ".join(facts) + ", each naming its folder in Description"
+        described = texts.get("Description", "")
+        ok = ok and "made by tools/plots.py from spec (case logs)" == described and str(ROOT) not in described
+    return ok, ", ".join(facts) + ", each naming its folder in Description without a machine path"
+
+
+def test_shown_path(folder):
+    cases = {
+        "/somewhere/clone/build/signoff/semper_gain/spec": "build/signoff/semper_gain/spec",
+        "/a/build/x/build/signoff/semper_gain/spec": "build/signoff/semper_gain/spec",
+        "build/signoff/semper_gain/spec": "build/signoff/semper_gain/spec",
+        "/elsewhere/logs/spec": "spec",
+    }
+    shown = {given: plots.shown_path(given) for given in cases}
+    return shown == cases, ", ".join(f"{given} -> {result}" for given, result in shown.items())
 
 
 def test_no_png_when_refused(folder):

@@ -126,7 +126,9 @@ def split_top(text):
         raise ModelBenchError("semper_gain must hold lna_core and lna_dac")
     header = lines[start].split()
     header[1] = "semper_gain_split"
-    return "\n".join([" ".join(header + ["vctrl_dac", "vctrl_core", "cha", "chb"])] + body + [".ends semper_gain_split"]) + "\n"
+    ports = [word for word in header if "=" not in word]
+    params = [word for word in header if "=" in word]
+    return "\n".join([" ".join(ports + ["vctrl_dac", "vctrl_core", "cha", "chb"] + params)] + body + [".ends semper_gain_split"]) + "\n"
 
 
 # two-ports
@@ -181,7 +183,7 @@ def core_four_port(directory):
 .param trim=8 code=31
 .include {ROOT / 'bench' / 'codepins.inc'}
 .csparam vdd_value={{vdd}}
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 vctrl_dac vctrl_core cha chb semper_gain_split
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl_dac vctrl_core cha chb semper_gain_split
 vcontrol vctrl_core 0 {VC_OFF}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0}
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0}
@@ -253,7 +255,7 @@ def core_noise(directory):
     deck = deck_head("noise of the RF core with the GCT off", directory) + f"""
 .param trim=8 code=31
 .include {ROOT / 'bench' / 'codepins.inc'}
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 vctrl_dac vctrl_core cha chb semper_gain_split
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl_dac vctrl_core cha chb semper_gain_split
 vcontrol vctrl_core 0 {VC_OFF}
 vsource src 0 dc 0 ac 1
 rsource src rfin {Z0} noisy=0
@@ -336,7 +338,7 @@ def wake_transient(directory):
 .param trim=8
 .csparam t_pd={T_PD_FALL_NS}n
 .csparam t_step={T_CODE_STEP_NS}n
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 vctrl vctrl cha chb semper_gain_split
+xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl vctrl cha chb semper_gain_split
 rsource rfin 0 {Z0}
 rload rfout 0 {Z0}
 
@@ -400,7 +402,7 @@ def transistor_codes(directory):
         f".include {ROOT / 'bench' / 'fixture.inc'}",
         f".include {ROOT / 'bench' / 'codepins.inc'}",
         ".param trim=8 code=0",
-        "xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 semper_gain",
+        "xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain",
         f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0}",
         f"vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0}",
         "",

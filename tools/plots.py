@@ -172,8 +172,19 @@ def band_corners(data):
     }
 
 
+def shown_path(spec):
+    """The logs' folder as the project names it, so no caption holds a machine's own path."""
+    path = Path(spec)
+    if not path.is_absolute():
+        return path.as_posix()
+    parts = path.parts
+    if "build" in parts:
+        return Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]).as_posix()
+    return path.name
+
+
 def source_note(spec, run):
-    text = f"made by tools/plots.py from {spec}"
+    text = f"made by tools/plots.py from {shown_path(spec)}"
     return f"{text} ({run})" if run else text
 
 
