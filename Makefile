@@ -1,6 +1,6 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake wake_tone trim trim_one_supply powerdown dac_loop iip3 kick split compression bias_check bias_split cascode_op sequencer_cosim model logic flow package_sparam package_kick
+BENCHES := sparam codes noise wake wake_tone trim trim_one_supply powerdown dac_loop iip3 kick split compression bias_check bias_split cascode_op branch_ratio sequencer_cosim model logic flow package_sparam package_kick package_supply
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt

@@ -1,7 +1,7 @@
 * Cascode input stage with inductive degeneration
 .subckt lna_input_stage gate src out ib1 vcas vdd vss
 
-* gain device, 77 fingers of 2 um: 3.3 mA at gm/Id near 10, 19 times the replica's 171 uA
+* gain device, 77 fingers of 2 um: about 3.1 mA at gm/Id near 10, 12.8 times the 6-finger replica and its 255 uA
 xm1 drain1 g1 src vss sg13_lv_nmos w=154u l=0.13u ng=77
 * cascode, half the width of M1: its source node stays low-capacitance
 xm2 out vcas drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
@@ -9,10 +9,12 @@ xm2 out vcas drain1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 xcvcas vcas vss cap_cmim w=36.5u l=36.5u
 
 * gate bias: replica of M1 and its cascode (same L and finger), drawn beside them
-* The cascode puts the replica's drain where M1's sits, so M1 follows VDD and process
-* with it. Six fingers (262 uA) rather than one cut the replica's mismatch, which sets
-* most of the supply spread before trim.
+* Both cascodes sit on vcas, so the replica's drain follows M1's at every supply and corner.
+* Six fingers (255 uA) rather than one cut the replica's mismatch, which sets most of the
+* supply spread before trim.
 xm1r r1mid ib1 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+* four fingers, a lower density than M2: its VGS drops about 30 mV, which lifts r1mid to
+* M1's drain and keeps the replica saturated at ff_hot and ss_hot
 xm2r ib1 vcas r1mid vss sg13_lv_nmos w=8u l=0.13u ng=4
 * 22 kohm puts the gate node near 80 ns: M1 then wakes after M3, so the GCT never passes
 * stage 1 straight to the output above the code-0 gain, and it still settles well inside 1 us
