@@ -90,9 +90,9 @@ def plot(results, path, run):
     fig, axis = plt.subplots(figsize=(8, 5), dpi=100)
     for corner, style in zip(CORNERS, ("o-", "s--")):
         for name, label in (("iip3_dbm", "IIP3"), ("p1db_dbm", "input P1dB")):
-            points = [(code, results[(corner, code)][name]) for code in CODES if name in results[(corner, code)]]
-            if points:
-                axis.plot(*zip(*points), style, label=f"{label}, {corner}")
+            # a run with no valid figure leaves a gap in its line
+            values = [results[(corner, code)].get(name, float("nan")) for code in CODES]
+            axis.plot(CODES, values, style, label=f"{label}, {corner}")
     axis.set_xlabel("gain code")
     axis.set_ylabel("dBm at the input")
     axis.set_xticks(CODES)

@@ -10,27 +10,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner tt --out b
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 24.861 | 0.2235 | 30 to 31 | 0 | 16.463 | -11.672 | 0.351 to 0.749 |
-| sample 1 | 25.169 | 0.2229 | 30 to 31 | 0 | 16.566 | -11.496 | 0.350 to 0.755 |
-| sample 2 | 24.787 | 0.2438 | 30 to 31 | 0 | 16.004 | -11.651 | 0.354 to 0.749 |
-| sample 3 | 24.746 | 0.1997 | 30 to 31 | 0 | 16.613 | -11.683 | 0.345 to 0.739 |
-| sample 4 | 25.212 | 0.2583 | 30 to 31 | 0 | 16.180 | -11.595 | 0.354 to 0.766 |
-| sample 5 | 24.917 | 0.2151 | 30 to 31 | 0 | 16.439 | -11.698 | 0.349 to 0.751 |
-| sample 6 | 24.987 | 0.2262 | 30 to 31 | 0 | 16.725 | -11.739 | 0.350 to 0.749 |
-| sample 7 | 24.878 | 0.2398 | 30 to 31 | 0 | 16.276 | -11.710 | 0.353 to 0.748 |
-| sample 8 | 25.117 | 0.2497 | 30 to 31 | 0 | 16.543 | -11.539 | 0.352 to 0.754 |
-| sample 9 | 25.335 | 0.3109 | 30 to 31 | 0 | 16.855 | -11.692 | 0.357 to 0.766 |
-| sample 10 | 24.922 | 0.2432 | 30 to 31 | 0 | 16.315 | -11.868 | 0.353 to 0.754 |
+| nominal | 25.718 | 0.7686 | 29 to 30 | 0 | 16.602 | -11.573 | 0.128 to 0.749 |
+| sample 1 | 25.823 | 0.7184 | 29 to 30 | 0 | 16.537 | -11.382 | 0.124 to 0.751 |
+| sample 2 | 25.556 | 0.7141 | 29 to 30 | 0 | 16.302 | -11.507 | 0.122 to 0.743 |
+| sample 3 | 26.053 | 0.7576 | 1 to 2 | 0 | 17.205 | -11.691 | 0.126 to 0.758 |
+| sample 4 | 25.887 | 0.7440 | 0 to 1 | 0 | 16.709 | -11.626 | 0.123 to 0.753 |
+| sample 5 | 25.430 | 0.6891 | 29 to 30 | 0 | 17.092 | -11.678 | 0.124 to 0.735 |
+| sample 6 | 25.712 | 0.6633 | 0 to 1 | 0 | 16.129 | -11.639 | 0.130 to 0.755 |
+| sample 7 | 25.740 | 0.5977 | 0 to 1 | 0 | 16.121 | -11.692 | 0.131 to 0.757 |
+| sample 8 | 25.889 | 0.7503 | 29 to 30 | 0 | 16.863 | -11.357 | 0.128 to 0.746 |
+| sample 9 | 25.933 | 0.7413 | 0 to 1 | 0 | 16.667 | -11.424 | 0.127 to 0.752 |
+| sample 10 | 25.984 | 0.6881 | 0 to 1 | 0 | 16.632 | -11.720 | 0.128 to 0.758 |
 
 signoff's verdicts:
 
-- codes tt: range_db=24.861, least_step_db=0.22347, s11_max_db=-11.672, gain_min_code=0
-- codes tt mismatch: range_db=24.746..25.335(sigma 0.193), least_step_db=0.1997..0.31089(sigma 0.0302), s11_max_db=-11.868..-11.496(sigma 0.105), gain_min_code=0
-- row control_range, met on the schematic: 24.8607 dB (at least 20) at tt
-- row monotonic, met on the schematic: 0.223471 dB (at least 0) at tt
-- row s11, met on the schematic: -11.6721 dB (at most -8) at tt
-- row sweep_range, met on the schematic: 24.7463 dB (at least 20) at tt sample 3; 10 values from 24.746 to 25.335
-- row sweep_monotonic, met on the schematic: 0.199704 dB (at least 0) at tt sample 3; 10 values from 0.1997 to 0.31089
+- codes tt: range_db=25.718, least_step_db=0.76863, s11_max_db=-11.573, gain_min_code=0
+- codes tt mismatch: range_db=25.43..26.053(sigma 0.194), least_step_db=0.59768..0.75761(sigma 0.0491), s11_max_db=-11.72..-11.357(sigma 0.14), gain_min_code=0
+- row control_range, met on the schematic: 25.7177 dB (at least 20) at tt
+- row monotonic, met on the schematic: 0.768626 dB (at least 0) at tt
+- row s11, met on the schematic: -11.5728 dB (at most -8) at tt
+- row sweep_range, met on the schematic: 25.4297 dB (at least 20) at tt sample 5; 10 values from 25.43 to 26.053
+- row sweep_monotonic, met on the schematic: 0.597681 dB (at least 0) at tt sample 7; 10 values from 0.59768 to 0.75761
 
 ## ss_hot
 
@@ -38,27 +38,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ss_hot --o
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 26.274 | 0.2195 | 0 to 1 | 0 | 15.283 | -9.285 | 0.366 to 0.854 |
-| sample 1 | 26.538 | 0.2109 | 0 to 1 | 0 | 15.427 | -9.141 | 0.365 to 0.859 |
-| sample 2 | 26.055 | 0.1644 | 0 to 1 | 0 | 14.848 | -9.267 | 0.370 to 0.855 |
-| sample 3 | 26.304 | 0.2333 | 30 to 31 | 0 | 15.463 | -9.301 | 0.359 to 0.843 |
-| sample 4 | 26.362 | 0.1662 | 0 to 1 | 0 | 15.094 | -9.245 | 0.368 to 0.871 |
-| sample 5 | 26.248 | 0.2064 | 0 to 1 | 0 | 15.269 | -9.296 | 0.364 to 0.855 |
-| sample 6 | 26.422 | 0.2244 | 0 to 1 | 0 | 15.549 | -9.328 | 0.365 to 0.854 |
-| sample 7 | 26.197 | 0.1905 | 0 to 1 | 0 | 15.118 | -9.325 | 0.369 to 0.854 |
-| sample 8 | 26.486 | 0.2120 | 0 to 1 | 0 | 15.395 | -9.201 | 0.367 to 0.859 |
-| sample 9 | 26.557 | 0.1961 | 0 to 1 | 0 | 15.622 | -9.308 | 0.373 to 0.873 |
-| sample 10 | 26.186 | 0.1888 | 0 to 1 | 0 | 15.170 | -9.460 | 0.369 to 0.860 |
+| nominal | 27.140 | 0.4721 | 0 to 1 | 0 | 15.434 | -9.008 | 0.138 to 0.854 |
+| sample 1 | 27.263 | 0.4526 | 0 to 1 | 0 | 15.449 | -8.876 | 0.135 to 0.855 |
+| sample 2 | 27.017 | 0.4567 | 0 to 1 | 0 | 15.240 | -8.974 | 0.133 to 0.848 |
+| sample 3 | 27.425 | 0.4760 | 0 to 1 | 0 | 15.894 | -9.073 | 0.136 to 0.864 |
+| sample 4 | 27.262 | 0.4385 | 0 to 1 | 0 | 15.544 | -9.065 | 0.133 to 0.859 |
+| sample 5 | 27.141 | 0.6232 | 0 to 1 | 0 | 15.908 | -9.054 | 0.135 to 0.838 |
+| sample 6 | 26.951 | 0.3493 | 0 to 1 | 0 | 15.035 | -9.036 | 0.140 to 0.861 |
+| sample 7 | 26.847 | 0.2902 | 0 to 1 | 0 | 14.994 | -9.100 | 0.141 to 0.862 |
+| sample 8 | 27.378 | 0.5382 | 0 to 1 | 0 | 15.694 | -8.912 | 0.138 to 0.850 |
+| sample 9 | 27.268 | 0.4624 | 0 to 1 | 0 | 15.509 | -8.922 | 0.137 to 0.856 |
+| sample 10 | 27.238 | 0.4031 | 0 to 1 | 0 | 15.547 | -9.141 | 0.139 to 0.862 |
 
 signoff's verdicts:
 
-- codes ss_hot: range_db=26.274, least_step_db=0.21953, s11_max_db=-9.2854, gain_min_code=0
-- codes ss_hot mismatch: range_db=26.055..26.557(sigma 0.167), least_step_db=0.1644..0.23331(sigma 0.0227), s11_max_db=-9.4604..-9.1414(sigma 0.0847), gain_min_code=0
-- row control_range, met on the schematic: 26.2744 dB (at least 20) at ss_hot
-- row monotonic, met on the schematic: 0.219527 dB (at least 0) at ss_hot
-- row s11, met on the schematic: -9.28537 dB (at most -8) at ss_hot
-- row sweep_range, met on the schematic: 26.0551 dB (at least 20) at ss_hot sample 2; 10 values from 26.055 to 26.557
-- row sweep_monotonic, met on the schematic: 0.164396 dB (at least 0) at ss_hot sample 2; 10 values from 0.1644 to 0.23331
+- codes ss_hot: range_db=27.14, least_step_db=0.47205, s11_max_db=-9.0081, gain_min_code=0
+- codes ss_hot mismatch: range_db=26.847..27.425(sigma 0.187), least_step_db=0.29025..0.62321(sigma 0.0923), s11_max_db=-9.1406..-8.8765(sigma 0.0889), gain_min_code=0
+- row control_range, met on the schematic: 27.1403 dB (at least 20) at ss_hot
+- row monotonic, met on the schematic: 0.472053 dB (at least 0) at ss_hot
+- row s11, met on the schematic: -9.00806 dB (at most -8) at ss_hot
+- row sweep_range, met on the schematic: 26.8467 dB (at least 20) at ss_hot sample 7; 10 values from 26.847 to 27.425
+- row sweep_monotonic, met on the schematic: 0.290247 dB (at least 0) at ss_hot sample 7; 10 values from 0.29025 to 0.62321
 
 ## ss_cold
 
@@ -66,27 +66,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ss_cold --
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 26.844 | 0.2402 | 0 to 1 | 0 | 17.352 | -10.008 | 0.485 to 0.853 |
-| sample 1 | 27.164 | 0.2244 | 0 to 1 | 0 | 17.480 | -9.844 | 0.485 to 0.859 |
-| sample 2 | 26.457 | 0.1885 | 0 to 1 | 0 | 16.768 | -9.976 | 0.488 to 0.851 |
-| sample 3 | 26.913 | 0.2855 | 0 to 1 | 0 | 17.561 | -10.001 | 0.479 to 0.841 |
-| sample 4 | 26.857 | 0.1583 | 0 to 1 | 0 | 16.905 | -9.939 | 0.489 to 0.872 |
-| sample 5 | 26.913 | 0.2150 | 0 to 1 | 0 | 17.390 | -10.033 | 0.483 to 0.856 |
-| sample 6 | 26.966 | 0.2503 | 0 to 1 | 0 | 17.616 | -10.069 | 0.484 to 0.852 |
-| sample 7 | 26.684 | 0.2084 | 0 to 1 | 0 | 17.070 | -10.054 | 0.487 to 0.852 |
-| sample 8 | 26.981 | 0.2284 | 0 to 1 | 0 | 17.322 | -9.903 | 0.486 to 0.859 |
-| sample 9 | 26.905 | 0.2007 | 0 to 1 | 0 | 17.359 | -10.037 | 0.492 to 0.870 |
-| sample 10 | 26.734 | 0.1997 | 0 to 1 | 0 | 17.161 | -10.186 | 0.487 to 0.858 |
+| nominal | 28.541 | 0.5158 | 0 to 1 | 0 | 18.437 | -9.890 | 0.137 to 0.853 |
+| sample 1 | 28.619 | 0.5039 | 0 to 1 | 0 | 18.383 | -9.739 | 0.133 to 0.855 |
+| sample 2 | 28.335 | 0.5141 | 0 to 1 | 0 | 18.135 | -9.836 | 0.130 to 0.846 |
+| sample 3 | 28.896 | 0.5136 | 0 to 1 | 0 | 19.003 | -9.984 | 0.135 to 0.863 |
+| sample 4 | 28.653 | 0.4765 | 0 to 1 | 0 | 18.498 | -9.936 | 0.131 to 0.857 |
+| sample 5 | 28.436 | 0.6892 | 0 to 1 | 0 | 18.919 | -9.971 | 0.133 to 0.838 |
+| sample 6 | 28.333 | 0.3831 | 0 to 1 | 0 | 17.946 | -9.942 | 0.139 to 0.859 |
+| sample 7 | 28.282 | 0.3044 | 0 to 1 | 0 | 17.985 | -9.992 | 0.141 to 0.862 |
+| sample 8 | 28.817 | 0.5825 | 0 to 1 | 0 | 18.693 | -9.721 | 0.137 to 0.851 |
+| sample 9 | 28.733 | 0.4831 | 0 to 1 | 0 | 18.487 | -9.779 | 0.136 to 0.856 |
+| sample 10 | 28.683 | 0.4061 | 0 to 1 | 0 | 18.462 | -10.015 | 0.137 to 0.863 |
 
 signoff's verdicts:
 
-- codes ss_cold: range_db=26.844, least_step_db=0.2402, s11_max_db=-10.008, gain_min_code=0
-- codes ss_cold mismatch: range_db=26.457..27.164(sigma 0.193), least_step_db=0.15827..0.28545(sigma 0.0348), s11_max_db=-10.186..-9.8438(sigma 0.0958), gain_min_code=0
-- row control_range, met on the schematic: 26.8442 dB (at least 20) at ss_cold
-- row monotonic, met on the schematic: 0.240204 dB (at least 0) at ss_cold
-- row s11, met on the schematic: -10.008 dB (at most -8) at ss_cold
-- row sweep_range, met on the schematic: 26.4566 dB (at least 20) at ss_cold sample 2; 10 values from 26.457 to 27.164
-- row sweep_monotonic, met on the schematic: 0.158272 dB (at least 0) at ss_cold sample 4; 10 values from 0.15827 to 0.28545
+- codes ss_cold: range_db=28.541, least_step_db=0.51584, s11_max_db=-9.8898, gain_min_code=0
+- codes ss_cold mismatch: range_db=28.282..28.896(sigma 0.218), least_step_db=0.30436..0.68916(sigma 0.107), s11_max_db=-10.015..-9.7211(sigma 0.112), gain_min_code=0
+- row control_range, met on the schematic: 28.5407 dB (at least 20) at ss_cold
+- row monotonic, met on the schematic: 0.515838 dB (at least 0) at ss_cold
+- row s11, met on the schematic: -9.88979 dB (at most -8) at ss_cold
+- row sweep_range, met on the schematic: 28.2824 dB (at least 20) at ss_cold sample 7; 10 values from 28.282 to 28.896
+- row sweep_monotonic, met on the schematic: 0.304357 dB (at least 0) at ss_cold sample 7; 10 values from 0.30436 to 0.68916
 
 ## ff_hot
 
@@ -94,27 +94,27 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ff_hot --o
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 21.825 | 0.1353 | 30 to 31 | 0 | 15.631 | -14.371 | 0.228 to 0.634 |
-| sample 1 | 22.145 | 0.1352 | 30 to 31 | 0 | 15.764 | -14.196 | 0.228 to 0.640 |
-| sample 2 | 21.960 | 0.1484 | 30 to 31 | 0 | 15.275 | -14.383 | 0.233 to 0.636 |
-| sample 3 | 21.643 | 0.1236 | 30 to 31 | 0 | 15.815 | -14.403 | 0.223 to 0.626 |
-| sample 4 | 22.350 | 0.1531 | 30 to 31 | 0 | 15.445 | -14.336 | 0.232 to 0.650 |
-| sample 5 | 21.873 | 0.1304 | 30 to 31 | 0 | 15.628 | -14.363 | 0.227 to 0.635 |
-| sample 6 | 21.981 | 0.1374 | 30 to 31 | 0 | 15.875 | -14.402 | 0.228 to 0.635 |
-| sample 7 | 21.928 | 0.1455 | 30 to 31 | 0 | 15.524 | -14.412 | 0.231 to 0.634 |
-| sample 8 | 22.122 | 0.1491 | 30 to 31 | 0 | 15.719 | -14.256 | 0.230 to 0.639 |
-| sample 9 | 22.447 | 0.1832 | 30 to 31 | 0 | 16.069 | -14.410 | 0.235 to 0.651 |
-| sample 10 | 21.990 | 0.1474 | 30 to 31 | 0 | 15.535 | -14.599 | 0.231 to 0.640 |
+| nominal | 22.442 | 0.4372 | 29 to 30 | 0 | 14.418 | -13.848 | 0.119 to 0.635 |
+| sample 1 | 22.569 | 0.4088 | 29 to 30 | 0 | 14.394 | -13.587 | 0.115 to 0.636 |
+| sample 2 | 22.322 | 0.4113 | 29 to 30 | 0 | 14.179 | -13.775 | 0.114 to 0.629 |
+| sample 3 | 22.767 | 0.4758 | 29 to 30 | 0 | 14.963 | -13.992 | 0.117 to 0.643 |
+| sample 4 | 22.653 | 0.4660 | 29 to 30 | 0 | 14.556 | -13.949 | 0.114 to 0.639 |
+| sample 5 | 22.047 | 0.3972 | 29 to 30 | 0 | 14.904 | -13.953 | 0.116 to 0.621 |
+| sample 6 | 22.597 | 0.4537 | 29 to 30 | 0 | 14.022 | -13.912 | 0.121 to 0.641 |
+| sample 7 | 22.676 | 0.4605 | 29 to 30 | 0 | 13.982 | -14.019 | 0.121 to 0.642 |
+| sample 8 | 22.532 | 0.4253 | 29 to 30 | 0 | 14.692 | -13.640 | 0.118 to 0.631 |
+| sample 9 | 22.668 | 0.4778 | 29 to 30 | 0 | 14.485 | -13.671 | 0.118 to 0.637 |
+| sample 10 | 22.779 | 0.4557 | 29 to 30 | 0 | 14.501 | -14.090 | 0.119 to 0.642 |
 
 signoff's verdicts:
 
-- codes ff_hot: range_db=21.825, least_step_db=0.13528, s11_max_db=-14.371, gain_min_code=0
-- codes ff_hot mismatch: range_db=21.643..22.447(sigma 0.233), least_step_db=0.12359..0.18318(sigma 0.0163), s11_max_db=-14.599..-14.196(sigma 0.106), gain_min_code=0
-- row control_range, met on the schematic: 21.8247 dB (at least 20) at ff_hot
-- row monotonic, met on the schematic: 0.135283 dB (at least 0) at ff_hot
-- row s11, met on the schematic: -14.3711 dB (at most -8) at ff_hot
-- row sweep_range, met on the schematic: 21.6433 dB (at least 20) at ff_hot sample 3; 10 values from 21.643 to 22.447
-- row sweep_monotonic, met on the schematic: 0.123585 dB (at least 0) at ff_hot sample 3; 10 values from 0.12359 to 0.18318
+- codes ff_hot: range_db=22.442, least_step_db=0.43722, s11_max_db=-13.848, gain_min_code=0
+- codes ff_hot mismatch: range_db=22.047..22.779(sigma 0.223), least_step_db=0.39725..0.47781(sigma 0.0298), s11_max_db=-14.09..-13.587(sigma 0.177), gain_min_code=0
+- row control_range, met on the schematic: 22.4424 dB (at least 20) at ff_hot
+- row monotonic, met on the schematic: 0.437219 dB (at least 0) at ff_hot
+- row s11, met on the schematic: -13.8484 dB (at most -8) at ff_hot
+- row sweep_range, met on the schematic: 22.0471 dB (at least 20) at ff_hot sample 5; 10 values from 22.047 to 22.779
+- row sweep_monotonic, met on the schematic: 0.39725 dB (at least 0) at ff_hot sample 5; 10 values from 0.39725 to 0.47781
 
 ## ff_cold
 
@@ -122,25 +122,25 @@ Command: `signoff sim build/sweep/corners/corners.toml codes --corner ff_cold --
 
 | run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |
 |---|---|---|---|---|---|---|---|
-| nominal | 22.124 | 0.2292 | 30 to 31 | 0 | 17.296 | -14.688 | 0.352 to 0.657 |
-| sample 1 | 22.507 | 0.2300 | 30 to 31 | 0 | 17.366 | -14.617 | 0.352 to 0.662 |
-| sample 2 | 22.095 | 0.2470 | 30 to 31 | 0 | 16.811 | -14.707 | 0.355 to 0.656 |
-| sample 3 | 21.844 | 0.2030 | 30 to 31 | 0 | 17.429 | -14.685 | 0.347 to 0.647 |
-| sample 4 | 22.852 | 0.2751 | 30 to 31 | 0 | 16.922 | -14.722 | 0.357 to 0.674 |
-| sample 5 | 22.296 | 0.2212 | 30 to 31 | 0 | 17.273 | -14.644 | 0.350 to 0.659 |
-| sample 6 | 22.200 | 0.2301 | 30 to 31 | 0 | 17.537 | -14.588 | 0.351 to 0.655 |
-| sample 7 | 22.187 | 0.2420 | 30 to 31 | 0 | 17.091 | -14.623 | 0.353 to 0.656 |
-| sample 8 | 22.451 | 0.2606 | 30 to 31 | 0 | 17.337 | -14.678 | 0.353 to 0.662 |
-| sample 9 | 22.863 | 0.3213 | 30 to 31 | 0 | 17.640 | -14.669 | 0.358 to 0.672 |
-| sample 10 | 22.347 | 0.2465 | 30 to 31 | 0 | 17.113 | -14.393 | 0.354 to 0.661 |
+| nominal | 23.075 | 0.6613 | 26 to 27 | 0 | 17.148 | -14.996 | 0.116 to 0.657 |
+| sample 1 | 23.109 | 0.6388 | 26 to 27 | 0 | 17.018 | -14.722 | 0.112 to 0.658 |
+| sample 2 | 22.804 | 0.6163 | 26 to 27 | 0 | 16.772 | -14.904 | 0.110 to 0.651 |
+| sample 3 | 23.500 | 0.7086 | 21 to 22 | 0 | 17.840 | -15.011 | 0.114 to 0.665 |
+| sample 4 | 23.296 | 0.6830 | 25 to 26 | 0 | 17.250 | -15.060 | 0.110 to 0.660 |
+| sample 5 | 22.489 | 0.6009 | 26 to 27 | 0 | 17.625 | -15.034 | 0.112 to 0.644 |
+| sample 6 | 23.229 | 0.6668 | 25 to 26 | 0 | 16.610 | -15.077 | 0.118 to 0.661 |
+| sample 7 | 23.440 | 0.6915 | 26 to 27 | 0 | 16.663 | -15.024 | 0.119 to 0.664 |
+| sample 8 | 23.212 | 0.6552 | 26 to 27 | 0 | 17.431 | -14.688 | 0.116 to 0.655 |
+| sample 9 | 23.444 | 0.7009 | 21 to 22 | 0 | 17.201 | -14.796 | 0.115 to 0.659 |
+| sample 10 | 23.585 | 0.7046 | 25 to 26 | 0 | 17.118 | -14.965 | 0.116 to 0.666 |
 
 signoff's verdicts:
 
-- codes ff_cold: range_db=22.124, least_step_db=0.22919, s11_max_db=-14.688, gain_min_code=0
-- codes ff_cold mismatch: range_db=21.844..22.863(sigma 0.32), least_step_db=0.20297..0.32132(sigma 0.0328), s11_max_db=-14.722..-14.393(sigma 0.0939), gain_min_code=0
-- row control_range, met on the schematic: 22.1238 dB (at least 20) at ff_cold
-- row monotonic, met on the schematic: 0.229186 dB (at least 0) at ff_cold
-- row s11, met on the schematic: -14.6879 dB (at most -8) at ff_cold
-- row sweep_range, met on the schematic: 21.8441 dB (at least 20) at ff_cold sample 3; 10 values from 21.844 to 22.863
-- row sweep_monotonic, met on the schematic: 0.20297 dB (at least 0) at ff_cold sample 3; 10 values from 0.20297 to 0.32132
+- codes ff_cold: range_db=23.075, least_step_db=0.66131, s11_max_db=-14.996, gain_min_code=0
+- codes ff_cold mismatch: range_db=22.489..23.585(sigma 0.339), least_step_db=0.60087..0.70857(sigma 0.038), s11_max_db=-15.077..-14.688(sigma 0.144), gain_min_code=0
+- row control_range, met on the schematic: 23.0752 dB (at least 20) at ff_cold
+- row monotonic, met on the schematic: 0.661305 dB (at least 0) at ff_cold
+- row s11, met on the schematic: -14.9963 dB (at most -8) at ff_cold
+- row sweep_range, met on the schematic: 22.4894 dB (at least 20) at ff_cold sample 5; 10 values from 22.489 to 23.585
+- row sweep_monotonic, met on the schematic: 0.600866 dB (at least 0) at ff_cold sample 5; 10 values from 0.60087 to 0.70857
 

@@ -2,152 +2,184 @@
 
 # The blocks at the crossings of the specification's ranges
 
-Each crossing ran the shortest bench of each block once: codes, sparam and noise for the RF core inside the whole LNA, dac_loop for the DAC amplifier, trim at trim 8 and powerdown for the bias generator. The RF core is its extracted netlist (Magic's, with identical parallel fingers merged) and the other blocks their schematics; signoff's lines say 'on the schematic' for every row of this configuration, which is of kind models. The verdicts are signoff's own lines against the specification's limits, with no mismatch.
+Each crossing ran the shortest bench of each block once: codes, sparam and noise for the RF core inside the whole LNA, dac_loop for the DAC amplifier, trim at trim 8 and powerdown for the bias generator. The RF core is its extracted netlist (Magic's, with identical parallel fingers merged) and the other blocks their schematics; signoff's lines say 'on the schematic' for every row of this configuration, which is of kind models. The verdicts are signoff's own lines against the specification's limits, with no mismatch except where the table gives samples: there every bench ran on that many fixed-seed mismatch samples and each line gives the range over them.
 
-| crossing | process | VDD V | temp C | passives | what it crosses |
-|---|---|---|---|---|---|
-| ss_typ_cold | ss | 1.08 | -40 | typ | slow and cold at the lowest supply, typical passives |
-| ff_typ_hot_low | ff | 1.08 | 85 | typ | fast and hot at the lowest supply |
-| ss_bcs_hot | ss | 1.08 | 85 | bcs | slow transistors against fast passives, hot |
-| ss_bcs_cold | ss | 1.08 | -40 | bcs | slow transistors against fast passives, cold |
-| ff_wcs_hot | ff | 1.32 | 85 | wcs | fast transistors against slow passives, hot |
-| ff_wcs_cold | ff | 1.32 | -40 | wcs | fast transistors against slow passives, cold |
+| crossing | process | VDD V | temp C | passives | what it crosses | mismatch samples |
+|---|---|---|---|---|---|---|
+| ss_typ_cold | ss | 1.08 | -40 | typ | slow and cold at the lowest supply, typical passives | none |
+| ff_typ_hot_low | ff | 1.08 | 85 | typ | fast and hot at the lowest supply | none |
+| ff_bcs_hot_low | ff | 1.08 | 85 | bcs | fast and hot at the lowest supply, fast passives | 10 |
+| ss_bcs_hot | ss | 1.08 | 85 | bcs | slow transistors against fast passives, hot | none |
+| ss_bcs_cold | ss | 1.08 | -40 | bcs | slow transistors against fast passives, cold | none |
+| ff_wcs_hot | ff | 1.32 | 85 | wcs | fast transistors against slow passives, hot | none |
+| ff_wcs_cold | ff | 1.32 | -40 | wcs | fast transistors against slow passives, cold | none |
 
 ## ss_typ_cold
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_typ_cold --out build/sweep/crossings/ss_typ_cold --samples 0 -j 1`
 
-- codes ss_typ_cold: range_db=24.897, least_step_db=0.34826, s11_max_db=-11.885, gain_min_code=0
-- sparam ss_typ_cold: s21_min_db=15.386, s22_max_db=-15.377, s11_code31_max_db=-11.885, mu_code0=1.1343, mu_code1=1.1343, mu_code2=1.1343, mu_code3=1.1343, mu_code4=1.1343, mu_code5=1.1343, mu_code6=1.1343, mu_code7=1.1343, mu_code8=1.1343, mu_code9=1.1343, mu_code10=1.1343, mu_code11=1.1343, mu_code12=1.1343, mu_code13=1.1343, mu_code14=1.1343, mu_code15=1.1343, mu_code16=1.1343, mu_code17=1.1343, mu_code18=1.1343, mu_code19=1.1343, mu_code20=1.1343, mu_code21=1.1343, mu_code22=1.1343, mu_code23=1.1343, mu_code24=1.1343, mu_code25=1.1343, mu_code26=1.1343 and 6 more
-- noise ss_typ_cold: nf_max_db=2.6158, nf_2g3_db=2.2267
-- dac_loop ss_typ_cold: loop_ugf_hz=5.8738e+06..6.8528e+06, loop_phase_deg=-89.409..-83.886, loop_bw_hz=5.5677e+06..6.6348e+06, pm_code0=90.591, pm_code15=92.925, pm_code31=96.114, phase_margin_deg=90.591, unity_gain_hz=6.6634e+06, closed_loop_bw_hz=5.5677e+06, vctrl_code0_v=0.81762, vctrl_code15_v=0.65466, vctrl_code31_v=0.48153, lsb_mv=10.842, idd_dac_ua=36.278, idac_feed_ua=24.047
-- trim ss_typ_cold: idd_ma=8.4673, idd_untrimmed_ma=7.866, trim_code=12
-- powerdown ss_typ_cold: idd_a=-4.3974e-10, iref_a=2.924e-11, idd_ua=0.00046898, vdd_only_ua=0.00043974, iref_pin_ua=2.924e-05
-- row s21_max, met on the schematic: 15.386 dB (at least 11) at ss_typ_cold
-- row control_range, met on the schematic: 24.8968 dB (at least 20) at ss_typ_cold
-- row monotonic, met on the schematic: 0.348263 dB (at least 0) at ss_typ_cold
-- row noise_figure, met on the schematic: 2.6158 dB (at most 5) at ss_typ_cold
-- row s11, met on the schematic: -11.885 dB (at most -8) at ss_typ_cold
-- row powerdown_current, met on the schematic: 0.000468983 uA (at most 10) at ss_typ_cold
-- row lna_stability, met on the schematic: 1.13429 (at least 1) at ss_typ_cold
-- row dac_stability, met on the schematic: 90.5907 deg (at least 60) at ss_typ_cold
-- row s22, met on the schematic: -15.3769 dB (at most -10) at ss_typ_cold
-- row vctrl_ceiling, met on the schematic: 0.817622 V (at most 0.9) at ss_typ_cold
-- row vctrl_floor, met on the schematic: 0.481531 V (at least 0.1) at ss_typ_cold
-- row sweep_supply, measured on the schematic: 7.86597 mA (no limit) at ss_typ_cold
+- codes ss_typ_cold: range_db=26.29, least_step_db=0.72423, s11_max_db=-11.776, gain_min_code=0
+- sparam ss_typ_cold: s21_min_db=15.884, s22_max_db=-13.306, s11_code31_max_db=-11.776, mu_code0=1.1314, mu_code1=1.1314, mu_code2=1.1314, mu_code3=1.1314, mu_code4=1.1314, mu_code5=1.1314, mu_code6=1.1314, mu_code7=1.1314, mu_code8=1.1314, mu_code9=1.1314, mu_code10=1.1314, mu_code11=1.1314, mu_code12=1.1314, mu_code13=1.1314, mu_code14=1.1314, mu_code15=1.1314, mu_code16=1.1314, mu_code17=1.1314, mu_code18=1.1314, mu_code19=1.1314, mu_code20=1.1314, mu_code21=1.1314, mu_code22=1.1314, mu_code23=1.1314, mu_code24=1.1314, mu_code25=1.1314, mu_code26=1.1314 and 6 more
+- noise ss_typ_cold: nf_max_db=2.6821, nf_2g3_db=2.2722
+- dac_loop ss_typ_cold: loop_ugf_hz=5.8773e+06..6.8663e+06, loop_phase_deg=-89.416..-84.208, loop_bw_hz=5.606e+06..6.6379e+06, pm_code0=90.584, pm_code15=93.071, pm_code31=95.792, phase_margin_deg=90.584, unity_gain_hz=6.6658e+06, closed_loop_bw_hz=5.606e+06, vctrl_code0_v=0.81791, vctrl_code15_v=0.64423, vctrl_code31_v=0.12678, lsb_mv=22.294, idd_dac_ua=36.278, idac_feed_ua=24.046
+- trim ss_typ_cold: idd_ma=8.4709, idd_untrimmed_ma=7.8752, trim_code=12
+- powerdown ss_typ_cold: idd_a=-5.1348e-10, iref_a=2.924e-11, idd_ua=0.00054272, vdd_only_ua=0.00051348, iref_pin_ua=2.924e-05
+- row s21_max, met on the schematic: 15.8845 dB (at least 11) at ss_typ_cold
+- row control_range, met on the schematic: 26.2897 dB (at least 20) at ss_typ_cold
+- row monotonic, met on the schematic: 0.724229 dB (at least 0) at ss_typ_cold
+- row noise_figure, met on the schematic: 2.68207 dB (at most 5) at ss_typ_cold
+- row s11, met on the schematic: -11.7764 dB (at most -8) at ss_typ_cold
+- row powerdown_current, met on the schematic: 0.000542725 uA (at most 10) at ss_typ_cold
+- row lna_stability, met on the schematic: 1.13139 (at least 1) at ss_typ_cold
+- row dac_stability, met on the schematic: 90.5841 deg (at least 60) at ss_typ_cold
+- row s22, met on the schematic: -13.3064 dB (at most -10) at ss_typ_cold
+- row vctrl_ceiling, met on the schematic: 0.817908 V (at most 0.9) at ss_typ_cold
+- row vctrl_floor, met on the schematic: 0.12678 V (at least 0.1) at ss_typ_cold
+- row sweep_supply, measured on the schematic: 7.87521 mA (no limit) at ss_typ_cold
 
 ## ff_typ_hot_low
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_typ_hot_low --out build/sweep/crossings/ff_typ_hot_low --samples 0 -j 1`
 
-- codes ff_typ_hot_low: range_db=24.268, least_step_db=0.18036, s11_max_db=-11.182, gain_min_code=0
-- sparam ff_typ_hot_low: s21_min_db=13.627, s22_max_db=-17.322, s11_code31_max_db=-11.182, mu_code0=1.1487, mu_code1=1.1487, mu_code2=1.1487, mu_code3=1.1487, mu_code4=1.1487, mu_code5=1.1487, mu_code6=1.1487, mu_code7=1.1487, mu_code8=1.1487, mu_code9=1.1487, mu_code10=1.1487, mu_code11=1.1487, mu_code12=1.1487, mu_code13=1.1487, mu_code14=1.1487, mu_code15=1.1487, mu_code16=1.1487, mu_code17=1.1487, mu_code18=1.1487, mu_code19=1.1487, mu_code20=1.1487, mu_code21=1.1487, mu_code22=1.1487, mu_code23=1.1487, mu_code24=1.1487, mu_code25=1.1487, mu_code26=1.1487 and 6 more
-- noise ff_typ_hot_low: nf_max_db=3.8577, nf_2g3_db=3.3149
-- dac_loop ff_typ_hot_low: loop_ugf_hz=3.6808e+06..5.2357e+06, loop_phase_deg=-91.658..-85.594, loop_bw_hz=3.7958e+06..5.3604e+06, pm_code0=88.342, pm_code15=90.548, pm_code31=94.406, phase_margin_deg=88.342, unity_gain_hz=5.1486e+06, closed_loop_bw_hz=3.7958e+06, vctrl_code0_v=0.69848, vctrl_code15_v=0.47532, vctrl_code31_v=0.23538, lsb_mv=14.939, idd_dac_ua=39.547, idac_feed_ua=24.584
-- trim ff_typ_hot_low: idd_ma=8.4901, idd_untrimmed_ma=8.3372, trim_code=9
-- powerdown ff_typ_hot_low: idd_a=-1.3431e-06, iref_a=2.8969e-07, idd_ua=1.6328, vdd_only_ua=1.3431, iref_pin_ua=0.28969
-- row s21_max, met on the schematic: 13.6275 dB (at least 11) at ff_typ_hot_low
-- row control_range, met on the schematic: 24.2676 dB (at least 20) at ff_typ_hot_low
-- row monotonic, met on the schematic: 0.180358 dB (at least 0) at ff_typ_hot_low
-- row noise_figure, met on the schematic: 3.85768 dB (at most 5) at ff_typ_hot_low
-- row s11, met on the schematic: -11.1821 dB (at most -8) at ff_typ_hot_low
-- row powerdown_current, met on the schematic: 1.63279 uA (at most 10) at ff_typ_hot_low
-- row lna_stability, met on the schematic: 1.1487 (at least 1) at ff_typ_hot_low
-- row dac_stability, met on the schematic: 88.3417 deg (at least 60) at ff_typ_hot_low
-- row s22, met on the schematic: -17.322 dB (at most -10) at ff_typ_hot_low
-- row vctrl_ceiling, met on the schematic: 0.698481 V (at most 0.9) at ff_typ_hot_low
-- row vctrl_floor, met on the schematic: 0.235384 V (at least 0.1) at ff_typ_hot_low
-- row sweep_supply, measured on the schematic: 8.33725 mA (no limit) at ff_typ_hot_low
+- codes ff_typ_hot_low: range_db=24.962, least_step_db=0.62458, s11_max_db=-10.891, gain_min_code=0
+- sparam ff_typ_hot_low: s21_min_db=13.264, s22_max_db=-14.098, s11_code31_max_db=-10.891, mu_code0=1.1455, mu_code1=1.1455, mu_code2=1.1455, mu_code3=1.1455, mu_code4=1.1455, mu_code5=1.1455, mu_code6=1.1455, mu_code7=1.1455, mu_code8=1.1455, mu_code9=1.1455, mu_code10=1.1455, mu_code11=1.1455, mu_code12=1.1455, mu_code13=1.1455, mu_code14=1.1455, mu_code15=1.1455, mu_code16=1.1455, mu_code17=1.1455, mu_code18=1.1455, mu_code19=1.1455, mu_code20=1.1455, mu_code21=1.1455, mu_code22=1.1455, mu_code23=1.1455, mu_code24=1.1455, mu_code25=1.1455, mu_code26=1.1455 and 6 more
+- noise ff_typ_hot_low: nf_max_db=4.0371, nf_2g3_db=3.4574
+- dac_loop ff_typ_hot_low: loop_ugf_hz=3.6863e+06..5.2375e+06, loop_phase_deg=-91.663..-85.856, loop_bw_hz=3.8172e+06..5.3626e+06, pm_code0=88.337, pm_code15=90.706, pm_code31=94.144, phase_margin_deg=88.337, unity_gain_hz=5.15e+06, closed_loop_bw_hz=3.8172e+06, vctrl_code0_v=0.69888, vctrl_code15_v=0.46062, vctrl_code31_v=0.13209, lsb_mv=18.283, idd_dac_ua=39.549, idac_feed_ua=24.583
+- trim ff_typ_hot_low: idd_ma=8.5229, idd_untrimmed_ma=8.2138, trim_code=10
+- powerdown ff_typ_hot_low: idd_a=-2.1712e-06, iref_a=2.8969e-07, idd_ua=2.4609, vdd_only_ua=2.1712, iref_pin_ua=0.28969
+- row s21_max, met on the schematic: 13.2641 dB (at least 11) at ff_typ_hot_low
+- row control_range, met on the schematic: 24.9616 dB (at least 20) at ff_typ_hot_low
+- row monotonic, met on the schematic: 0.624579 dB (at least 0) at ff_typ_hot_low
+- row noise_figure, met on the schematic: 4.0371 dB (at most 5) at ff_typ_hot_low
+- row s11, met on the schematic: -10.8914 dB (at most -8) at ff_typ_hot_low
+- row powerdown_current, met on the schematic: 2.46087 uA (at most 10) at ff_typ_hot_low
+- row lna_stability, met on the schematic: 1.14552 (at least 1) at ff_typ_hot_low
+- row dac_stability, met on the schematic: 88.3365 deg (at least 60) at ff_typ_hot_low
+- row s22, met on the schematic: -14.098 dB (at most -10) at ff_typ_hot_low
+- row vctrl_ceiling, met on the schematic: 0.698875 V (at most 0.9) at ff_typ_hot_low
+- row vctrl_floor, met on the schematic: 0.132095 V (at least 0.1) at ff_typ_hot_low
+- row sweep_supply, measured on the schematic: 8.21384 mA (no limit) at ff_typ_hot_low
+
+## ff_bcs_hot_low
+
+Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_bcs_hot_low --out build/sweep/crossings/ff_bcs_hot_low --samples 10 -j 1`
+
+- codes ff_bcs_hot_low: range_db=22.106, least_step_db=0.41082, s11_max_db=-13.431, gain_min_code=0
+- codes ff_bcs_hot_low mismatch: range_db=21.678..22.457(sigma 0.236), least_step_db=0.37302..0.449(sigma 0.028), s11_max_db=-13.673..-13.16(sigma 0.175), gain_min_code=0
+- sparam ff_bcs_hot_low: s21_min_db=12.345, s22_max_db=-13.579, s11_code31_max_db=-13.431, mu_code0=1.1188, mu_code1=1.1188, mu_code2=1.1188, mu_code3=1.1188, mu_code4=1.1188, mu_code5=1.1188, mu_code6=1.1188, mu_code7=1.1188, mu_code8=1.1188, mu_code9=1.1188, mu_code10=1.1188, mu_code11=1.1188, mu_code12=1.1188, mu_code13=1.1188, mu_code14=1.1188, mu_code15=1.1188, mu_code16=1.1188, mu_code17=1.1188, mu_code18=1.1188, mu_code19=1.1188, mu_code20=1.1188, mu_code21=1.1188, mu_code22=1.1188, mu_code23=1.1188, mu_code24=1.1188, mu_code25=1.1188, mu_code26=1.1188 and 6 more
+- sparam ff_bcs_hot_low mismatch: s21_min_db=11.92..12.856(sigma 0.325), s22_max_db=-13.744..-13.495(sigma 0.0712), s11_code31_max_db=-13.673..-13.16(sigma 0.175), mu_code0=1.1156..1.1214(sigma 0.0017), mu_code1=1.1156..1.1214(sigma 0.0017), mu_code2=1.1156..1.1214(sigma 0.0017), mu_code3=1.1156..1.1214(sigma 0.0017), mu_code4=1.1156..1.1214(sigma 0.0017), mu_code5=1.1156..1.1214(sigma 0.0017), mu_code6=1.1156..1.1214(sigma 0.0017), mu_code7=1.1156..1.1214(sigma 0.0017), mu_code8=1.1156..1.1214(sigma 0.0017), mu_code9=1.1156..1.1214(sigma 0.0017), mu_code10=1.1156..1.1214(sigma 0.0017), mu_code11=1.1156..1.1214(sigma 0.0017), mu_code12=1.1156..1.1214(sigma 0.0017), mu_code13=1.1156..1.1214(sigma 0.0017), mu_code14=1.1156..1.1214(sigma 0.0017), mu_code15=1.1156..1.1214(sigma 0.0017), mu_code16=1.1156..1.1214(sigma 0.0017), mu_code17=1.1156..1.1214(sigma 0.0017), mu_code18=1.1156..1.1214(sigma 0.0017), mu_code19=1.1156..1.1214(sigma 0.0017), mu_code20=1.1156..1.1214(sigma 0.0017), mu_code21=1.1156..1.1214(sigma 0.0017), mu_code22=1.1156..1.1214(sigma 0.0017), mu_code23=1.1156..1.1214(sigma 0.0017), mu_code24=1.1156..1.1214(sigma 0.0017), mu_code25=1.1156..1.1214(sigma 0.0017), mu_code26=1.1156..1.1214(sigma 0.0017) and 6 more
+- noise ff_bcs_hot_low: nf_max_db=3.9485, nf_2g3_db=3.4556
+- noise ff_bcs_hot_low mismatch: nf_max_db=3.868..3.9998(sigma 0.0506), nf_2g3_db=3.3864..3.4993(sigma 0.0426)
+- dac_loop ff_bcs_hot_low: loop_ugf_hz=3.7845e+06..5.6223e+06, loop_phase_deg=-95.036..-87.941, loop_bw_hz=4.1535e+06..6.1555e+06, pm_code0=84.964, pm_code15=87.217, pm_code31=92.059, phase_margin_deg=84.964, unity_gain_hz=5.5476e+06, closed_loop_bw_hz=4.1535e+06, vctrl_code0_v=0.63811, vctrl_code15_v=0.42829, vctrl_code31_v=0.11893, lsb_mv=16.748, idd_dac_ua=39.653, idac_feed_ua=24.59
+- dac_loop ff_bcs_hot_low mismatch: loop_ugf_hz=3.7377e+06..5.8238e+06(sigma 8.45e+05), loop_phase_deg=-95.408..-87.508(sigma 2.96), loop_bw_hz=4.1108e+06..6.3695e+06(sigma 9.12e+05), pm_code0=84.592..85.21(sigma 0.168), pm_code15=86.847..87.492(sigma 0.172), pm_code31=91.609..92.492(sigma 0.286), phase_margin_deg=84.592..85.21(sigma 0.168), unity_gain_hz=5.471e+06..5.7453e+06(sigma 9.61e+04), closed_loop_bw_hz=4.1108e+06..4.458e+06(sigma 1.15e+05), vctrl_code0_v=0.63262..0.65266(sigma 0.00559), vctrl_code15_v=0.42487..0.43768(sigma 0.00382), vctrl_code31_v=0.11518..0.12255(sigma 0.00214), lsb_mv=16.629..17.147(sigma 0.144), idd_dac_ua=39.017..41.508(sigma 0.896), idac_feed_ua=24.436..25.068(sigma 0.208)
+- trim ff_bcs_hot_low mismatch: idd_ma=8.471..8.5772(sigma 0.0341), idd_untrimmed_ma=7.9749..8.514(sigma 0.168), trim_code=8..12(sigma 1.16)
+- trim ff_bcs_hot_low: idd_ma=8.5236, idd_untrimmed_ma=8.2147, trim_code=10
+- powerdown ff_bcs_hot_low: idd_a=-2.1712e-06, iref_a=2.8969e-07, idd_ua=2.4609, vdd_only_ua=2.1712, iref_pin_ua=0.28969
+- powerdown ff_bcs_hot_low mismatch: idd_a=-2.1811e-06..-2.1433e-06(sigma 1.29e-08), iref_a=2.8315e-07..3.0107e-07(sigma 6.03e-09), idd_ua=2.4381..2.4755(sigma 0.0133), vdd_only_ua=2.1433..2.1811(sigma 0.0129), iref_pin_ua=0.28315..0.30107(sigma 0.00603)
+- row s21_max, met on the schematic: 12.345 dB (at least 11) at ff_bcs_hot_low
+- row control_range, met on the schematic: 22.1061 dB (at least 20) at ff_bcs_hot_low
+- row monotonic, met on the schematic: 0.410819 dB (at least 0) at ff_bcs_hot_low
+- row noise_figure, met on the schematic: 3.94854 dB (at most 5) at ff_bcs_hot_low
+- row s11, met on the schematic: -13.431 dB (at most -8) at ff_bcs_hot_low
+- row supply_trimmed, met on the schematic: 8.57725 mA (at least 8.075, at most 8.925) at ff_bcs_hot_low sample 2; 10 values from 8.471 to 8.5772
+- row powerdown_current, met on the schematic: 2.46087 uA (at most 10) at ff_bcs_hot_low
+- row lna_stability, met on the schematic: 1.1188 (at least 1) at ff_bcs_hot_low
+- row dac_stability, met on the schematic: 84.9637 deg (at least 60) at ff_bcs_hot_low
+- row untrimmed_spread, measured on the schematic: 0.0205348 (no limit) at ff_bcs_hot_low, sigma/mean of 10 samples
+- row s22, met on the schematic: -13.5794 dB (at most -10) at ff_bcs_hot_low
+- row vctrl_ceiling, met on the schematic: 0.638109 V (at most 0.9) at ff_bcs_hot_low
+- row vctrl_floor, met on the schematic: 0.118925 V (at least 0.1) at ff_bcs_hot_low
+- row sweep_supply, measured on the schematic: 8.21471 mA (no limit) at ff_bcs_hot_low
 
 ## ss_bcs_hot
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_bcs_hot --out build/sweep/crossings/ss_bcs_hot --samples 0 -j 1`
 
-- codes ss_bcs_hot: range_db=21.579, least_step_db=0.12842, s11_max_db=-13.81, gain_min_code=0
-- sparam ss_bcs_hot: s21_min_db=12.368, s22_max_db=-16.485, s11_code31_max_db=-13.81, mu_code0=1.1248, mu_code1=1.1248, mu_code2=1.1248, mu_code3=1.1248, mu_code4=1.1248, mu_code5=1.1248, mu_code6=1.1248, mu_code7=1.1248, mu_code8=1.1248, mu_code9=1.1248, mu_code10=1.1248, mu_code11=1.1248, mu_code12=1.1248, mu_code13=1.1248, mu_code14=1.1248, mu_code15=1.1248, mu_code16=1.1248, mu_code17=1.1248, mu_code18=1.1248, mu_code19=1.1248, mu_code20=1.1248, mu_code21=1.1248, mu_code22=1.1248, mu_code23=1.1248, mu_code24=1.1248, mu_code25=1.1248, mu_code26=1.1248 and 6 more
-- noise ss_bcs_hot: nf_max_db=3.8087, nf_2g3_db=3.3466
-- dac_loop ss_bcs_hot: loop_ugf_hz=3.7951e+06..5.2408e+06, loop_phase_deg=-95.369..-87.505, loop_bw_hz=4.1512e+06..5.7389e+06, pm_code0=84.631, pm_code15=86.82, pm_code31=92.495, phase_margin_deg=84.631, unity_gain_hz=5.1664e+06, closed_loop_bw_hz=4.1512e+06, vctrl_code0_v=0.75519, vctrl_code15_v=0.56323, vctrl_code31_v=0.35911, lsb_mv=12.777, idd_dac_ua=36.967, idac_feed_ua=24.197
-- trim ss_bcs_hot: idd_ma=8.4749, idd_untrimmed_ma=7.8789, trim_code=12
-- powerdown ss_bcs_hot: idd_a=-5.9002e-08, iref_a=2.8705e-08, idd_ua=0.087707, vdd_only_ua=0.059002, iref_pin_ua=0.028705
-- row s21_max, met on the schematic: 12.3685 dB (at least 11) at ss_bcs_hot
-- row control_range, met on the schematic: 21.5794 dB (at least 20) at ss_bcs_hot
-- row monotonic, met on the schematic: 0.128421 dB (at least 0) at ss_bcs_hot
-- row noise_figure, met on the schematic: 3.8087 dB (at most 5) at ss_bcs_hot
-- row s11, met on the schematic: -13.8103 dB (at most -8) at ss_bcs_hot
-- row powerdown_current, met on the schematic: 0.0877073 uA (at most 10) at ss_bcs_hot
-- row lna_stability, met on the schematic: 1.12484 (at least 1) at ss_bcs_hot
-- row dac_stability, met on the schematic: 84.6309 deg (at least 60) at ss_bcs_hot
-- row s22, met on the schematic: -16.4852 dB (at most -10) at ss_bcs_hot
-- row vctrl_ceiling, met on the schematic: 0.755186 V (at most 0.9) at ss_bcs_hot
-- row vctrl_floor, met on the schematic: 0.359111 V (at least 0.1) at ss_bcs_hot
-- row sweep_supply, measured on the schematic: 7.87888 mA (no limit) at ss_bcs_hot
+- codes ss_bcs_hot: range_db=22.237, least_step_db=0.43459, s11_max_db=-13.204, gain_min_code=0
+- sparam ss_bcs_hot: s21_min_db=11.883, s22_max_db=-13.285, s11_code31_max_db=-13.204, mu_code0=1.1219, mu_code1=1.1219, mu_code2=1.1219, mu_code3=1.1219, mu_code4=1.1219, mu_code5=1.1219, mu_code6=1.1219, mu_code7=1.1219, mu_code8=1.1219, mu_code9=1.1219, mu_code10=1.1219, mu_code11=1.1219, mu_code12=1.1219, mu_code13=1.1219, mu_code14=1.1219, mu_code15=1.1219, mu_code16=1.1219, mu_code17=1.1219, mu_code18=1.1219, mu_code19=1.1219, mu_code20=1.1219, mu_code21=1.1219, mu_code22=1.1219, mu_code23=1.1219, mu_code24=1.1219, mu_code25=1.1219, mu_code26=1.1219 and 6 more
+- noise ss_bcs_hot: nf_max_db=4.1014, nf_2g3_db=3.5894
+- dac_loop ss_bcs_hot: loop_ugf_hz=3.805e+06..5.2448e+06, loop_phase_deg=-95.371..-87.821, loop_bw_hz=4.18e+06..5.7413e+06, pm_code0=84.629, pm_code15=86.967, pm_code31=92.179, phase_margin_deg=84.629, unity_gain_hz=5.1677e+06, closed_loop_bw_hz=4.18e+06, vctrl_code0_v=0.75553, vctrl_code15_v=0.55078, vctrl_code31_v=0.11703, lsb_mv=20.597, idd_dac_ua=36.966, idac_feed_ua=24.197
+- trim ss_bcs_hot: idd_ma=8.4796, idd_untrimmed_ma=7.8856, trim_code=12
+- powerdown ss_bcs_hot: idd_a=-1.0394e-07, iref_a=2.8705e-08, idd_ua=0.13265, vdd_only_ua=0.10394, iref_pin_ua=0.028705
+- row s21_max, met on the schematic: 11.8825 dB (at least 11) at ss_bcs_hot
+- row control_range, met on the schematic: 22.2366 dB (at least 20) at ss_bcs_hot
+- row monotonic, met on the schematic: 0.434591 dB (at least 0) at ss_bcs_hot
+- row noise_figure, met on the schematic: 4.10135 dB (at most 5) at ss_bcs_hot
+- row s11, met on the schematic: -13.2038 dB (at most -8) at ss_bcs_hot
+- row powerdown_current, met on the schematic: 0.132648 uA (at most 10) at ss_bcs_hot
+- row lna_stability, met on the schematic: 1.12185 (at least 1) at ss_bcs_hot
+- row dac_stability, met on the schematic: 84.6289 deg (at least 60) at ss_bcs_hot
+- row s22, met on the schematic: -13.2846 dB (at most -10) at ss_bcs_hot
+- row vctrl_ceiling, met on the schematic: 0.755526 V (at most 0.9) at ss_bcs_hot
+- row vctrl_floor, met on the schematic: 0.117033 V (at least 0.1) at ss_bcs_hot
+- row sweep_supply, measured on the schematic: 7.88563 mA (no limit) at ss_bcs_hot
 
 ## ss_bcs_cold
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ss_bcs_cold --out build/sweep/crossings/ss_bcs_cold --samples 0 -j 1`
 
-- codes ss_bcs_cold: range_db=22.258, least_step_db=0.28767, s11_max_db=-14.664, gain_min_code=0
-- sparam ss_bcs_cold: s21_min_db=14.838, s22_max_db=-14.79, s11_code31_max_db=-14.664, mu_code0=1.11, mu_code1=1.11, mu_code2=1.11, mu_code3=1.11, mu_code4=1.11, mu_code5=1.11, mu_code6=1.11, mu_code7=1.11, mu_code8=1.11, mu_code9=1.11, mu_code10=1.11, mu_code11=1.11, mu_code12=1.11, mu_code13=1.11, mu_code14=1.11, mu_code15=1.11, mu_code16=1.11, mu_code17=1.11, mu_code18=1.11, mu_code19=1.11, mu_code20=1.11, mu_code21=1.11, mu_code22=1.11, mu_code23=1.11, mu_code24=1.11, mu_code25=1.11, mu_code26=1.11 and 6 more
-- noise ss_bcs_cold: nf_max_db=2.4743, nf_2g3_db=2.1598
-- dac_loop ss_bcs_cold: loop_ugf_hz=6.0719e+06..7.2849e+06, loop_phase_deg=-93.144..-87.207, loop_bw_hz=6.1996e+06..7.5989e+06, pm_code0=86.856, pm_code15=89.056, pm_code31=92.793, phase_margin_deg=86.856, unity_gain_hz=7.1078e+06, closed_loop_bw_hz=6.1996e+06, vctrl_code0_v=0.7738, vctrl_code15_v=0.62958, vctrl_code31_v=0.47673, lsb_mv=9.5832, idd_dac_ua=36.371, idac_feed_ua=24.056
-- trim ss_bcs_cold: idd_ma=8.4628, idd_untrimmed_ma=7.8606, trim_code=12
-- powerdown ss_bcs_cold: idd_a=-4.3982e-10, iref_a=2.924e-11, idd_ua=0.00046906, vdd_only_ua=0.00043982, iref_pin_ua=2.924e-05
-- row s21_max, met on the schematic: 14.8379 dB (at least 11) at ss_bcs_cold
-- row control_range, met on the schematic: 22.2581 dB (at least 20) at ss_bcs_cold
-- row monotonic, met on the schematic: 0.287669 dB (at least 0) at ss_bcs_cold
-- row noise_figure, met on the schematic: 2.47426 dB (at most 5) at ss_bcs_cold
-- row s11, met on the schematic: -14.6644 dB (at most -8) at ss_bcs_cold
-- row powerdown_current, met on the schematic: 0.000469058 uA (at most 10) at ss_bcs_cold
-- row lna_stability, met on the schematic: 1.11003 (at least 1) at ss_bcs_cold
-- row dac_stability, met on the schematic: 86.8556 deg (at least 60) at ss_bcs_cold
-- row s22, met on the schematic: -14.7895 dB (at most -10) at ss_bcs_cold
-- row vctrl_ceiling, met on the schematic: 0.773804 V (at most 0.9) at ss_bcs_cold
-- row vctrl_floor, met on the schematic: 0.476725 V (at least 0.1) at ss_bcs_cold
-- row sweep_supply, measured on the schematic: 7.86059 mA (no limit) at ss_bcs_cold
+- codes ss_bcs_cold: range_db=23.381, least_step_db=0.69568, s11_max_db=-14.655, gain_min_code=0
+- sparam ss_bcs_cold: s21_min_db=15.048, s22_max_db=-12.812, s11_code31_max_db=-14.655, mu_code0=1.1075, mu_code1=1.1075, mu_code2=1.1075, mu_code3=1.1075, mu_code4=1.1075, mu_code5=1.1075, mu_code6=1.1075, mu_code7=1.1075, mu_code8=1.1075, mu_code9=1.1075, mu_code10=1.1075, mu_code11=1.1075, mu_code12=1.1075, mu_code13=1.1075, mu_code14=1.1075, mu_code15=1.1075, mu_code16=1.1075, mu_code17=1.1075, mu_code18=1.1075, mu_code19=1.1075, mu_code20=1.1075, mu_code21=1.1075, mu_code22=1.1075, mu_code23=1.1075, mu_code24=1.1075, mu_code25=1.1075, mu_code26=1.1075 and 6 more
+- noise ss_bcs_cold: nf_max_db=2.576, nf_2g3_db=2.2369
+- dac_loop ss_bcs_cold: loop_ugf_hz=6.0802e+06..7.2995e+06, loop_phase_deg=-93.151..-87.553, loop_bw_hz=6.2444e+06..7.6032e+06, pm_code0=86.849, pm_code15=89.18, pm_code31=92.447, phase_margin_deg=86.849, unity_gain_hz=7.1104e+06, closed_loop_bw_hz=6.2444e+06, vctrl_code0_v=0.77405, vctrl_code15_v=0.62049, vctrl_code31_v=0.11415, lsb_mv=21.287, idd_dac_ua=36.371, idac_feed_ua=24.056
+- trim ss_bcs_cold: idd_ma=8.4716, idd_untrimmed_ma=7.8755, trim_code=12
+- powerdown ss_bcs_cold: idd_a=-5.1339e-10, iref_a=2.924e-11, idd_ua=0.00054263, vdd_only_ua=0.00051339, iref_pin_ua=2.924e-05
+- row s21_max, met on the schematic: 15.0484 dB (at least 11) at ss_bcs_cold
+- row control_range, met on the schematic: 23.381 dB (at least 20) at ss_bcs_cold
+- row monotonic, met on the schematic: 0.695678 dB (at least 0) at ss_bcs_cold
+- row noise_figure, met on the schematic: 2.57602 dB (at most 5) at ss_bcs_cold
+- row s11, met on the schematic: -14.6545 dB (at most -8) at ss_bcs_cold
+- row powerdown_current, met on the schematic: 0.000542632 uA (at most 10) at ss_bcs_cold
+- row lna_stability, met on the schematic: 1.1075 (at least 1) at ss_bcs_cold
+- row dac_stability, met on the schematic: 86.8489 deg (at least 60) at ss_bcs_cold
+- row s22, met on the schematic: -12.8117 dB (at most -10) at ss_bcs_cold
+- row vctrl_ceiling, met on the schematic: 0.774054 V (at most 0.9) at ss_bcs_cold
+- row vctrl_floor, met on the schematic: 0.114146 V (at least 0.1) at ss_bcs_cold
+- row sweep_supply, measured on the schematic: 7.87553 mA (no limit) at ss_bcs_cold
 
 ## ff_wcs_hot
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_wcs_hot --out build/sweep/crossings/ff_wcs_hot --samples 0 -j 1`
 
-- codes ff_wcs_hot: range_db=26.709, least_step_db=0.27317, s11_max_db=-9.793, gain_min_code=0
-- sparam ff_wcs_hot: s21_min_db=15.386, s22_max_db=-18.528, s11_code31_max_db=-9.793, mu_code0=1.1789, mu_code1=1.1789, mu_code2=1.1789, mu_code3=1.1789, mu_code4=1.1789, mu_code5=1.1789, mu_code6=1.1789, mu_code7=1.1789, mu_code8=1.1789, mu_code9=1.1789, mu_code10=1.1789, mu_code11=1.1789, mu_code12=1.1789, mu_code13=1.1789, mu_code14=1.1789, mu_code15=1.1789, mu_code16=1.1789, mu_code17=1.1789, mu_code18=1.1789, mu_code19=1.1789, mu_code20=1.1789, mu_code21=1.1789, mu_code22=1.1789, mu_code23=1.1789, mu_code24=1.1789, mu_code25=1.1789, mu_code26=1.1789 and 6 more
-- noise ff_wcs_hot: nf_max_db=3.902, nf_2g3_db=3.3026
-- dac_loop ff_wcs_hot: loop_ugf_hz=3.752e+06..5.2227e+06, loop_phase_deg=-87.466..-82.824, loop_bw_hz=3.6005e+06..4.9422e+06, pm_code0=92.534, pm_code15=94.721, pm_code31=97.176, phase_margin_deg=92.534, unity_gain_hz=5.136e+06, closed_loop_bw_hz=3.6005e+06, vctrl_code0_v=0.76572, vctrl_code15_v=0.51304, vctrl_code31_v=0.24046, lsb_mv=16.944, idd_dac_ua=42.146, idac_feed_ua=24.886
-- trim ff_wcs_hot: idd_ma=8.4241, idd_untrimmed_ma=9.0551, trim_code=4
-- powerdown ff_wcs_hot: idd_a=-1.5212e-06, iref_a=3.1732e-07, idd_ua=1.8385, vdd_only_ua=1.5212, iref_pin_ua=0.31732
-- row s21_max, met on the schematic: 15.3862 dB (at least 11) at ff_wcs_hot
-- row control_range, met on the schematic: 26.7094 dB (at least 20) at ff_wcs_hot
-- row monotonic, met on the schematic: 0.273167 dB (at least 0) at ff_wcs_hot
-- row noise_figure, met on the schematic: 3.90197 dB (at most 5) at ff_wcs_hot
-- row s11, met on the schematic: -9.79304 dB (at most -8) at ff_wcs_hot
-- row powerdown_current, met on the schematic: 1.83853 uA (at most 10) at ff_wcs_hot
-- row lna_stability, met on the schematic: 1.1789 (at least 1) at ff_wcs_hot
-- row dac_stability, met on the schematic: 92.5337 deg (at least 60) at ff_wcs_hot
-- row s22, met on the schematic: -18.5284 dB (at most -10) at ff_wcs_hot
-- row vctrl_ceiling, met on the schematic: 0.765722 V (at most 0.9) at ff_wcs_hot
-- row vctrl_floor, met on the schematic: 0.240462 V (at least 0.1) at ff_wcs_hot
-- row sweep_supply, measured on the schematic: 9.05512 mA (no limit) at ff_wcs_hot
+- codes ff_wcs_hot: range_db=27.336, least_step_db=0.50088, s11_max_db=-9.4151, gain_min_code=0
+- sparam ff_wcs_hot: s21_min_db=14.489, s22_max_db=-14.846, s11_code31_max_db=-9.4151, mu_code0=1.1747, mu_code1=1.1747, mu_code2=1.1747, mu_code3=1.1747, mu_code4=1.1747, mu_code5=1.1747, mu_code6=1.1747, mu_code7=1.1747, mu_code8=1.1747, mu_code9=1.1747, mu_code10=1.1747, mu_code11=1.1747, mu_code12=1.1747, mu_code13=1.1747, mu_code14=1.1747, mu_code15=1.1747, mu_code16=1.1747, mu_code17=1.1747, mu_code18=1.1747, mu_code19=1.1747, mu_code20=1.1747, mu_code21=1.1747, mu_code22=1.1747, mu_code23=1.1747, mu_code24=1.1747, mu_code25=1.1747, mu_code26=1.1747 and 6 more
+- noise ff_wcs_hot: nf_max_db=4.1056, nf_2g3_db=3.4641
+- dac_loop ff_wcs_hot: loop_ugf_hz=3.7551e+06..5.2246e+06, loop_phase_deg=-87.473..-83.062, loop_bw_hz=3.6189e+06..4.9441e+06, pm_code0=92.527, pm_code15=94.883, pm_code31=96.938, phase_margin_deg=92.527, unity_gain_hz=5.1376e+06, closed_loop_bw_hz=3.6189e+06, vctrl_code0_v=0.76618, vctrl_code15_v=0.49624, vctrl_code31_v=0.14703, lsb_mv=19.973, idd_dac_ua=42.149, idac_feed_ua=24.886
+- trim ff_wcs_hot: idd_ma=8.4791, idd_untrimmed_ma=8.4791, trim_code=8
+- powerdown ff_wcs_hot: idd_a=-2.3971e-06, iref_a=3.1733e-07, idd_ua=2.7144, vdd_only_ua=2.3971, iref_pin_ua=0.31733
+- row s21_max, met on the schematic: 14.4889 dB (at least 11) at ff_wcs_hot
+- row control_range, met on the schematic: 27.3361 dB (at least 20) at ff_wcs_hot
+- row monotonic, met on the schematic: 0.500881 dB (at least 0) at ff_wcs_hot
+- row noise_figure, met on the schematic: 4.10563 dB (at most 5) at ff_wcs_hot
+- row s11, met on the schematic: -9.41509 dB (at most -8) at ff_wcs_hot
+- row powerdown_current, met on the schematic: 2.71442 uA (at most 10) at ff_wcs_hot
+- row lna_stability, met on the schematic: 1.1747 (at least 1) at ff_wcs_hot
+- row dac_stability, met on the schematic: 92.5269 deg (at least 60) at ff_wcs_hot
+- row s22, met on the schematic: -14.846 dB (at most -10) at ff_wcs_hot
+- row vctrl_ceiling, met on the schematic: 0.766176 V (at most 0.9) at ff_wcs_hot
+- row vctrl_floor, met on the schematic: 0.147028 V (at least 0.1) at ff_wcs_hot
+- row sweep_supply, measured on the schematic: 8.47913 mA (no limit) at ff_wcs_hot
 
 ## ff_wcs_cold
 
 Command: `signoff sim build/sweep/crossings/crossings.toml codes sparam noise dac_loop trim powerdown --corner ff_wcs_cold --out build/sweep/crossings/ff_wcs_cold --samples 0 -j 1`
 
-- codes ff_wcs_cold: range_db=27.149, least_step_db=0.30885, s11_max_db=-10.275, gain_min_code=0
-- sparam ff_wcs_cold: s21_min_db=16.87, s22_max_db=-16.512, s11_code31_max_db=-10.275, mu_code0=1.1612, mu_code1=1.1612, mu_code2=1.1612, mu_code3=1.1612, mu_code4=1.1612, mu_code5=1.1612, mu_code6=1.1612, mu_code7=1.1612, mu_code8=1.1612, mu_code9=1.1612, mu_code10=1.1612, mu_code11=1.1612, mu_code12=1.1612, mu_code13=1.1612, mu_code14=1.1612, mu_code15=1.1612, mu_code16=1.1612, mu_code17=1.1612, mu_code18=1.1612, mu_code19=1.1612, mu_code20=1.1612, mu_code21=1.1612, mu_code22=1.1612, mu_code23=1.1612, mu_code24=1.1612, mu_code25=1.1612, mu_code26=1.1612 and 6 more
-- noise ff_wcs_cold: nf_max_db=2.6763, nf_2g3_db=2.237
-- dac_loop ff_wcs_cold: loop_ugf_hz=6.3966e+06..7.74e+06, loop_phase_deg=-84.267..-79.471, loop_bw_hz=5.4463e+06..6.6848e+06, pm_code0=95.734, pm_code15=97.85, pm_code31=100.53, phase_margin_deg=95.734, unity_gain_hz=7.508e+06, closed_loop_bw_hz=5.4463e+06, vctrl_code0_v=0.75417, vctrl_code15_v=0.56544, vctrl_code31_v=0.36334, lsb_mv=12.607, idd_dac_ua=42.941, idac_feed_ua=24.828
-- trim ff_wcs_cold: idd_ma=8.5674, idd_untrimmed_ma=8.5674, trim_code=8
-- powerdown ff_wcs_cold: idd_a=-2.1252e-08, iref_a=1.1903e-09, idd_ua=0.022443, vdd_only_ua=0.021252, iref_pin_ua=0.0011903
-- row s21_max, met on the schematic: 16.8699 dB (at least 11) at ff_wcs_cold
-- row control_range, met on the schematic: 27.1492 dB (at least 20) at ff_wcs_cold
-- row monotonic, met on the schematic: 0.308855 dB (at least 0) at ff_wcs_cold
-- row noise_figure, met on the schematic: 2.67628 dB (at most 5) at ff_wcs_cold
-- row s11, met on the schematic: -10.2749 dB (at most -8) at ff_wcs_cold
-- row powerdown_current, met on the schematic: 0.0224425 uA (at most 10) at ff_wcs_cold
-- row lna_stability, met on the schematic: 1.1612 (at least 1) at ff_wcs_cold
-- row dac_stability, met on the schematic: 95.7335 deg (at least 60) at ff_wcs_cold
-- row s22, met on the schematic: -16.5118 dB (at most -10) at ff_wcs_cold
-- row vctrl_ceiling, met on the schematic: 0.75417 V (at most 0.9) at ff_wcs_cold
-- row vctrl_floor, met on the schematic: 0.363344 V (at least 0.1) at ff_wcs_cold
-- row sweep_supply, measured on the schematic: 8.56736 mA (no limit) at ff_wcs_cold
+- codes ff_wcs_cold: range_db=28.49, least_step_db=0.60623, s11_max_db=-10.182, gain_min_code=0
+- sparam ff_wcs_cold: s21_min_db=17.066, s22_max_db=-14.207, s11_code31_max_db=-10.182, mu_code0=1.1565, mu_code1=1.1565, mu_code2=1.1565, mu_code3=1.1565, mu_code4=1.1565, mu_code5=1.1565, mu_code6=1.1565, mu_code7=1.1565, mu_code8=1.1565, mu_code9=1.1565, mu_code10=1.1565, mu_code11=1.1565, mu_code12=1.1565, mu_code13=1.1565, mu_code14=1.1565, mu_code15=1.1565, mu_code16=1.1565, mu_code17=1.1565, mu_code18=1.1565, mu_code19=1.1565, mu_code20=1.1565, mu_code21=1.1565, mu_code22=1.1565, mu_code23=1.1565, mu_code24=1.1565, mu_code25=1.1565, mu_code26=1.1565 and 6 more
+- noise ff_wcs_cold: nf_max_db=2.7042, nf_2g3_db=2.2527
+- dac_loop ff_wcs_cold: loop_ugf_hz=6.3923e+06..7.754e+06, loop_phase_deg=-84.282..-79.671, loop_bw_hz=5.4709e+06..6.6889e+06, pm_code0=95.718, pm_code15=98.007, pm_code31=100.33, phase_margin_deg=95.718, unity_gain_hz=7.5117e+06, closed_loop_bw_hz=5.4709e+06, vctrl_code0_v=0.7545, vctrl_code15_v=0.5532, vctrl_code31_v=0.14372, lsb_mv=19.703, idd_dac_ua=42.941, idac_feed_ua=24.828
+- trim ff_wcs_cold: idd_ma=8.4732, idd_untrimmed_ma=8.3156, trim_code=9
+- powerdown ff_wcs_cold: idd_a=-2.4791e-08, iref_a=1.1903e-09, idd_ua=0.025981, vdd_only_ua=0.024791, iref_pin_ua=0.0011903
+- row s21_max, met on the schematic: 17.0656 dB (at least 11) at ff_wcs_cold
+- row control_range, met on the schematic: 28.4902 dB (at least 20) at ff_wcs_cold
+- row monotonic, met on the schematic: 0.60623 dB (at least 0) at ff_wcs_cold
+- row noise_figure, met on the schematic: 2.70418 dB (at most 5) at ff_wcs_cold
+- row s11, met on the schematic: -10.1819 dB (at most -8) at ff_wcs_cold
+- row powerdown_current, met on the schematic: 0.0259812 uA (at most 10) at ff_wcs_cold
+- row lna_stability, met on the schematic: 1.1565 (at least 1) at ff_wcs_cold
+- row dac_stability, met on the schematic: 95.7181 deg (at least 60) at ff_wcs_cold
+- row s22, met on the schematic: -14.2066 dB (at most -10) at ff_wcs_cold
+- row vctrl_ceiling, met on the schematic: 0.754503 V (at most 0.9) at ff_wcs_cold
+- row vctrl_floor, met on the schematic: 0.143718 V (at least 0.1) at ff_wcs_cold
+- row sweep_supply, measured on the schematic: 8.3156 mA (no limit) at ff_wcs_cold
 
