@@ -274,3 +274,114 @@ in doc/corners.md and doc/crossings.md come from ``make corners`` and ``make cro
        input compression point and reaches 1.5 V only 19 dB past it (schematic run named in the
        note).
      - bench/compression.sp, recorded in the note on RF drain voltages at the compression point.
+
+Review of the first release (R23 to R35)
+----------------------------------------
+
+The landed first release was read as a designer reads it and put where a chip puts it: wire
+inductance in its supply and grounds, operating points at both supply ends, forced GCT gate levels,
+a removal study of the drawn core's wiring capacitance, mu from 10 MHz to 40 GHz, and the wake
+read against static runs. A fresh reading of the change that followed added R31 to R34, and a run
+with stand-ins added R35. Figures named CI are from the clean-clone ``bash .ci/run`` of commit
+@@COMMIT@@, with the RF core extracted. R29 and R30 belong to the next two parts of the second
+release and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by, and status
+   * - R23
+     - high
+     - With 0.3 nH in the shared VSS return, S11 at code 31 rose to -6.4 dB at tt, because the
+       output current fed back through stage 1's degeneration.
+     - Ls returns to a pin of its own, VSSIN, split at semper_gain outside the drawn core, which
+       keeps one ground.
+     - Project row package_s11 at every code and corner, met: @@PKG_S11@@.
+   * - R24
+     - high
+     - With 1 nH in VDD and 0.3 nH in VSS and no decoupling, mu fell to 0.917 at 2.37 GHz.
+     - lna_decoupling inside the core: 10 pF undamped and 20 pF behind 5 ohm of rsil, between VDD
+       and VSS. The supply seen by the core stays at @@ZBAND@@ or less in band, and the wire's
+       resonance near 0.85 GHz peaks at @@ZPEAK@@.
+     - Project rows package_mu_low and package_mu_high (10 MHz to 40 GHz, 50 points a decade,
+       every code), package_inner_stability and package_supply_impedance, all met (CI).
+   * - R25
+     - high
+     - The replica cascodes' gates sat on VDD, so they were in triode above about 1.1 V and the
+       supply current at one trim code moved 8.7 % from 1.08 to 1.32 V.
+     - vcas from lna_bias: a diode of one M1 finger at M1's density under a 0.3 V rppd drop,
+       decoupled beside each cascode, at VDD in power-down (note on the cascode gates on vcas).
+     - Project rows supply_one_trim_low and supply_one_trim_high (trim searched once at 1.20 V,
+       then 1.08 and 1.32 V on the same sample, 30 samples a corner), met: @@ONE_TRIM@@.
+   * - R26
+     - medium
+     - No pad or ESD at RFIN or RFOUT, and nothing said how the macro meets the pad ring.
+     - bench/package.inc: pads of 237 fF, diodevdd_2kv and diodevss_2kv at both RF pads, 1 nH and
+       0.4 ohm bond wires on the RF pins, 1 nH and 0.5 ohm in VDD, 0.3 nH in VSS and in VSSIN,
+       Lg and Ls smaller by their wires. The datasheet states the package.
+     - The packaged rows above and package_s21, met: @@PKG_S21@@.
+   * - R27
+     - high
+     - At code 31 the GCT gate sat within 0.1 V of its threshold and the channel's negative
+       swings turned it on: P1dB -34.9 dBm, IIP3 -25.9 dBm at tt.
+     - The code-31 level (R31).
+     - Stretch row iip3: @@IIP3_EXT@@ on the extracted core (CI), -18.5 dBm on the schematic
+       (doc/linearity.md). Three attempts are recorded (note on IIP3 at code 31), and the row
+       stays unmet and pending.
+   * - R28
+     - low
+     - The gain law was S-shaped, with steps from 0.135 to 1.15 dB at one corner.
+     - Taps spaced for equal steps at tt (note on the gain law).
+     - Codes bench at tt: steps from @@STEP_MIN@@ to @@STEP_MAX@@ (CI). Row monotonic at every
+       corner, met.
+   * - R29
+     - medium
+     - The drawn core's wiring costs 2.2 to 2.7 dB of S21 and tilts the band.
+     - The core redrawn by hand placement.
+     - Not done in this part. Pending as R29.
+   * - R30
+     - medium
+     - wake_hold and wake_envelope pass by construction and do not cover the ramp.
+     - Envelope rows against static gains, over the hold and the ramp.
+     - Not done in this part. Pending as R30. The present wake rows are met (CI).
+   * - R31
+     - high
+     - No string tap can bring vctrl near 0.12 V, because the replica alone drops 0.18 to 0.43 V.
+     - At code 31 the GCT filter's input switches from vctrl to 2 uA in 65 kohm inside the DAC,
+       through a decoder of kit cells that power-down overrides.
+     - Row vctrl_floor reads that node: @@VFLOOR@@ at the lowest corner (CI). Row monotonic, met.
+   * - R32
+     - high
+     - More follower current taken from stage 2 would bring the GCT branch at code 0 near the
+       null, and the follower's clip also meets stage 2's drain limit at ff_cold.
+     - Stage 2 keeps its 2.5 mA and the follower its current. The follower's sink got its
+       headroom back at 1.08 V (note on the follower sink).
+     - bench/branch_ratio.sp prints the branch admittance at code 0 over gm3: 0.844 at ss_hot on
+       this tree and 0.842 on the first release (``signoff sim ... branch_ratio --schematic``),
+       where the review quoted 0.76, so its definition is not ours. Pending as
+       branch_over_gm3. The gain minimum stays at code 0 at every corner and crossing.
+   * - R33
+     - medium
+     - A tone through the whole wake runs about 19 minutes a corner, and the budget quoted the
+       first release's CPU time.
+     - The new benches are short (packaged sp and kick, one-trim, supply impedance), and no
+       fault is aimed at them.
+     - CI wall time printed by .ci/run: @@CI_TIME@@.
+   * - R34
+     - medium
+     - The kit's bondpad subcircuit is empty and the fixture had no wire on the RF pins.
+     - The pad's capacitance is typed in from the kit's Magic extraction rules (an 80 by 80 um
+       pad whose lowest plate is Metal1, 35.0 aF/um2 and 39.6 aF/um to the substrate, 237 fF),
+       and a 1 nH, 0.4 ohm wire is on each RF pin.
+     - Row package_s11, met.
+   * - R35
+     - high
+     - No fixed cascode level serves both ss_cold at 1.08 V and ff_hot at 1.32 V.
+     - vcas tracks M1's VGS (0.85 V at ff_hot to 0.99 V at ss_cold).
+     - Operating points of M1, M3 and their replicas at every corner in the note on the cascode
+       gates on vcas: every one saturated, the least margin 9 mV (M4's replica, ff_hot).

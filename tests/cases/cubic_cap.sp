@@ -1,5 +1,5 @@
 * Stand-in: cubic amplifier, a1 = 2, a3 = -20 per V^2, 1 pF in series with the output (gain rising with frequency)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * a1*v(rfin) + a3*v(rfin)^3 behind 50 ohm and 1 pF
 rin rfin vss 50

@@ -1,5 +1,5 @@
 * Stand-in: cubic amplifier (a1 = 2, a3 = -20) with tone 2 and the lower product raised
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * v(rfout) = a1*v(rfin) + a3*v(rfin)^3 into the 50 ohm load
 * The tone at 2.35 GHz is doubled and the product at 2.25 GHz is doubled, both in phase.

@@ -1,7 +1,7 @@
 * Stand-in: DAC loop of 1000/((1+s/p1)(1+s/p2)), p1 at 1 kHz and p2 at 1.495, 0.704 and 3.589 MHz for codes 0, 15 and 31
 * (phase margin near 60, 45 and 75 degrees), with vctrl = 0.8 - 0.015*code and ideal bias feeds
 
-.subckt lna_bias iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp vdd vss
+.subckt lna_bias iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp idac_low vcas vdd vss
 riref iref vss 10k
 iib1 vdd ib1 20u
 iib3 vdd ib3 20u
@@ -16,9 +16,11 @@ rhold_t3 t3 vss 1meg
 rhold_t2 t2 vss 1meg
 rhold_t1 t1 vss 1meg
 rhold_t0 t0 vss 1meg
+rhold_low idac_low vss 1meg
+rhold_vcas vcas vss 1meg
 .ends lna_bias
 
-.subckt lna_dac b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp vdd vss
+.subckt lna_dac b4 b3 b2 b1 b0 pd vctrl idac_string idac_rep idac_amp idac_low vdd vss
 
 * code read from the pins, which the bench drives through 1 kohm
 bcode code_value vss v = 16*(v(b4) > v(vdd)/2 ? 1 : 0) + 8*(v(b3) > v(vdd)/2 ? 1 : 0) + 4*(v(b2) > v(vdd)/2 ? 1 : 0) + 2*(v(b1) > v(vdd)/2 ? 1 : 0) + (v(b0) > v(vdd)/2 ? 1 : 0)

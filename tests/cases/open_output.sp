@@ -1,5 +1,5 @@
 * Stand-in: matched 6.02 dB T pad whose output end is left open, so rfout is driven by nothing (vctrl held at 0.5 V)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 rseries_in rfin middle 16.6666667
 rseries_out middle pad_out 16.6666667
 rshunt middle vss 66.6666667

@@ -1,5 +1,5 @@
 * Stand-in: matched 50 ohm T pad of 10 dB (voltage ratio sqrt(10))
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 rseries_in rfin middle 25.9746927
 rseries_out middle rfout 25.9746927
 rshunt middle vss 35.1364184

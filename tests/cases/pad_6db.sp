@@ -1,5 +1,5 @@
 * Stand-in: matched 50 ohm T pad of 6.02 dB (voltage ratio 2)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 rseries_in rfin middle 16.6666667
 rseries_out middle rfout 16.6666667
 rshunt middle vss 66.6666667

@@ -1,5 +1,5 @@
 * Stand-in: amplifier with a fifth-order term only, a1 = 2, a5 = -2000 per V^4, so IM3 moves 5 dB per dB
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * v(rfout) = a1*v(rfin) + a5*v(rfin)^5 into the 50 ohm load
 rin rfin vss 50

@@ -1,5 +1,5 @@
 * Stand-in: 1 pF in series from rfin to rfout (lossless, S21 rises with frequency)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 cseries rfin rfout 1p
 
 * DC paths for the pins

@@ -1,5 +1,5 @@
 * Stand-in: 50 ohm and 4 nH in series across the input (noise figure falls with frequency)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * lossy shunt branch at the input, output buffered by a unity VCVS
 rshunt rfin branch 50

@@ -1,5 +1,5 @@
 * Stand-in: 3 uA from vdd and 1.5 uA into the iref pin while pd is high, 8 mA from vdd when awake
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * standby currents
 bsupply vdd vss i = v(pd) > v(vdd)/2 ? 3u : 8m

@@ -1,5 +1,5 @@
 * Stand-in: supply current of trim_rising that rises by 0.05 % from 1 ns to 2 ns of a transient
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * trim code read from the pins
 btrim trim_value vss v = 8*(v(trim3) > v(vdd)/2 ? 1 : 0) + 4*(v(trim2) > v(vdd)/2 ? 1 : 0) + 2*(v(trim1) > v(vdd)/2 ? 1 : 0) + (v(trim0) > v(vdd)/2 ? 1 : 0)

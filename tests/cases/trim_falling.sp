@@ -1,5 +1,5 @@
 * Stand-in: supply current of 8.38 mA - (trim - 11)*0.3 mA, nearest to 8.5 mA at trim 11
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * trim code read from the pins
 btrim trim_value vss v = 8*(v(trim3) > v(vdd)/2 ? 1 : 0) + 4*(v(trim2) > v(vdd)/2 ? 1 : 0) + 2*(v(trim1) > v(vdd)/2 ? 1 : 0) + (v(trim0) > v(vdd)/2 ? 1 : 0)

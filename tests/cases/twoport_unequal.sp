@@ -1,5 +1,5 @@
 * Stand-in: two-port of VCVSs behind 100 and 25 ohm, forward gain 4, reverse 0.2 (S11 differs from S22)
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 rin rfin port1_drive 100
 ereverse port1_drive vss rfout vss 0.2
 rout rfout port2_drive 25

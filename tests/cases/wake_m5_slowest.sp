@@ -9,7 +9,7 @@ rloss a mid 0.1
 lcoil mid b {l}
 .ends coil
 
-.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss
+.subckt semper_gain rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd vss vssin
 
 * pd and code pins, read at half VDD
 bawake awake vss v = 1/(1 + exp((v(pd) - v(vdd)/2)/0.02))
