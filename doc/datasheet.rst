@@ -10,7 +10,7 @@ reference and trims its own supply current with four bits. In power-down its tra
 1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit 3e098fb (1274 s of wall time on 8 cores), in which
+clean-clone run of ``bash .ci/run`` on commit a906d33 (1197 s of wall time on 8 cores), in which
 ``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
 Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
 schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
@@ -32,7 +32,11 @@ Pins
      - function
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V. VSS takes every return but stage 1's degeneration coil
+   * - VSSIN
+     - supply
+     - return of stage 1's degeneration coil Ls, bonded to a pad or down-bond of its own and never
+       joined to VSS on the chip
    * - RFIN
      - in
      - 50 ohm input, the outer end of the gate coil Lg
@@ -122,6 +126,125 @@ not part of the drawn core, so the chip's own coils must match them. The five co
      - -40 C
      - bcs
 
+In the package
+--------------
+
+The rows above are met between ideal 50 ohm ports on an ideal supply and ground. The packaged rows
+put the macro where a chip puts it (bench/package.inc), and assume this package and pad ring:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - where
+     - what the packaged benches hold
+   * - RFIN and RFOUT
+     - a pad of 237 fF to VSS, the kit's diodevdd_2kv and diodevss_2kv between the macro's VDD
+       and VSS, and a bond wire of 1 nH and 0.4 ohm out to a 50 ohm port
+   * - VDD
+     - a bond wire of 1 nH and 0.5 ohm
+   * - VSS and VSSIN
+     - a bond wire or down-bond of 0.3 nH each, to the package ground
+   * - IREF
+     - the reference stand-in on its own supply, as in the other benches
+
+The pad's capacitance is typed in, because the kit's bondpad subcircuit is empty. An 80 by 80 um
+pad whose lowest plate is Metal1 has 35.0 aF/um2 and 39.6 aF/um to the substrate in the kit's
+Magic extraction rules (nominal, metal1 to substrate), 237 fF in all. A pad of TopMetal2 alone
+would have about 31 fF, so the figure errs towards more loading.
+
+A chip counts the RF bond wire into Lg and the VSSIN wire into Ls, so with these wires the coils
+on the chip are Lg 6 nH and Ls 1.1 nH. The ESD plan is the kit's 2 kV diode pair at each RF pad,
+returned to the macro's own VDD and VSS, with the pad ring's supply clamp between VDD and VSS. The
+macro has no clamp of its own. VSSIN must reach the package on its own wire, since sharing the
+VSS wire feeds the output current back into stage 1 (design review, R23). The core carries 30 pF
+of decoupling between VDD and VSS, two thirds of it behind 5 ohm, so the bond wire's resonance
+near 0.85 GHz is damped.
+
+The packaged figures are from the same CI run as the rest, on the extracted core, trim 8. At both
+ends of the mu sweep the amplifier is unilateral and the ports see the DC blocks and the pads, so mu
+is 1/abs(S22) or 1/abs(S11) of a nearly lossless reactance and sits just above 1 at every code. In
+band it is far larger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 9
+
+   * - packaged figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - S21 at code 31, lowest over band (dB)
+     - >= 11
+     - 14.36
+     - 13.10
+     - 15.68
+     - 12.63
+     - 15.02
+   * - S11, every code, highest over band (dB)
+     - <= -8
+     - -11.60
+     - -10.15
+     - -10.75
+     - -9.88
+     - -10.04
+   * - mu, 10 MHz to 0.5 GHz, every code
+     - >= 1
+     - 1.0015 at 10 MHz
+     - 1.0020 at 10 MHz
+     - 1.0017 at 10 MHz
+     - 1.0013 at 10 MHz
+     - 1.0011 at 10 MHz
+   * - mu, 0.5 to 40 GHz, every code
+     - >= 1
+     - 1.0022 at 39.7 GHz
+     - 1.0022 at 39.7 GHz
+     - 1.0022 at 39.7 GHz
+     - 1.0022 at 39.7 GHz
+     - 1.0022 at 39.7 GHz
+   * - ringing after an input kick, every code
+     - <= 0.01
+     - 1.1e-4
+     - 1.1e-4
+     - 2.7e-4
+     - 3.4e-5
+     - 1.1e-4
+   * - supply impedance at VDD, 2.1 to 2.5 GHz (ohm)
+     - <= 10
+     - 4.90
+     - 5.42
+     - 4.36
+     - 5.27
+     - 4.39
+   * - supply impedance peak (ohm, at GHz)
+     - reported
+     - 11.6 at 0.84
+     - 10.4 at 0.84
+     - 11.2 at 0.78
+     - 12.4 at 0.88
+     - 13.8 at 0.86
+
+The trim is set once at test. The one-trim rows search it at 1.20 V on each mismatch sample and
+then read the supply current at 1.08 and 1.32 V with the same code, the reference stand-in held
+at 1.20 V, because the chip's reference is not on the macro's supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - figure
+     - limit
+     - 150 samples, every corner
+   * - supply current at 1.08 V and 1.32 V, the lower of the two (mA)
+     - >= 8.075
+     - 8.317 (ss_cold sample 20) to 8.487
+   * - supply current at 1.08 V and 1.32 V, the higher of the two (mA)
+     - <= 8.925
+     - 8.494 to 8.672 (ss_hot sample 1)
+
 Results at every corner
 -----------------------
 
@@ -141,99 +264,99 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - source
    * - S21 at code 31, lowest over band (dB)
      - >= 11
-     - 14.89
-     - 13.51
-     - 15.70
-     - 14.25
-     - 15.94
+     - 14.88
+     - 13.49
+     - 16.47
+     - 12.96
+     - 15.66
      - extracted
    * - control range at 2.3 GHz (dB)
      - >= 20
-     - 24.86
-     - 26.27
-     - 26.84
-     - 21.82
-     - 22.12
+     - 25.72
+     - 27.14
+     - 28.54
+     - 22.44
+     - 23.08
      - extracted
    * - least step, code k to k+1 (dB)
      - >= 0
-     - 0.223
-     - 0.220
-     - 0.240
-     - 0.135
-     - 0.229
+     - 0.769
+     - 0.472
+     - 0.516
+     - 0.437
+     - 0.661
      - extracted
    * - NF at code 31, highest over band (dB)
      - <= 5.0
-     - 3.23
-     - 4.20
-     - 2.80
-     - 3.50
-     - 2.36
+     - 3.31
+     - 4.36
+     - 2.84
+     - 3.82
+     - 2.45
      - extracted
    * - S11, every code, highest over band (dB)
      - <= -8
-     - -11.67
-     - -9.29
-     - -10.01
-     - -14.37
-     - -14.69
+     - -11.57
+     - -9.01
+     - -9.89
+     - -13.85
+     - -15.00
      - extracted
    * - S22 at code 31, highest over band (dB, stretch)
      - <= -10
-     - -16.75
-     - -17.92
-     - -15.88
-     - -16.68
-     - -15.13
+     - -13.94
+     - -14.08
+     - -13.73
+     - -13.79
+     - -13.14
      - extracted
    * - mu, 0.1 to 20 GHz, every code
      - >= 1
-     - 1.143
-     - 1.181
-     - 1.160
-     - 1.122
-     - 1.110
+     - 1.140
+     - 1.163
+     - 1.157
+     - 1.119
+     - 1.107
      - extracted
    * - ringing after an input kick, every code
      - <= 0.01
-     - 1.3e-4
-     - 1.3e-4
-     - 3.2e-4
-     - 6.2e-5
-     - 1.4e-4
+     - 1.1e-4
+     - 1.1e-4
+     - 2.7e-4
+     - 3.6e-5
+     - 1.1e-4
      - extracted
    * - gain woken by the sequencer to code 31 (dB)
      - >= 11
-     - 16.17
-     - 15.00
-     - 16.90
-     - 15.40
-     - 16.97
+     - 16.37
+     - 15.18
+     - 18.15
+     - 14.23
+     - 16.94
      - extracted
    * - drain current error 1 us after enable (%)
      - <= 1
-     - 0.022
-     - 0.135
-     - 0.158
-     - 0.003
-     - 0.005
+     - 0.023
+     - 0.132
+     - 0.155
+     - 0.004
+     - 0.004
      - extracted
    * - vctrl error 2 us after enable (LSB)
      - <= 1
-     - 0.013
-     - 0.034
-     - 0.004
-     - 0.018
-     - 0.002
+     - 0.084
+     - 0.191
+     - 0.231
+     - 0.023
+     - 0.030
      - extracted
    * - vctrl against its code-0 level during the wake (mV)
      - >= 0
-     - 0.001421
-     - 0.002263
-     - 0.000265
-     - 0.000722
-     - 0.000085
+     - 0.0015
+     - 0.00078
+     - 0.00037
+     - 1.3e-05
+     - 9.8e-05
      - extracted
    * - output envelope during the wake over its code-0 level
      - <= 1
@@ -245,15 +368,15 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - power at code 31 (mW)
      - <= 20 at tt
-     - 9.89
+     - 9.82
      - 8.52
      - 8.50
-     - 11.97
-     - 11.32
+     - 11.19
+     - 10.98
      - extracted
    * - supply after trim, 30 samples a corner (mA)
      - 8.075 to 8.925
-     - 8.408 to 8.578 over all 150 samples
+     - 8.417 to 8.579 over all 150 samples
      -
      -
      -
@@ -261,35 +384,35 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - spread before trim, sigma over mean (%)
      - reported
-     - 1.93
-     - 1.81
-     - 2.16
-     - 1.68
-     - 2.07
+     - 2.17
+     - 2.00
+     - 2.30
+     - 1.97
+     - 2.35
      - extracted
    * - power-down current, VDD and IREF pin (uA)
      - <= 10 at ff_hot
      -
      -
      -
-     - 1.84
+     - 2.71
      -
      - extracted
    * - vctrl at code 0 (V)
      - <= 0.9
-     - 0.757
-     - 0.873
-     - 0.861
+     - 0.758
+     - 0.874
+     - 0.862
      - 0.643
-     - 0.663
+     - 0.664
      - schematic DAC
-   * - vctrl at code 31 (V)
+   * - GCT filter input at code 31, the low level (V)
      - >= 0.1
-     - 0.352
-     - 0.369
-     - 0.486
-     - 0.230
-     - 0.353
+     - 0.130
+     - 0.143
+     - 0.139
+     - 0.120
+     - 0.118
      - schematic DAC
    * - DAC amplifier phase margin (deg)
      - >= 60
@@ -301,98 +424,160 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - schematic DAC
    * - model against transistors, S21 at 2.3 GHz, every code (dB)
      - <= 1
-     - 0.011
+     - 0.012
      - 0.011
      - 0.015
      - 0.006
-     - 0.004
+     - 0.014
      - model
    * - control range (dB)
      - >= 20
-     - 24.86
-     - 26.27
-     - 26.83
-     - 21.82
-     - 22.12
+     - 25.72
+     - 27.14
+     - 28.54
+     - 22.44
+     - 23.08
      - model
    * - NF at code 31, highest over band (dB)
      -
-     - 3.20
-     - 4.15
-     - 2.75
-     - 3.47
-     - 2.33
+     - 3.31
+     - 4.36
+     - 2.84
+     - 3.82
+     - 2.45
      - model
    * - supply current at code 31 (mA)
      -
-     - 8.24
+     - 8.18
      - 7.89
      - 7.87
-     - 9.07
-     - 8.58
+     - 8.48
+     - 8.32
      - model
    * - wake to vctrl within 1 LSB of code 31 (ns)
      -
-     - 1683
+     - 1689
+     - 1714
      - 1738
-     - 1644
-     - 1701
-     - 1622
+     - 1642
+     - 1667
      - model
 
-The model's NF reads 0.03 to 0.05 dB under the noise bench's at every corner. Its core noise comes
-from a block run that holds vctrl with a source at 0 V in place of the DAC, and that difference was
-not traced further.
+The model's NF reads within 0.003 dB of the noise bench's at every corner.
 
-IIP3 at code 31 is -23.5 dBm at tt (stretch limit -12 dBm, missed), and the input 1 dB compression
-point is -33.0 dBm (iip3 bench). The GCT conducts on each negative swing of its channel at code
-31, which sets both (doc/notes/gct_code31_compression.md).
+Linearity
+---------
+
+At code 31 the GCT's gate takes a fixed level near 0.13 V in place of vctrl, so the GCT stays off
+through the channel's negative swings, and the output follower sets the compression: RFOUT clips
+near the sink current times 50 ohm. IIP3 at code 31 is -17.3 dBm at tt on the extracted core
+(stretch limit -12 dBm, missed, CI run). The table is ``make linearity``, the iip3 bench at five
+codes on the schematic at tt and ss_cold (commit 28f4b84, whose circuits are the CI run's). Where
+the fundamental does not stay within 0.2 dB of its small-signal gain while IM3 moves 3 dB per dB,
+the bench gives no IIP3, as at codes 16 and 24 at tt, where the GCT is partly on and its
+conductance bends the response before any third-order term shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - small-signal gain (dB)
+     - input P1dB (dBm)
+     - IIP3 (dBm)
+   * - tt
+     - 0
+     - -9.00
+     - -14.9
+     - -6.6
+   * - tt
+     - 8
+     - -2.28
+     - -16.0
+     - -6.8
+   * - tt
+     - 31
+     - 18.04
+     - -29.1
+     - -18.5
+   * - ss_cold
+     - 0
+     - -10.04
+     - -15.2
+     - -7.1
+   * - ss_cold
+     - 8
+     - -4.67
+     - -15.4
+     - -6.4
+   * - ss_cold
+     - 16
+     - 1.60
+     - -18.7
+     - -7.4
+   * - ss_cold
+     - 24
+     - 8.80
+     - -25.8
+     - -14.1
+   * - ss_cold
+     - 31
+     - 20.05
+     - -30.9
+     - -20.8
+
+.. image:: linearity.png
 
 Gain against code
 -----------------
 
-The gain falls at every step down to code 0 at every corner. Most of the range comes from stage 2
-and the buffer (12.7 to 16.1 dB at 2.3 GHz), the rest from the detuning of the interstage node
-(9.1 to 10.8 dB), as printed by the split bench.
+The gain falls at every step down to code 0 at every corner. The DAC's taps are spaced for equal
+steps at tt, so the law is close to linear in dB there: every step from code 0 to code 31 lies
+between 0.769 and 0.863 dB (codes bench, CI run). At the other corners the GCT's threshold moves
+the law, and the least step is 0.437 dB (ff_hot). Most of the range comes from stage 2 and the
+buffer (13.1 to 16.5 dB at 2.3 GHz), the rest from the detuning of the interstage node (9.4 to
+12.1 dB), as printed by the split bench.
 
 .. image:: gain_vs_code.png
 
 Over the band
 -------------
 
-S21 and S11 at codes 0 and 31, and NF at code 31, at tt and at ss_hot, which is the worst corner for
-S21, S11 and NF alike.
+S21 and S11 at codes 0 and 31, and NF at code 31, at tt and at the worst corner of each: ff_hot
+for S21, ss_hot for S11 and NF.
 
 .. image:: band.png
 
 Wake-up
 -------
 
-When enable rises the synchroniser releases pd on the third clock edge. The stage currents settle
-to 1 % within 1 us (the model's bias time constants are 190 to 340 ns), vctrl falls from VDD to
+When enable rises the synchroniser releases pd on the third clock edge. vcas comes down from VDD
+to its level (4 pF against about 8.5 kohm, near 35 ns), the stage currents settle to 1 % within 1 us, vctrl falls from VDD to
 its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle. vctrl carries a
 10 pF capacitor, which with the DAC replica's 1/gm makes a pole of about 85 ns (the model's DAC
 time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
-falling when the hold ends, and the ramp reaches the output smoothed. vctrl is within 1 LSB of
-code 31 1.62 to 1.74 us after enable in the model, and 2 us after enable in the wake bench the
-error is at most 0.034 LSB. During the hold the output envelope never passes its code-0 level and
+falling when the hold ends, and the ramp reaches the output smoothed. At code 31 the GCT filter's
+input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.64 to 1.74 us after enable
+in the model, and 2 us after enable in the wake bench the error is at most 0.231 LSB (ss_cold). During the hold the output envelope never passes its code-0 level and
 vctrl never falls under it, at every corner.
 
 .. image:: wake.png
 
 The sequencer's own power in power-down is an estimate from the OpenROAD flow's power analysis at
 the fast corner (clock running, enable low): 4.78 uW, or 3.62 uA at 1.32 V. With the transistors'
-1.84 uA at ff_hot the macro draws about 5.5 uA in power-down. Routed on the kit's stock flow the
+2.71 uA at ff_hot the macro draws about 6.3 uA in power-down. Routed on the kit's stock flow the
 sequencer has no violations, 23.18 ns of setup slack and 0.101 ns of hold slack at the slow and
 fast corners with a 5 % derate (flow bench, same CI run).
 
 Layout
 ------
 
-The RF core is drawn from the kit's PCells in one row, 865.9 by 102.2 um, with stage 1 on the left
-and the buffer on the right. Coil pins are 4 um TopMetal2 pads on the top edge. In the same CI run
-it is DRC clean on the kit's whole KLayout deck, matches its schematic in LVS, and gives at least
-14.38 dB of S21 alone between its coils (signoff/lna_core.toml, SIGNOFF PASS).
+The RF core is drawn from the kit's PCells in one row, 1537.3 by 102.2 um, with stage 1 on the
+left, the buffer and then the supply decoupling on the right. Coil pins are 4 um TopMetal2 pads on
+the top edge. In the same CI run it is DRC clean on the kit's whole KLayout deck, matches its
+schematic in LVS, and gives at least 12.32 dB of S21 alone between its coils (ff_hot,
+signoff/lna_core.toml, SIGNOFF PASS). The picture is drawn by layout/lna_core_png.py from the GDS
+of that tree. The DAC and the bias generator are not drawn yet.
 
 .. image:: lna_core_layout.png
 
@@ -440,7 +625,9 @@ code-0 gain before the ramp starts.
 Not met
 -------
 
-- IIP3 misses its stretch limit, as above.
+- IIP3 misses its stretch limit, as above, after three recorded attempts.
 - The sequencer's power-down estimate is above the plan's 3 uA share.
+- The DAC and the bias generator are not drawn, the core is not yet redrawn by hand, and the wake
+  rows against static gains are not built.
 
 Each stands in signoff/pending with its figures and reason.

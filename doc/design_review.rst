@@ -283,7 +283,7 @@ inductance in its supply and grounds, operating points at both supply ends, forc
 a removal study of the drawn core's wiring capacitance, mu from 10 MHz to 40 GHz, and the wake
 read against static runs. A fresh reading of the change that followed added R31 to R34, and a run
 with stand-ins added R35. Figures named CI are from the clean-clone ``bash .ci/run`` of commit
-@@COMMIT@@, with the RF core extracted. R29 and R30 belong to the next two parts of the second
+a906d33, with the RF core extracted. R29 and R30 belong to the next two parts of the second
 release and stand in signoff/pending until then.
 
 .. list-table::
@@ -301,13 +301,13 @@ release and stand in signoff/pending until then.
        output current fed back through stage 1's degeneration.
      - Ls returns to a pin of its own, VSSIN, split at semper_gain outside the drawn core, which
        keeps one ground.
-     - Project row package_s11 at every code and corner, met: @@PKG_S11@@.
+     - Project row package_s11 at every code and corner, met: -9.88 dB at the worst corner (ff_hot).
    * - R24
      - high
      - With 1 nH in VDD and 0.3 nH in VSS and no decoupling, mu fell to 0.917 at 2.37 GHz.
      - lna_decoupling inside the core: 10 pF undamped and 20 pF behind 5 ohm of rsil, between VDD
-       and VSS. The supply seen by the core stays at @@ZBAND@@ or less in band, and the wire's
-       resonance near 0.85 GHz peaks at @@ZPEAK@@.
+       and VSS. The supply seen by the core stays at 5.42 ohm (ss_hot) or less in band, and the wire's
+       resonance near 0.85 GHz peaks at 10.4 to 13.8 ohm.
      - Project rows package_mu_low and package_mu_high (10 MHz to 40 GHz, 50 points a decade,
        every code), package_inner_stability and package_supply_impedance, all met (CI).
    * - R25
@@ -317,27 +317,27 @@ release and stand in signoff/pending until then.
      - vcas from lna_bias: a diode of one M1 finger at M1's density under a 0.3 V rppd drop,
        decoupled beside each cascode, at VDD in power-down (note on the cascode gates on vcas).
      - Project rows supply_one_trim_low and supply_one_trim_high (trim searched once at 1.20 V,
-       then 1.08 and 1.32 V on the same sample, 30 samples a corner), met: @@ONE_TRIM@@.
+       then 1.08 and 1.32 V on the same sample, 30 samples a corner), met: 8.317 to 8.672 mA over 150 samples.
    * - R26
      - medium
      - No pad or ESD at RFIN or RFOUT, and nothing said how the macro meets the pad ring.
      - bench/package.inc: pads of 237 fF, diodevdd_2kv and diodevss_2kv at both RF pads, 1 nH and
        0.4 ohm bond wires on the RF pins, 1 nH and 0.5 ohm in VDD, 0.3 nH in VSS and in VSSIN,
        Lg and Ls smaller by their wires. The datasheet states the package.
-     - The packaged rows above and package_s21, met: @@PKG_S21@@.
+     - The packaged rows above and package_s21, met: 12.63 dB at the worst corner (ff_hot).
    * - R27
      - high
      - At code 31 the GCT gate sat within 0.1 V of its threshold and the channel's negative
        swings turned it on: P1dB -34.9 dBm, IIP3 -25.9 dBm at tt.
      - The code-31 level (R31).
-     - Stretch row iip3: @@IIP3_EXT@@ on the extracted core (CI), -18.5 dBm on the schematic
+     - Stretch row iip3: -17.3 dBm on the extracted core (CI), -18.5 dBm on the schematic
        (doc/linearity.md). Three attempts are recorded (note on IIP3 at code 31), and the row
        stays unmet and pending.
    * - R28
      - low
      - The gain law was S-shaped, with steps from 0.135 to 1.15 dB at one corner.
      - Taps spaced for equal steps at tt (note on the gain law).
-     - Codes bench at tt: steps from @@STEP_MIN@@ to @@STEP_MAX@@ (CI). Row monotonic at every
+     - Codes bench at tt: steps from 0.769 to 0.863 dB (CI). Row monotonic at every
        corner, met.
    * - R29
      - medium
@@ -354,7 +354,7 @@ release and stand in signoff/pending until then.
      - No string tap can bring vctrl near 0.12 V, because the replica alone drops 0.18 to 0.43 V.
      - At code 31 the GCT filter's input switches from vctrl to 2 uA in 65 kohm inside the DAC,
        through a decoder of kit cells that power-down overrides.
-     - Row vctrl_floor reads that node: @@VFLOOR@@ at the lowest corner (CI). Row monotonic, met.
+     - Row vctrl_floor reads that node: 0.118 V (ff_cold) at the lowest corner (CI). Row monotonic, met.
    * - R32
      - high
      - More follower current taken from stage 2 would bring the GCT branch at code 0 near the
@@ -371,7 +371,7 @@ release and stand in signoff/pending until then.
        first release's CPU time.
      - The new benches are short (packaged sp and kick, one-trim, supply impedance), and no
        fault is aimed at them.
-     - CI wall time printed by .ci/run: @@CI_TIME@@.
+     - CI wall time printed by .ci/run: 1197 s for commit a906d33 on 8 cores, under the aim of 30 minutes.
    * - R34
      - medium
      - The kit's bondpad subcircuit is empty and the fixture had no wire on the RF pins.

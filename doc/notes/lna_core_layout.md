@@ -18,15 +18,17 @@ Every pin that is not on ground goes up on a vertical strap (Metal3, or the MIM'
 
 | figure | value | run |
 |---|---|---|
-| size | 865.9 by 102.2 um, 88,565 um2 of cell area | `make layout` |
-| drc, lvs | clean, 34 devices and 12 ports match | `signoff run signoff/lna_core.toml` in the clean-clone CI run |
-| extracted wiring | 1,250 fF, capacitance only | same run |
-| core_s21 | 15.43 (tt), 14.38 (ss_hot), 17.12 (ss_cold), 14.45 (ff_hot), 16.42 (ff_cold) dB, limit 11 dB | same run |
+| size | 1537.3 by 102.2 um, 157,181 um2 of cell area | `make layout` |
+| drc, lvs | clean | `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a906d33 |
+| extracted wiring | 1,870 fF, capacitance only | same run |
+| core_s21 | 14.68 (tt), 13.96 (ss_hot), 16.89 (ss_cold), 12.32 (ff_hot), 15.15 (ff_cold) dB, limit 11 dB | same run |
 
-The figures are for the stage sizes with the cascoded M3, the 10 pF output block drawn as two
-plates and the cascoded buffer sink. A first drawing of the earlier sizes gave 17.10 dB of core_s21
-at tt against 14.79 dB on its schematic, where the whole circuit now loses 2.5 dB of S21 to
-extraction (see the note on the extracted core's gain).
+The figures are for the second release's core: the cascodes on vcas with a 2 pF MIM beside each,
+the 216-finger buffer sink and the supply decoupling (six 5 pF plates and the 5 ohm rsil), which
+the script places after the buffer as a fourth group. The first release's strip was 865.9 um long
+and gave 14.38 dB or more of core_s21 (clean-clone CI run of commit 3e098fb). A first drawing of
+the earlier sizes gave 17.10 dB of core_s21 at tt against 14.79 dB on its schematic, where the
+whole circuit lost 2.5 dB of S21 to extraction (see the note on the extracted core's gain).
 
 The layout fault (tests/faults/vdd_line_on_signal_track.patch) draws the VDD line over the top signal track, and LVS reports the short.
 
