@@ -10,7 +10,8 @@ reference and trims its own supply current with four bits. In power-down its tra
 1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit a906d33 (1197 s of wall time on 8 cores), in which
+clean-clone run of ``bash .ci/run`` on commit a906d33 (1197 s of wall time on 8 cores, and
+identical in the run of eb3d852), in which
 ``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
 Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
 schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
@@ -558,7 +559,11 @@ its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle.
 time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
 falling when the hold ends, and the ramp reaches the output smoothed. At code 31 the GCT filter's
 input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.64 to 1.74 us after enable
-in the model, and 2 us after enable in the wake bench the error is at most 0.231 LSB (ss_cold). During the hold the output envelope never passes its code-0 level and
+in the model, and 2 us after enable in the wake bench the error is at most 0.231 LSB (ss_cold).
+That row's LSB is the span from code 0 to code 31 over 31, and the span now ends at the low level,
+so the LSB grew from about 13 mV to 17 to 23 mV. In millivolts the error is at most 5.4 mV
+(ss_cold), under the smallest step of the string at every corner (7.3 mV at ff_cold, 8.7 mV at
+ss_cold, codes bench of the same run). During the hold the output envelope never passes its code-0 level and
 vctrl never falls under it, at every corner.
 
 .. image:: wake.png

@@ -355,6 +355,9 @@ release and stand in signoff/pending until then.
      - At code 31 the GCT filter's input switches from vctrl to 2 uA in 65 kohm inside the DAC,
        through a decoder of kit cells that power-down overrides.
      - Row vctrl_floor reads that node: 0.118 V (ff_cold) at the lowest corner (CI). Row monotonic, met.
+       The wake_vctrl row's LSB (span over 31) now spans the low level and grew to 17 to 23 mV, so
+       its error is also given in mV in the datasheet: 5.4 mV at most, under the string's
+       smallest step at every corner.
    * - R32
      - high
      - More follower current taken from stage 2 would bring the GCT branch at code 0 near the
@@ -371,7 +374,8 @@ release and stand in signoff/pending until then.
        first release's CPU time.
      - The new benches are short (packaged sp and kick, one-trim, supply impedance), and no
        fault is aimed at them.
-     - CI wall time printed by .ci/run: 1197 s for commit a906d33 on 8 cores, under the aim of 30 minutes.
+     - CI wall time printed by .ci/run: 1197 s for commit a906d33 and 1200 s for eb3d852, on 8
+       cores, under the aim of 30 minutes.
    * - R34
      - medium
      - The kit's bondpad subcircuit is empty and the fixture had no wire on the RF pins.

@@ -37,8 +37,9 @@ the netlist that Magic extracts from the drawn layout (capacitance only), each g
 parallel fingers written as one instance with m (tools/merge_fingers.py, matched by signoff against
 the schematic in the run), and the DAC, bias generator and coils as schematics. Every row was met
 in that run. Its one failure was a planted fault whose patch no longer applied to the changed bias
-generator, and the patch was rewritten after it (the tree that follows differs from a906d33 only
-in that patch and in documents). signoff's table calls every row of this configuration "on the
+generator. With the patch rewritten, the clean-clone CI run of commit eb3d852 (1200 s) passed,
+every configuration at SIGNOFF PASS or OPEN, with figures identical to those of a906d33.
+signoff's table calls every row of this configuration "on the
 schematic", because it is of kind models. Worst is the worst of the five corners (tt, ss_hot,
 ss_cold, ff_hot, ff_cold) and, for the trim rows, of 30 mismatch samples at each. This release
 has no schematic column, because the wire-load comparison comes with the core's redraw.
@@ -89,12 +90,11 @@ uV by their own definition, because the hold ends at the lowest vctrl so far and
 last window is its largest (doc/notes/wake_hold_vctrl_pole.md). Rows that cannot miss that way
 come with the next part of the second release.
 
-Three of the four planted faults are caught in that run: the DAC feedback divider's upper unit
-drawn at a tenth of its length (the model's range falls under 20 dB at ff_hot), the sequencer's
-hold counter one cycle short (302 failed checks), and, in signoff/lna_core.toml, a VDD line drawn
-over a signal track (LVS). The fourth, the bias generator's power-down switches on the wrong
-polarity, did not apply to the changed file there. Rewritten against it, it is caught by the
-power-down row (9594 uA at ff_hot against 10 uA, `signoff sim signoff/semper_gain.toml powerdown --corner ff_hot` on a copy of the tree with the patch applied).
+All four planted faults are caught in the CI run of eb3d852: the bias generator's power-down
+switches on the wrong polarity (9594 uA in power-down at ff_hot against 10 uA), the DAC feedback
+divider's upper unit drawn at a tenth of its length (the model's range falls to 10.06 dB at ff_hot
+against 20 dB), the sequencer's hold counter one cycle short (302 failed checks), and, in
+signoff/lna_core.toml, a VDD line drawn over a signal track (LVS).
 
 At tt stage 2 and the buffer carry 14.92 dB of the range and node A 10.79 dB (split bench), so the
 loaded stage does more of the work than the interstage detuning that the specification names as
