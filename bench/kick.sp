@@ -12,30 +12,8 @@ xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vd
 * The outer ports alone (mu) cannot see that loop.
 vkick kick 0 dc 0 pulse(0 20m 0.5n 20p 20p 50p 1)
 rsource kick rfin 50
-rload rfout 0 50
+vsense rfout load 0
+rload load 0 50
 
-.control
-set noaskquit
-let decay_all = vector(32)*0
-let k = 0
-while k < 32
-  alterparam code = $&k
-  reset
-  tran 5p 12n 0 5p
-  let swing = abs(v(rfout))
-  meas tran early max swing from=0.5n to=5.5n
-  meas tran late max swing from=7n to=12n
-  if early lt 1e-6
-    echo "error: the kick does not reach rfout at code $&k"
-    quit 1
-  end
-  let ratio = late/early
-  let const.decay_all[const.k] = ratio
-  echo "code $&k ringing_ratio $&ratio"
-  setplot const
-  let k = k + 1
-end
-let ringing_ratio_max = vecmax(decay_all)
-echo "ringing_ratio_max = $&ringing_ratio_max"
-.endc
+.include kick_ringing.inc
 .end

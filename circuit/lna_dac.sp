@@ -223,10 +223,12 @@ xclow idac_low vss cparasitic c=20f
 xdecode_high decode_n b4 b3 b2 b1 vdd vss sg13g2_nand4_1
 xdecode sel_low decode_n b0_n pd vdd vss sg13g2_nor3_1
 xdecode_inv sel_low_n sel_low vdd vss sg13g2_inv_1
-* transmission gate from vlevel, wide enough for a few kohm at mid-span at ss_cold
-xpass_n vlevel sel_low_n vctrl vss sg13_lv_nmos w=4u l=0.13u ng=2
-xpass_p vlevel sel_low vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xpass_low idac_low sel_low vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
+* transmission gate from vlevel
+* At mid-span (0.55 V) at ss_cold both devices sit near threshold, and this width still keeps
+* the gate near 8 kohm against the GCT filter's 20 kohm (24 kohm at a third of it).
+xpass_n vlevel sel_low_n vctrl vss sg13_lv_nmos w=12u l=0.13u ng=6
+xpass_p vlevel sel_low vctrl vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xpass_low idac_low sel_low vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 0.6 kohm at 0.13 V, ss_cold
 xcvctrl_wire vctrl vss cparasitic c=10f
 
 .ends lna_dac
