@@ -10,8 +10,7 @@ reference and trims its own supply current with four bits. In power-down its tra
 1.84 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit a906d33 (1197 s of wall time on 8 cores, and
-identical in the run of eb3d852), in which
+clean-clone run of ``bash .ci/run`` on commit ca4e19c (1126 s of wall time on 8 cores), in which
 ``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
 Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
 schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
@@ -345,19 +344,19 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - extracted
    * - vctrl error 2 us after enable (LSB)
      - <= 1
-     - 0.084
-     - 0.191
-     - 0.231
-     - 0.023
-     - 0.030
+     - 0.087
+     - 0.195
+     - 0.235
+     - 0.024
+     - 0.032
      - extracted
    * - vctrl against its code-0 level during the wake (mV)
      - >= 0
-     - 0.0015
-     - 0.00078
-     - 0.00037
-     - 1.3e-05
-     - 9.8e-05
+     - 0.0001
+     - 0.0018
+     - 0.00099
+     - 0.001
+     - 0.00027
      - extracted
    * - output envelope during the wake over its code-0 level
      - <= 1
@@ -396,7 +395,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      -
      -
      -
-     - 2.71
+     - 2.72
      -
      - extracted
    * - vctrl at code 0 (V)
@@ -428,7 +427,7 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - 0.012
      - 0.011
      - 0.015
-     - 0.006
+     - 0.005
      - 0.014
      - model
    * - control range (dB)
@@ -457,11 +456,11 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
      - model
    * - wake to vctrl within 1 LSB of code 31 (ns)
      -
-     - 1689
-     - 1714
-     - 1738
-     - 1642
-     - 1667
+     - 1691
+     - 1716
+     - 1741
+     - 1645
+     - 1669
      - model
 
 The model's NF reads within 0.003 dB of the noise bench's at every corner.
@@ -473,7 +472,8 @@ At code 31 the GCT's gate takes a fixed level near 0.13 V in place of vctrl, so 
 through the channel's negative swings, and the output follower sets the compression: RFOUT clips
 near the sink current times 50 ohm. IIP3 at code 31 is -17.3 dBm at tt on the extracted core
 (stretch limit -12 dBm, missed, CI run). The table is ``make linearity``, the iip3 bench at five
-codes on the schematic at tt and ss_cold (commit 28f4b84, whose circuits are the CI run's). Where
+codes on the schematic at tt and ss_cold (commit 28f4b84, whose circuits differ from the CI run's
+only in the width of the DAC's code-31 transmission gate, which carries no RF). Where
 the fundamental does not stay within 0.2 dB of its small-signal gain while IM3 moves 3 dB per dB,
 the bench gives no IIP3, as at codes 16 and 24 at tt, where the GCT is partly on and its
 conductance bends the response before any third-order term shows.
@@ -559,7 +559,7 @@ its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle.
 time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
 falling when the hold ends, and the ramp reaches the output smoothed. At code 31 the GCT filter's
 input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.64 to 1.74 us after enable
-in the model, and 2 us after enable in the wake bench the error is at most 0.231 LSB (ss_cold).
+in the model, and 2 us after enable in the wake bench the error is at most 0.235 LSB (ss_cold).
 That row's LSB is the span from code 0 to code 31 over 31, and the span now ends at the low level,
 so the LSB grew from about 13 mV to 17 to 23 mV. In millivolts the error is at most 5.4 mV
 (ss_cold), under the smallest step of the string at every corner (7.3 mV at ff_cold, 8.7 mV at
@@ -570,7 +570,7 @@ vctrl never falls under it, at every corner.
 
 The sequencer's own power in power-down is an estimate from the OpenROAD flow's power analysis at
 the fast corner (clock running, enable low): 4.78 uW, or 3.62 uA at 1.32 V. With the transistors'
-2.71 uA at ff_hot the macro draws about 6.3 uA in power-down. Routed on the kit's stock flow the
+2.72 uA at ff_hot the macro draws about 6.3 uA in power-down. Routed on the kit's stock flow the
 sequencer has no violations, 23.18 ns of setup slack and 0.101 ns of hold slack at the slow and
 fast corners with a 5 % derate (flow bench, same CI run).
 

@@ -283,7 +283,7 @@ inductance in its supply and grounds, operating points at both supply ends, forc
 a removal study of the drawn core's wiring capacitance, mu from 10 MHz to 40 GHz, and the wake
 read against static runs. A fresh reading of the change that followed added R31 to R34, and a run
 with stand-ins added R35. Figures named CI are from the clean-clone ``bash .ci/run`` of commit
-a906d33, with the RF core extracted. R29 and R30 belong to the next two parts of the second
+ca4e19c, with the RF core extracted. R29 and R30 belong to the next two parts of the second
 release and stand in signoff/pending until then.
 
 .. list-table::
@@ -374,8 +374,8 @@ release and stand in signoff/pending until then.
        first release's CPU time.
      - The new benches are short (packaged sp and kick, one-trim, supply impedance), and no
        fault is aimed at them.
-     - CI wall time printed by .ci/run: 1197 s for commit a906d33 and 1200 s for eb3d852, on 8
-       cores, under the aim of 30 minutes.
+     - CI wall time printed by .ci/run: 1126 s for commit ca4e19c on 8 cores, under the aim of 30
+       minutes.
    * - R34
      - medium
      - The kit's bondpad subcircuit is empty and the fixture had no wire on the RF pins.

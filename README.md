@@ -31,14 +31,13 @@ bond wires carries its own rows (doc/datasheet.rst, "In the package").
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of commit a906d33 (1197 s of wall time on 8
+The figures come from `bash .ci/run` on a clean clone of commit ca4e19c (1126 s of wall time on 8
 cores). There `signoff run signoff/semper_gain.toml` simulates the whole circuit with lna_core as
 the netlist that Magic extracts from the drawn layout (capacitance only), each group of identical
 parallel fingers written as one instance with m (tools/merge_fingers.py, matched by signoff against
-the schematic in the run), and the DAC, bias generator and coils as schematics. Every row was met
-in that run. Its one failure was a planted fault whose patch no longer applied to the changed bias
-generator. With the patch rewritten, the clean-clone CI run of commit eb3d852 (1200 s) passed,
-every configuration at SIGNOFF PASS or OPEN, with figures identical to those of a906d33.
+the schematic in the run), and the DAC, bias generator and coils as schematics. Every row was met,
+every planted fault was caught, and every configuration ended SIGNOFF PASS, or OPEN for the DAC
+and the bias generator, whose rows wait for their layouts.
 signoff's table calls every row of this configuration "on the
 schematic", because it is of kind models. Worst is the worst of the five corners (tt, ss_hot,
 ss_cold, ff_hot, ff_cold) and, for the trim rows, of 30 mismatch samples at each. This release
@@ -53,10 +52,10 @@ doc/datasheet.rst gives every figure at every corner, with the plots.
 | noise figure at code 31, highest over band, 290 K source | at most 5.0 dB | 3.31 dB | 4.36 dB (ss_hot) | met |
 | S11 over band, every code | at most -8 dB | -11.57 dB | -9.01 dB (ss_hot) | met |
 | drain current error 1 us after enable, ramp running | at most 1 % | 0.023 % | 0.155 % (ss_cold) | met |
-| vctrl error 2 us after enable | at most 1 LSB | 0.084 LSB | 0.231 LSB (ss_cold) | met |
+| vctrl error 2 us after enable | at most 1 LSB | 0.087 LSB | 0.235 LSB (ss_cold) | met |
 | supply current after trim, 30 samples a corner | 8.075 to 8.925 mA | | 8.417 to 8.579 mA (both ss_cold) | met |
 | power at code 31 | at most 20 mW | 9.82 mW | | met |
-| power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 2.71 uA | met |
+| power-down current, VDD plus IREF pin, ff_hot | at most 10 uA | | 2.72 uA | met |
 | gain of the whole circuit woken by the sequencer | at least 11 dB | 16.37 dB | 14.23 dB (ff_hot) | met |
 | mu, 0.1 to 20 GHz, all 32 codes | at least 1 | 1.140 | 1.107 (ff_cold) | met |
 | DAC amplifier phase margin, codes 0, 15, 31 | at least 60 deg | 90.2 deg | 85.7 deg (ff_hot) | met |
@@ -70,7 +69,7 @@ doc/datasheet.rst gives every figure at every corner, with the plots.
 | GCT filter input at code 31, the low level (project row) | at least 0.1 V | 0.130 V | 0.118 V (ff_cold) | met |
 | stage-2 ringing after an input kick, all codes (project row) | at most 0.01 | 1.1e-4 | 2.7e-4 (ss_cold) | met |
 | output envelope during the wake over its code-0 level (project row) | at most 1 | 1 | 1 (every corner) | met |
-| vctrl against its code-0 level during the wake (project row) | at least 0 mV | 0.0015 mV | 0.000013 mV (ff_hot) | met |
+| vctrl against its code-0 level during the wake (project row) | at least 0 mV | 0.0001 mV | 0.0001 mV (tt) | met |
 | packaged: S21 at code 31, lowest over band (project row) | at least 11 dB | 14.36 dB | 12.63 dB (ff_hot) | met |
 | packaged: S11 over band, every code (project row) | at most -8 dB | -11.60 dB | -9.88 dB (ff_hot) | met |
 | packaged: mu, 10 MHz to 0.5 GHz, every code (project row) | at least 1 | 1.0015 at 10 MHz | 1.0011 at 10 MHz (ff_cold) | met |
@@ -90,7 +89,7 @@ uV by their own definition, because the hold ends at the lowest vctrl so far and
 last window is its largest (doc/notes/wake_hold_vctrl_pole.md). Rows that cannot miss that way
 come with the next part of the second release.
 
-All four planted faults are caught in the CI run of eb3d852: the bias generator's power-down
+All four planted faults are caught in the CI run of ca4e19c: the bias generator's power-down
 switches on the wrong polarity (9594 uA in power-down at ff_hot against 10 uA), the DAC feedback
 divider's upper unit drawn at a tenth of its length (the model's range falls to 10.06 dB at ff_hot
 against 20 dB), the sequencer's hold counter one cycle short (302 failed checks), and, in
@@ -121,7 +120,7 @@ layout/lna_core.py places the kit's PCells for every device of the three stages 
 decoupling, read from their netlists, in one row 1537 by 102 um with the signal running from RFIN's
 pin on the left to RFOUT's on the right, each replica at the end of its device's finger row behind a
 dummy finger. doc/notes/lna_core_layout.md describes it and shows the picture. Its own
-configuration, signoff/lna_core.toml, ends SIGNOFF PASS in the CI run of a906d33: DRC clean on the
+configuration, signoff/lna_core.toml, ends SIGNOFF PASS in the CI run of ca4e19c: DRC clean on the
 kit's whole KLayout deck, LVS matched, and core_s21 (the core alone between its lumped coils,
 vctrl at 0.1 V, vcas from a bench copy of its generator) at least 12.32 dB (ff_hot) against 11 dB.
 The planted layout fault draws the VDD line over a signal track, and LVS catches it. The DAC and
@@ -140,7 +139,7 @@ The flow bench takes rtl/lna_sequencer.sv through the kit's stock OpenROAD flow 
 (flow/config.mk, flow/lna_sequencer.sdc) and judges the routed netlist in OpenSTA, one corner at a
 time with its SPEF and propagated clocks. flow/run_flow.py runs the whole of it in about 75 s on two
 cores, and `make flow` calls it outside signoff. The figures below are from the CI run of commit
-a906d33, the same as the runs of 3e098fb and 388820c gave.
+ca4e19c, the same as the runs of 3e098fb and 388820c gave.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -151,14 +150,17 @@ a906d33, the same as the runs of 3e098fb and 388820c gave.
 
 The power-down figure runs the 32 MHz clock with enable low, so only the synchroniser and the clock
 gate see the clock. CTS is told to build the gated tree only, because every buffer on the
-free-running clock would toggle in power-down (doc/notes/flow.md). Beside the transistors' 2.71 uA at
+free-running clock would toggle in power-down (doc/notes/flow.md). Beside the transistors' 2.72 uA at
 ff_hot the macro draws about 6.3 uA in power-down. The parsing of the flow's logs and of OpenSTA's
 reports has its own tests (tests/flow_tests.py).
 
 ## Sweeps outside CI
 
 `make corners` runs the codes bench at every corner on the extracted core, once without mismatch
-and on 10 fixed-seed mismatch samples, and writes doc/corners.md. Run on commit 28f4b84, every run
+and on 10 fixed-seed mismatch samples, and writes doc/corners.md. The tables, the linearity table
+and the tt model parameters were made on commit 28f4b84. Its circuits differ from the CI run's only
+in the width of the DAC's code-31 transmission gate, which carries no DC current and no RF, so the
+static benches behind these tables do not see it. Run on that commit, every run
 keeps its lowest gain at code 0, a range of 22.05 dB or more, a least step of 0.290 dB or more and
 S11 at -8.88 dB or lower. `make crossings` runs each block's shortest bench at seven crossings of
 the specification's ranges and writes doc/crossings.md. The crossing of fast transistors and fast
@@ -223,7 +225,7 @@ not built.
 - The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
   3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
 - The specification's own LU.b and wide-metal script is not written, for the reason above.
-- Against the plan's targets (not the specification's limits), in the CI run of a906d33: S11
+- Against the plan's targets (not the specification's limits), in the CI run of ca4e19c: S11
   -9.01 dB at ss_hot against -9.5 dB, S21 at tt 14.88 dB against 16 dB, and the supply before trim
   8.0 % under 8.5 mA on average at ss_cold against about 6 %. The extraction cost of 2.1 to 2.7 dB
   of S21 against 1 dB was last measured on the first release. The range target of 22 dB is now

@@ -4,7 +4,7 @@ In the first release M2, the cascode over M3 (M4) and both replica cascodes had 
 
 We first swept an ideal cascode gate level on the schematic at every corner (plain ngspice runs of semper_gain with vcas from a source, trim 8, code 31). No fixed level serves every corner. At ss_cold M1 only leaves triode with vcas near 0.95 V, and S21 falls from 17.3 dB at 0.95 V to 7.4 dB at 0.8 V. At ff_hot the stage-2 replica cascode leaves saturation above about 0.9 V. The level that works follows M1's VGS, which moves from 0.54 V (ff_hot) to 0.71 V (ss_cold).
 
-vcas is therefore made in lna_bias from a diode of one M1 finger at M1's current density, under 7.5 kohm of rppd, fed with 40 uA from the DAC distribution's gate by a plain PMOS. It sits at M1's VGS plus about 0.3 V: 0.988 V at ss_cold, 0.948 V at ss_hot, 0.950 V at tt, 0.852 V at ff_hot and 0.918 V at ff_cold (`signoff sim signoff/semper_gain.toml cascode_op --schematic`, every corner, trim 8, code 31, on the circuits of commit a906d33). At 1.08 V and ss_cold the feed has only about 90 mV left, and where it gives up current vcas only comes down a little.
+vcas is therefore made in lna_bias from a diode of one M1 finger at M1's current density, under 7.5 kohm of rppd, fed with 40 uA from the DAC distribution's gate by a plain PMOS. It sits at M1's VGS plus about 0.3 V: 0.988 V at ss_cold, 0.948 V at ss_hot, 0.950 V at tt, 0.852 V at ff_hot and 0.918 V at ff_cold (`signoff sim signoff/semper_gain.toml cascode_op --schematic`, every corner, trim 8, code 31, on the circuits of commit a906d33, which differ from the final tree only in the DAC's transmission gate). At 1.08 V and ss_cold the feed has only about 90 mV left, and where it gives up current vcas only comes down a little.
 
 ## Three things that went wrong on the way
 
@@ -12,7 +12,7 @@ With vcas on its own node and no capacitance beside the cascodes, the cascode ga
 
 With the replica cascode of stage 1 in 3 fingers, the operating point run showed M1's replica 20 mV into triode at ff_hot and 9 mV at ss_hot, while the stage-2 replica cascode had only 18 mV to spare at ff_hot, so moving vcas could not help both. The stage-1 replica cascode now has 4 fingers. Its VGS falls by about 30 mV, which lifts the replica's middle node to where M1's drain sits.
 
-In the first full run after the change (`signoff run signoff/semper_gain.toml` on a copy of the tree, every corner) the output envelope during a wake rose to 1.49 times its code-0 level at tt, failing wake_envelope at three corners. vcas started from 0 V in power-down and had to slew its 4 pF of decoupling with 40 uA, about 100 ns. Meanwhile the replica cascodes were off, the stage gate lines ran up towards VDD, and M1 came up overdriven. vcas is now held at VDD in power-down, where the cascode gates sat in the first release, and the diode's leg opens so that nothing flows meanwhile. After a wake vcas comes down to its level, 4 pF against about 8.5 kohm, near 35 ns. Both wake rows are met at every corner again in the clean-clone CI run of commit a906d33.
+In the first full run after the change (`signoff run signoff/semper_gain.toml` on a copy of the tree, every corner) the output envelope during a wake rose to 1.49 times its code-0 level at tt, failing wake_envelope at three corners. vcas started from 0 V in power-down and had to slew its 4 pF of decoupling with 40 uA, about 100 ns. Meanwhile the replica cascodes were off, the stage gate lines ran up towards VDD, and M1 came up overdriven. vcas is now held at VDD in power-down, where the cascode gates sat in the first release, and the diode's leg opens so that nothing flows meanwhile. After a wake vcas comes down to its level, 4 pF against about 8.5 kohm, near 35 ns. Both wake rows are met at every corner again in the clean-clone CI run of commit ca4e19c.
 
 ## Operating points
 
@@ -33,4 +33,4 @@ M2 and M4 have 570 mV or more at every corner. The tightest device is M4's repli
 
 ## What it buys
 
-The project row supply_one_trim searches the trim once at 1.20 V on a mismatch sample and then reads the supply current at 1.08 and 1.32 V with the same code, the reference stand-in held at 1.20 V. In the clean-clone CI run of commit a906d33 the 150 samples spread from 8.317 to 8.672 mA against 8.075 to 8.925 mA. At trim 8 with no mismatch the supply moves about -1.1 % to +1.0 % from 1.08 to 1.32 V around its 1.20 V value at ff_hot, against -4.1 to +4.3 % before.
+The project row supply_one_trim searches the trim once at 1.20 V on a mismatch sample and then reads the supply current at 1.08 and 1.32 V with the same code, the reference stand-in held at 1.20 V. In the clean-clone CI run of commit ca4e19c the 150 samples spread from 8.317 to 8.672 mA against 8.075 to 8.925 mA. At trim 8 with no mismatch the supply moves about -1.1 % to +1.0 % from 1.08 to 1.32 V around its 1.20 V value at ff_hot, against -4.1 to +4.3 % before.

@@ -8,4 +8,4 @@ The second attempt gave the follower's sink its headroom back at 1.08 V (note on
 
 The third attempt raised the sink's current by 25 % (215 fingers against the replica's 4, on the 172-finger version). IIP3 rose to -17.57 dBm, but the small-signal gain also rose by 0.5 dB, so the output-referred IIP3 gained only 1.1 dB of the 1.9 dB that the current allows. It also adds 0.55 mA at trim 8, which the supply row (8.5 mA within 5 %) leaves no room for unless the other stages give it up, and stage 2 cannot (the branch must stay well under gm3 at code 0) while stage 1 sets the noise figure. It was not kept.
 
-Reaching -12 dBm at about 18 dB of gain needs an output-referred IIP3 near +6 dBm, about 6 dB above what the follower gives now, so roughly twice its current. With the supply current fixed at 8.5 mA that is out of reach for this architecture. The stretch row stays unmet at -18.5 dBm on the schematic and -17.1 dBm on the extracted core, whose gain is lower.
+Reaching -12 dBm at about 18 dB of gain needs an output-referred IIP3 near +6 dBm, about 6 dB above what the follower gives now, so roughly twice its current. With the supply current fixed at 8.5 mA that is out of reach for this architecture. The stretch row stays unmet at -18.5 dBm on the schematic and -17.3 dBm on the extracted core, whose gain is lower (clean-clone CI run of commit ca4e19c).

@@ -19,7 +19,7 @@ Every pin that is not on ground goes up on a vertical strap (Metal3, or the MIM'
 | figure | value | run |
 |---|---|---|
 | size | 1537.3 by 102.2 um, 157,181 um2 of cell area | `make layout` |
-| drc, lvs | clean | `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a906d33 |
+| drc, lvs | clean | `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit ca4e19c |
 | extracted wiring | 1,870 fF, capacitance only | same run |
 | core_s21 | 14.68 (tt), 13.96 (ss_hot), 16.89 (ss_cold), 12.32 (ff_hot), 15.15 (ff_cold) dB, limit 11 dB | same run |
 
