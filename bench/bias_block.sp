@@ -21,19 +21,20 @@ rt0 t0 0 1k
 
 xdut iref pd t3 t2 t1 t0 ib1 ib3 ibuf idac_string idac_rep idac_amp idac_low vcas vdd 0 lna_bias
 
-* loads, as the stages and the DAC present them, each foot through an ammeter
+* loads, as the stages and the DAC present them (the same replicas as in their netlists), each
+* foot through an ammeter
 * stage 1 and stage 2: stacked replicas under vcas, with the cascodes' 4 pF of decoupling on vcas
 xload_ib1 ib1_mid ib1 ib1_foot 0 sg13_lv_nmos w=12u l=0.13u ng=6
-xload_ib1_cascode ib1 vcas ib1_mid 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xload_ib1_cascode ib1 vcas ib1_mid 0 sg13_lv_nmos w=8u l=0.13u ng=4
 vib1 ib1_foot 0 0
 xload_ib3 ib3_mid ib3 ib3_foot 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xload_ib3_cascode ib3 vcas ib3_mid 0 sg13_lv_nmos w=4u l=0.13u ng=2
 vib3 ib3_foot 0 0
 xload_vcas vcas 0 cap_cmim w=51.6u l=51.6u
 * buffer sink replica
-xload_ibuf_resistor ibuf ibuf_gate 0 rppd w=0.5u l=7u b=0
-xload_ibuf_cascode ibuf_gate ibuf ibuf_mid 0 sg13_lv_nmos w=4u l=0.3u ng=2
-xload_ibuf ibuf_mid ibuf_gate ibuf_foot 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xload_ibuf_resistor ibuf ibuf_gate 0 rppd w=0.5u l=8u b=0
+xload_ibuf_cascode ibuf_gate ibuf ibuf_mid 0 sg13_lv_nmos w=10u l=0.3u ng=5
+xload_ibuf ibuf_mid ibuf_gate ibuf_foot 0 sg13_lv_nmos w=10u l=0.5u ng=5
 vibuf ibuf_foot 0 0
 * DAC: the string (about 17 kohm), the GCT replica over the amplifier's output, the amplifier's
 * bias diode and the code-31 level resistor

@@ -90,7 +90,7 @@ xvcas_diode vcas_diode vcas_diode vcas_leg vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 
 * down to its level after a wake. Rising from 0 V instead, its 4 pF of decoupling took about
 * 100 ns to slew, the replica cascodes were off meanwhile, the stage gates ran high, and the
 * output passed 1.5 times its code-0 level. The leg opens so that no current flows meanwhile.
-xvcas_leg vcas_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xvcas_leg vcas_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 10 mV under the diode at 40 uA
 
 * power-down pull-ups and clamps
 * idac_rep is vctrl itself and is left to the DAC, which pulls it to VDD.

@@ -225,7 +225,7 @@ xdecode sel_low decode_n b0_n pd vdd vss sg13g2_nor3_1
 xdecode_inv sel_low_n sel_low vdd vss sg13g2_inv_1
 * transmission gate from vlevel
 * At mid-span (0.55 V) at ss_cold both devices sit near threshold, and this width still keeps
-* the gate near 8 kohm against the GCT filter's 20 kohm (24 kohm at a third of it).
+* the gate near 8 kohm against the GCT filter's 20 kohm. A third of the width gave 24 kohm.
 xpass_n vlevel sel_low_n vctrl vss sg13_lv_nmos w=12u l=0.13u ng=6
 xpass_p vlevel sel_low vctrl vdd sg13_lv_pmos w=24u l=0.13u ng=12
 xpass_low idac_low sel_low vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 0.6 kohm at 0.13 V, ss_cold
