@@ -1,4 +1,9 @@
-# lna_core drawn from the stage netlists into build/layout/lna_core.gds (make layout)
+# lna_core drawn by hand placement into build/layout/lna_core.gds (make layout)
+#
+# Every device group sits at coordinates chosen for it in main(), and every net is a wire
+# drawn there by name. Only the sizes (w, l, fingers) are read from the stage netlists, so a
+# resized device is redrawn at its place; a netlist device that main() does not place, or a
+# placed name that the netlist lacks, stops the script.
 
 import os
 import re
@@ -7,35 +12,27 @@ import sys
 import pya
 
 ROOT = os.environ.get("LNA_ROOT", os.getcwd())
-CORE = os.path.join(ROOT, "circuit", "lna_core.sp")
-STAGES = [os.path.join(ROOT, "circuit", name + ".sp")
-          for name in ("lna_input_stage", "lna_gain_stage", "lna_output_buffer", "lna_decoupling")]
+NETLISTS = [os.path.join(ROOT, "circuit", name + ".sp")
+            for name in ("lna_core", "lna_input_stage", "lna_gain_stage", "lna_output_buffer", "lna_decoupling")]
 GDS = os.path.join(ROOT, "build", "layout", "lna_core.gds")
 LIBRARY = "SG13_dev"
 
-# layers (GDS number, datatype)
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Metal3": (30, 0), "NWell": (31, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.text": (10, 25), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "NWell": (31, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
 
-# placement, in um
-RAIL_HEIGHT = 6.0        # ground rail under the device row, Metal1 and Metal2
-DEVICE_Y = 3.0           # bottom of every device's Activ, resistor body and MIM
-SLOT_GAP = 3.0           # between device slots
-GROUP_GAP = 1.0          # between a device, its dummy and its replica
-STRAP_PITCH = 1.2        # least distance between two straps of one device
-CHANNEL_GAP = 3.0        # from the tallest device to the first track
-TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.6        # the wide-metal spacing (Mn.f), kept between every two tracks
-VDD_WIDTH = 4.0
-TAP_PITCH = 6.0          # p-taps along the ground rail, well inside LU.b's 20 um
-EDGE = 2.0               # free margin left of the first slot
-
+# Bands, bottom to top (um). The MIMs hang from one line, their top edges at CAP_TOP, so
+# every plate meets the ground rail and the devices above it within a few um.
+CAP_TOP = 73.0
+RAIL = (76.0, 82.0)          # ground rail, Metal1 and Metal2, p-taps along it
+ROW_A = 84.5                 # lower device row: gates face the rail and the plates below
+ROW_GAP = 1.3                # from row A's Activ top to row B's Activ bottom: the stack's middle bar
+VDD_LINE = (99.0, 103.0)     # Metal3, the whole width
+PAD_Y = (106.0, 110.0)       # TopMetal2 coil pads on the top edge
+TAP_PITCH = 6.0
 GROUND, SUPPLY = "vss", "vdd"
-COIL_PINS = ("gate", "src1", "d1", "d2")   # brought up to TopMetal2 pads on the top edge
-PAD = 4.0
 
 
 def fail(message):
@@ -51,6 +48,10 @@ def um(value):
     return int(round(value * 200.0)) * 5
 
 
+def grid(value):
+    return um(value) / 1000.0
+
+
 def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
@@ -59,11 +60,12 @@ def number(text):
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
-# Netlists
+# Sizes from the netlists
 
-def read_subcircuits(paths):
-    found = {}
-    for path in paths:
+def netlist_sizes():
+    """{'xgain.xm3': {'model': ..., 'w': um, 'l': um, 'ng': n}} for every device of lna_core."""
+    subcircuits, name = {}, None
+    for path in NETLISTS:
         lines = []
         for raw in open(path):
             line = raw.split("$")[0].rstrip()
@@ -73,108 +75,58 @@ def read_subcircuits(paths):
                 lines[-1] += " " + line[1:]
             else:
                 lines.append(line)
-        name = None
         for line in lines:
             words = line.split()
-            key = words[0].lower()
-            if key == ".subckt":
+            if words[0].lower() == ".subckt":
                 name = words[1]
-                found[name] = {"ports": words[2:], "elements": []}
-            elif key == ".ends":
+                subcircuits[name] = []
+            elif words[0].lower() == ".ends":
                 name = None
-            elif name and key[0] == "x":
-                nodes = [word for word in words[1:] if "=" not in word]
-                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                found[name]["elements"].append({"name": words[0], "nodes": nodes[:-1], "model": nodes[-1],
-                                                "params": params})
             elif name:
-                fail(f"{path}: element not drawn by this script: {line.strip()}")
-    return found
+                subcircuits[name].append(words)
+    sizes = {}
+    for words in subcircuits["lna_core"]:
+        for element in subcircuits[words[-1]]:
+            params = dict(word.split("=", 1) for word in element if "=" in word)
+            model = [word for word in element if "=" not in word][-1]
+            entry = {"model": model}
+            if "w" in params:
+                entry.update(w=number(params["w"]) * 1e6, l=number(params["l"]) * 1e6, ng=int(params.get("ng", "1")))
+            sizes[words[0] + "." + element[0]] = entry
+    return sizes
 
-
-PINS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
-        "rppd": ("a", "b", "bn"), "rsil": ("a", "b", "bn"), "rhigh": ("a", "b", "bn"),
-        "cap_cmim": ("top", "bottom"), "sg13g2_inv_1": ("y", "a", "vdd", "vss")}
-
-
-def core_devices():
-    """lna_core flattened: a list of devices, stage by stage."""
-    subcircuits = read_subcircuits([CORE] + STAGES)
-    core = subcircuits["lna_core"]
-    ports = core["ports"]
-    stages = []
-    for instance in core["elements"]:
-        stage = subcircuits[instance["model"]]
-        outer = dict(zip(stage["ports"], instance["nodes"]))
-        devices = []
-        for element in stage["elements"]:
-            model = element["model"]
-            if model not in PINS:
-                fail(f"{instance['model']}: {element['name']} is a {model}, which lna_core does not draw"
-                     + (" (a drawn block carries no wire loads)" if model == "cparasitic" else ""))
-            nets = [outer.get(node, instance["name"] + "_" + node) for node in element["nodes"]]
-            devices.append({"name": instance["name"] + "_" + element["name"], "short": element["name"],
-                            "model": model, "pins": dict(zip(PINS[model], nets)), "params": element["params"]})
-        stages.append({"name": instance["name"], "input": outer[stage["ports"][0]],
-                       "ports": set(outer.values()), "devices": devices})
-    return ports, stages
-
-
-def is_mos(device):
-    return device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")
-
-
-def placement_order(stage):
-    """Groups of devices in signal order: a breadth-first walk from the stage's input.
-
-    A transistor is entered at any pin but left only through its drain or source, and the
-    walk stops at the stage's other ports, so bias and control parts fall behind the signal
-    path. A replica (a transistor named after another with an r) joins its device's group."""
-    devices = stage["devices"]
-    names = {device["short"]: device for device in devices}
-    replicas = {device["short"] for device in devices if is_mos(device)
-                and device["short"][:-1] in names and device["short"].endswith("r") and is_mos(names[device["short"][:-1]])}
-    rank, seen, frontier, level = {}, {stage["input"]}, [stage["input"]], 0
-    while frontier:
-        reached = []
-        for device in devices:
-            if device["short"] in rank or device["short"] in replicas:
-                continue
-            pins = device["pins"]
-            if not any(net in frontier for net in pins.values()):
-                continue
-            rank[device["short"]] = level
-            exits = [pins["d"], pins["s"]] if is_mos(device) else list(pins.values())
-            for net in exits:
-                if net not in seen and net not in (GROUND, SUPPLY) and net not in stage["ports"]:
-                    seen.add(net)
-                    reached.append(net)
-        frontier, level = reached, level + 1
-    order = sorted((device for device in devices if device["short"] not in replicas),
-                   key=lambda device: (rank.get(device["short"], level), devices.index(device)))
-    return [[device] + [names[short] for short in sorted(replicas) if short[:-1] == device["short"]]
-            for device in order]
-
-
-# Drawing
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.drawn = set()
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("lna_core")
         self.cells = {}
-        self.straps = []           # (x, y, net, layer, width) to be carried up to the net's track
-        self.rail_stacks = []      # Metal5 points to drop onto the ground rail
-        self.keepout = []          # rail spans with taps of their own
-        self.heights = []          # device tops, under the channel
+        self.keepout = []        # rail spans where no p-tap goes (the inverter's own tie)
+
+    def size(self, name):
+        if name not in self.sizes:
+            fail(f"{name} is placed here but is not in the netlists")
+        self.drawn.add(name)
+        return self.sizes[name]
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
 
     def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layer(layer)).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+        self.top.shapes(self.layer(layer)).insert(
+            pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+    def wire(self, layer, width, *points):
+        """A Manhattan path of boxes through the points, width across each segment."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                fail(f"a {layer} wire from {x0, y0} to {x1, y1} is not Manhattan")
+            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -185,392 +137,672 @@ class Drawing:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y, mirror=False):
-        transform = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0, um(x), um(y))
-        self.top.insert(pya.CellInstArray(cell.cell_index(), transform))
+    def place(self, cell, x, y, rotation=pya.Trans.R0):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, um(x), um(y))))
 
     def shapes(self, cell, layer):
-        """Merged boxes of one layer of a cell, in um."""
         region = pya.Region(cell.begin_shapes_rec(self.layer(layer))).merged()
         return sorted([(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
                        for box in (polygon.bbox() for polygon in region.each())])
 
-    def stack(self, bottom, top, x, y):
-        params = {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1}
+    def via(self, x, y, bottom, top, columns=2, rows=2):
+        """The kit's via_stack centred at (x, y), from one metal to another."""
+        x, y = grid(x), grid(y)
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+        if top in ("TopMetal1", "TopMetal2"):
+            params.update(vt1_columns=1, vt1_rows=1)
+        if top == "TopMetal2":
+            params.update(vt2_columns=1, vt2_rows=1)
+        if bottom == "Metal5":
+            params = {"b_layer": bottom, "t_layer": top, "vt1_columns": 2, "vt1_rows": 2}
         self.place(self.pcell("via_stack", params), x, y)
 
-    def strap(self, x, y, net, layer="Metal3", width=0.5):
-        self.straps.append((x, y, net, layer, width))
+    def label(self, text, x, y):
+        self.top.shapes(self.layer("Metal2.text")).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
 
-def strap_positions(count, left, right):
-    span = right - left
-    if count and span < count * STRAP_PITCH - 0.01:
-        raise ValueError
-    return [left + span * (index + 0.5) / count for index in range(count)]
+# Transistor rows
 
+class Row:
+    """One transistor drawn as `parts` PCells side by side, its Activ's lower left at (x, y).
 
-def draw_mos(drawing, device, x, extend):
-    """One transistor with its Activ's lower left corner at (x, DEVICE_Y); returns its right edge.
+    The gate poly bar with a contact on each finger and a Metal1 bar runs along the side
+    `gate` ('bottom' or 'top'). Of the diffusion strips, counted from the left in each part,
+    `joined` ('even' or 'odd') are joined over the Activ by a Metal2 bar through Via1, and the
+    others leave on Metal1 through the side away from the gate, `reach` um past the Activ.
+    With `band`, the Metal2 bar covers only that much of the Activ at the gate's end, so it
+    couples less to the out strips under it (the GCT, whose two ends must stay apart)."""
 
-    The kit's PCell leaves the fingers apart: a poly bar with contacts joins the gates above
-    the Activ, the drain strips go up through Via1 to a Metal2 bar across the device, and the
-    source strips join on a Metal1 bar below it, or run straight down into the ground rail."""
-    params = device["params"]
-    model = "nmos" if device["model"] == "sg13_lv_nmos" else "pmos"
-    cell = drawing.pcell(model, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", "1"))})
-    pins = dict(device["pins"])
-    if model == "nmos" and pins["b"] != GROUND:
-        fail(f"{device['name']}: an NMOS body off the ground net needs a well of its own")
-    if pins["d"] == GROUND and pins["s"] != GROUND:
-        pins["d"], pins["s"] = pins["s"], pins["d"]
-    activ = drawing.shapes(cell, "Activ")
-    left, right = min(box[0] for box in activ), max(box[2] for box in activ)
-    height = max(box[3] for box in activ)
-    gates = [box for box in drawing.shapes(cell, "GatPoly") if box[1] < 0 < height < box[3]]
-    strips = [box for box in drawing.shapes(cell, "Metal1") if box[1] <= 0.0 and box[3] >= height]
-    if len(strips) != len(gates) + 1:
-        fail(f"{device['name']}: {len(gates)} gates and {len(strips)} diffusion strips in the PCell")
-    drawing.place(cell, x - left, DEVICE_Y)
-    base = x - left
-    y0, top = DEVICE_Y, DEVICE_Y + height
-    centres = [base + (box[0] + box[2]) / 2 for box in strips]
-    sources, drains = centres[0::2], centres[1::2]
-    dummy = pins["g"] == pins["d"] == pins["s"] == GROUND
+    def __init__(self, drawing, name, x, y, gate, joined, reach=0.65, parts=1, model="nmos", size=None,
+                 band=None):
+        size = size or drawing.size(name)
+        self.name, self.gate_side = name, gate
+        fingers = size["ng"] // parts
+        if fingers * parts != size["ng"]:
+            fail(f"{name}: {size['ng']} fingers do not split into {parts} parts")
+        width = size["w"] / size["ng"]
+        cell = drawing.pcell(model, {"w": "%gu" % (width * fingers), "l": "%gu" % size["l"], "ng": fingers})
+        activ = drawing.shapes(cell, "Activ")[0]
+        span = activ[2] - activ[0]
+        self.height = activ[3] - activ[1]
+        self.left, self.bottom, self.top = x, y, y + self.height
+        gates, strips, joined_strips, out_strips = [], [], [], []
+        for part in range(parts):
+            base = x + part * (span + 0.5) - activ[0]
+            drawing.place(cell, base, y)
+            part_gates = [base + (box[0] + box[2]) / 2 for box in drawing.shapes(cell, "GatPoly")]
+            part_strips = [base + (box[0] + box[2]) / 2 for box in drawing.shapes(cell, "Metal1")
+                           if box[1] <= 0.0 and box[3] >= self.height]
+            if len(part_strips) != len(part_gates) + 1:
+                fail(f"{name}: {len(part_gates)} gates and {len(part_strips)} strips in the PCell")
+            gates += part_gates
+            strips += part_strips
+            first = 0 if joined == "even" else 1
+            joined_strips += part_strips[first::2]
+            out_strips += part_strips[1 - first::2]
+        self.right = x + parts * span + (parts - 1) * 0.5
+        self.gates, self.strips, self.joined, self.out = gates, strips, joined_strips, out_strips
+        gate_half = (drawing.shapes(cell, "GatPoly")[0][2] - drawing.shapes(cell, "GatPoly")[0][0]) / 2
 
-    # gate bar
-    gate_centres = [base + (box[0] + box[2]) / 2 for box in gates]
-    drawing.box("GatPoly", min(base + gates[0][0], gate_centres[0] - 0.15), top + 0.10,
-                max(base + gates[-1][2], gate_centres[-1] + 0.15), top + 0.50)
-    for centre in gate_centres:
-        drawing.box("Cont", centre - 0.08, top + 0.26, centre + 0.08, top + 0.42)
-    bar_right = right + extend
-    drawing.box("Metal1", min(base, gate_centres[0] - 0.2), top + 0.21,
-                max(gate_centres[-1] + 0.2, base + bar_right), top + 0.47)
+        # gate bar
+        if gate == "bottom":
+            poly, contact, metal = (y - 0.50, y - 0.10), (y - 0.42, y - 0.26), (y - 0.47, y - 0.21)
+        else:
+            poly, contact, metal = (self.top + 0.10, self.top + 0.50), (self.top + 0.26, self.top + 0.42), \
+                (self.top + 0.21, self.top + 0.47)
+        for part in range(parts):
+            part_gates = gates[part * fingers:(part + 1) * fingers]
+            overhang = max(gate_half, 0.15)
+            drawing.box("GatPoly", part_gates[0] - overhang, poly[0], part_gates[-1] + overhang, poly[1])
+        for centre in gates:
+            drawing.box("Cont", centre - 0.08, contact[0], centre + 0.08, contact[1])
+        self.gate_bar = (min(x, gates[0] - 0.2), metal[0], max(self.right, gates[-1] + 0.2), metal[1])
+        drawing.box("Metal1", *self.gate_bar)
 
-    # source and drain strips
-    ground_strips = centres if dummy else sources if pins["s"] == GROUND else []
-    for centre in ground_strips:
-        drawing.box("Metal1", centre - 0.08, -0.1, centre + 0.08, y0)
-    if not dummy:
-        for centre in drains:
-            drawing.box("Metal1", centre - 0.125, y0 + 0.1, centre + 0.125, top - 0.1)
-            via = y0 + 0.2
-            while via + 0.19 <= top - 0.2 + 1e-9:
+        # joined strips: Metal2 over the Activ
+        low, high = y + 0.1, self.top - 0.1
+        if band:
+            low, high = (low, low + band) if gate == "bottom" else (high - band, high)
+        for centre in joined_strips:
+            drawing.box("Metal1", centre - 0.125, low, centre + 0.125, high)
+            via = low + 0.1
+            while via + 0.19 <= high - 0.1 + 1e-9:
                 drawing.box("Via1", centre - 0.095, via, centre + 0.095, via + 0.19)
                 via += 0.41
-        drawing.box("Metal2", min(base, drains[0] - 0.2), y0 + 0.1,
-                    max(drains[-1] + 0.2, base + bar_right), top - 0.1)
-        if pins["s"] != GROUND:
-            for centre in sources:
-                drawing.box("Metal1", centre - 0.08, y0 - 0.5, centre + 0.08, y0)
-            drawing.box("Metal1", base, y0 - 0.85, max(sources[-1] + 0.08, base + bar_right), y0 - 0.45)
+        self.bar = (x, low, self.right, high)
+        drawing.box("Metal2", *self.bar)
 
-    # gate to ground: Via1 on the bar and a Metal2 strap down into the rail
-    if dummy or pins["g"] == GROUND:
-        centre = gate_centres[len(gate_centres) // 2]
-        drawing.box("Metal1", centre - 0.2, top + 0.21, centre + 0.2, top + 0.47)
-        drawing.box("Via1", centre - 0.095, top + 0.245, centre + 0.095, top + 0.435)
-        drawing.box("Metal2", centre - 0.15, -0.1, centre + 0.15, top + 0.49)
-
-    # pins up to the channel
-    wanted = [(name, pins[name]) for name in ("s", "d", "g") if pins[name] != GROUND and not dummy]
-    try:
-        places = strap_positions(len(wanted), base + 0.35, base + bar_right - 0.35)
-    except ValueError:
-        fail(f"{device['name']}: no room for {len(wanted)} straps")
-    for (name, net), place in zip(wanted, places):
-        place = um(place) / 1000
-        if name == "g":
-            drawing.box("Metal1", place - 0.15, top + 0.21, place + 0.15, top + 1.2)
-            drawing.stack("Metal1", "Metal3", place, top + 1.2)
-            drawing.strap(place, top + 1.2, net)
-        elif name == "d":
-            drawing.stack("Metal2", "Metal3", place, (y0 + top) / 2)
-            drawing.strap(place, (y0 + top) / 2, net)
+        # the other strips leave through the far side
+        if gate == "bottom":
+            self.out_end = self.top + reach
+            for centre in out_strips:
+                drawing.box("Metal1", centre - 0.08, self.top - 0.1, centre + 0.08, self.out_end)
         else:
-            drawing.box("Metal1", place - 0.15, y0 - 1.6, place + 0.15, y0 - 0.45)
-            drawing.stack("Metal1", "Metal3", place, y0 - 1.6)
-            drawing.strap(place, y0 - 1.6, net)
-    if len(wanted) > 0 and extend > 0:
-        return base + bar_right + 0.35
-    return base + right
+            self.out_end = y - reach
+            for centre in out_strips:
+                drawing.box("Metal1", centre - 0.08, self.out_end, centre + 0.08, y + 0.1)
+
+    def out_bar(self, drawing):
+        """A Metal1 bar joining the out strips at their ends, 0.25 um clear of the Activ."""
+        if self.gate_side == "bottom":
+            bar = (self.out[0] - 0.08, self.top + 0.25, self.out[-1] + 0.08, self.out_end)
+        else:
+            bar = (self.out[0] - 0.08, self.out_end, self.out[-1] + 0.08, self.bottom - 0.25)
+        drawing.box("Metal1", *bar)
+        return bar
 
 
-def needed_extension(device):
-    """Room to the right of a narrow transistor for its straps."""
-    pins = device["pins"]
-    count = sum(pins[name] != GROUND for name in ("s", "d", "g"))
-    if pins["g"] == pins["d"] == pins["s"] == GROUND:
-        return 0.0
-    params = device["params"]
-    fingers = int(params.get("ng", "1"))
-    width = fingers * (number(params["l"]) * 1e6 + 0.38) + 0.3
-    return um(max(0.0, count * STRAP_PITCH + 0.7 - width)) / 1000
+def stack_bar(drawing, lower, upper):
+    """The middle node of a stack: one Metal1 bar between the rows, which the lower row's
+    out strips reach from below and the upper row's from above."""
+    bar = (min(lower.out[0], upper.out[0]) - 0.08, lower.top + 0.25,
+           max(lower.out[-1], upper.out[-1]) + 0.08, upper.bottom - 0.25)
+    drawing.box("Metal1", *bar)
+    return bar
 
 
-def draw_group(drawing, group, x):
-    """A transistor, then for each replica a dummy finger and the replica, in one finger row."""
-    device, replicas = group[0], group[1:]
-    if device["model"] == "sg13_lv_pmos":
-        if replicas:
-            fail(f"{device['name']}: a PMOS replica row is not drawn")
-        return draw_pmos(drawing, device, x)
-    x = draw_mos(drawing, device, x, 0.0 if replicas else needed_extension(device))
-    for replica in replicas:
-        dummy = {"name": replica["name"] + "_dummy", "model": device["model"],
-                 "pins": {"d": GROUND, "g": GROUND, "s": GROUND, "b": GROUND},
-                 "params": {"w": "%gu" % (number(device["params"]["w"]) * 1e6 / int(device["params"].get("ng", "1"))),
-                            "l": device["params"]["l"], "ng": "1"}}
-        x = draw_mos(drawing, dummy, x + GROUP_GAP, 0.0)
-        last = replica is replicas[-1]
-        x = draw_mos(drawing, replica, x + GROUP_GAP, needed_extension(replica) if last else 0.0)
-    return x
+def dummy(drawing, x, y, width, length, gate, rail_layer):
+    """A one-finger dummy of the neighbour's finger size, every terminal on ground.
+
+    Both strips run into the gate's Metal1 bar. Row A's dummy drops onto the rail in Metal1;
+    a dummy higher up reaches the rail on Metal4 (rail_layer), under the vcas line and clear
+    of the Metal3 wires that run between the rows and the rail."""
+    size = {"w": width, "l": length, "ng": 1}
+    row = Row(drawing, "dummy", x, y, gate, "even", reach=0.0, size=size)
+    if gate == "bottom":
+        for centre in row.strips:
+            drawing.box("Metal1", centre - 0.08, row.gate_bar[1], centre + 0.08, y + 0.1)
+    else:
+        for centre in row.strips:
+            drawing.box("Metal1", centre - 0.08, row.top - 0.1, centre + 0.08, row.gate_bar[3])
+    centre = (row.left + row.right) / 2
+    if rail_layer == "Metal1":
+        drawing.box("Metal1", centre - 0.2, RAIL[1] - 0.1, centre + 0.2, row.gate_bar[1])
+    else:
+        via_y = row.gate_bar[3] + 0.45 if gate == "top" else row.gate_bar[1] - 0.45
+        drawing.box("Metal1", centre - 0.35, min(via_y, row.gate_bar[1]), centre + 0.35, max(via_y, row.gate_bar[3]))
+        drawing.via(centre, via_y, "Metal1", rail_layer)
+        drawing.wire(rail_layer, 0.6, (centre, via_y), (centre, (RAIL[0] + RAIL[1]) / 2))
+        drawing.via(centre, (RAIL[0] + RAIL[1]) / 2, "Metal2", rail_layer)
+    return row
 
 
-def draw_pmos(drawing, device, x):
-    """A PMOS with an n-tap to its left in one well, the tap tied to the body net."""
-    body = device["pins"]["b"]
+def pmos(drawing, name, x, y, gate):
+    """The power-down pull-up: a PMOS with an n-tap on its left in one well, body on VDD."""
     tap = drawing.pcell("ntap1", {"w": "1u", "l": "1u"})
-    drawing.place(tap, x, DEVICE_Y)
-    drawing.stack("Metal1", "Metal3", x + 0.5, DEVICE_Y + 0.5)
-    drawing.strap(x + 0.5, DEVICE_Y + 0.5, body)
-    start = x + 2.0
-    right = draw_mos(drawing, device, start, needed_extension(device))
-    height = number(device["params"]["w"]) * 1e6 / int(device["params"].get("ng", "1"))
-    drawing.box("NWell", x - 0.24, DEVICE_Y - 0.31, right + 0.31, DEVICE_Y + height + 0.31)
-    return right
+    drawing.place(tap, x, y)
+    row = Row(drawing, name, x + 2.0, y, gate, "even", reach=0.45, model="pmos")
+    drawing.box("NWell", x - 0.24, y - 0.9, row.right + 0.31, row.top + 0.9)
+    return row, (x + 0.5, y + 0.5)
 
 
-def draw_resistor(drawing, device, x):
-    params = device["params"]
-    model = device["model"]
-    values = {"w": params["w"], "l": params["l"]}
+# Resistors and MIMs
+
+def horizontal_resistor(drawing, name, x, y):
+    """A resistor lying left to right: its body from x to x + l at height y to y + w.
+    Returns (left pad, right pad)."""
+    size = drawing.size(name)
+    model = size["model"]
+    params = {"w": "%gu" % size["w"], "l": "%gu" % size["l"]}
     if model != "rsil":
-        values["b"] = int(params.get("b", "0"))
-        if values["b"]:
-            fail(f"{device['name']}: a bent resistor is not drawn")
-    cell = drawing.pcell(model, values)
-    outline = sorted(drawing.shapes(cell, "Metal1"), key=lambda box: box[1])
-    low, high = outline[0], outline[-1]
-    left = cell.bbox().left / 1000
-    width = number(params["w"]) * 1e6
-    nets = [device["pins"]["a"], device["pins"]["b"]]
-    if nets[0] == GROUND:
-        nets.reverse()
-    base = x - left
-    drawing.place(cell, base, DEVICE_Y)
-    lower, upper = nets[1], nets[0]
-    if lower == GROUND:
-        drawing.box("Metal1", base + low[0], -0.1, base + low[2], DEVICE_Y + low[3])
-    else:
-        drawing.box("Metal1", base + low[0], DEVICE_Y + low[1], base + width + 1.35, DEVICE_Y + low[3])
-        place = base + width + 1.0
-        drawing.stack("Metal1", "Metal3", place, DEVICE_Y + (low[1] + low[3]) / 2)
-        drawing.strap(place, DEVICE_Y + (low[1] + low[3]) / 2, lower)
-    centre = base + width / 2
-    tip = DEVICE_Y + high[3] + 0.8
-    drawing.box("Metal1", centre - 0.15, DEVICE_Y + high[1], centre + 0.15, tip)
-    drawing.stack("Metal1", "Metal3", centre, tip)
-    drawing.strap(centre, tip, upper)
-    return base + width + 1.35
+        params["b"] = 0
+    cell = drawing.pcell(model, params)
+    pads = sorted(drawing.shapes(cell, "Metal1"), key=lambda box: box[1])
+    # R270 turns (u, v) into (v, -u); the body (u from 0 to w, v from 0 to l) lands on
+    # x from 0 to l and y from -w to 0, so shift it up by w.
+    origin_x, origin_y = x, y + size["w"]
+    drawing.place(cell, origin_x, origin_y, pya.Trans.R270)
+    turned = [(origin_x + box[1], origin_y - box[2], origin_x + box[3], origin_y - box[0]) for box in pads]
+    return sorted(turned)
 
 
-def draw_cap(drawing, device, x):
-    """A MIM: the top plate leaves on TopMetal1, the bottom plate on Metal5."""
-    params = device["params"]
-    cell = drawing.pcell("cmim", {"w": params["w"], "l": params["l"]})
-    width, length = number(params["w"]) * 1e6, number(params["l"]) * 1e6
-    base = x + 0.6
-    drawing.place(cell, base, DEVICE_Y)
-    top_net, bottom_net = device["pins"]["top"], device["pins"]["bottom"]
-    top_x, bottom_x = um(base + width * 0.25) / 1000, um(base + width * 0.75) / 1000
-    if top_net == GROUND:
-        fail(f"{device['name']}: a MIM's top plate on ground is not drawn")
-    drawing.strap(top_x, DEVICE_Y + length - 0.9, top_net, "TopMetal1", 1.64)
-    if bottom_net == GROUND:
-        drawing.box("Metal5", bottom_x - 0.5, -RAIL_HEIGHT / 2, bottom_x + 0.5, DEVICE_Y)
-        drawing.rail_stacks.append(bottom_x)
-    else:
-        drawing.strap(bottom_x, DEVICE_Y + length, bottom_net, "Metal5", 1.0)
-    return base + width + 0.6
+def vertical_resistor(drawing, name, x, y):
+    """A resistor standing: body from (x, y) up by l. Returns (bottom pad, top pad)."""
+    size = drawing.size(name)
+    model = size["model"]
+    params = {"w": "%gu" % size["w"], "l": "%gu" % size["l"]}
+    if model != "rsil":
+        params["b"] = 0
+    cell = drawing.pcell(model, params)
+    pads = sorted(drawing.shapes(cell, "Metal1"), key=lambda box: box[1])
+    drawing.place(cell, x, y)
+    return [(x + box[0], y + box[1], x + box[2], y + box[3]) for box in pads]
 
 
-def draw_inverter(drawing, device, x):
-    """The kit's sg13g2_inv_1, its VSS rail sitting on the ground rail."""
+class Mim:
+    """A cap_cmim whose MIM spans x to x + w and hangs from CAP_TOP (or from top)."""
+
+    def __init__(self, drawing, name, x, top=CAP_TOP):
+        size = drawing.size(name)
+        self.w, self.l = size["w"], size["l"]
+        self.x0, self.x1 = x, x + self.w
+        self.y1 = top
+        self.y0 = top - self.l
+        drawing.place(drawing.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}), x, self.y0)
+        plate = drawing.shapes(drawing.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}), "TopMetal1")[0]
+        self.top_plate = (x + plate[0], self.y0 + plate[1], x + plate[2], self.y0 + plate[3])
+        self.bottom_plate = (x - 0.6, self.y0 - 0.6, self.x1 + 0.6, self.y1 + 0.6)
+
+    def top_lead(self, drawing, x, y_end, width=2.0):
+        """TopMetal1 from the top plate straight up to y_end."""
+        drawing.box("TopMetal1", x - width / 2, self.top_plate[3] - 2.0, x + width / 2, y_end)
+
+    def bottom_lead(self, drawing, x, y_end, width=1.0):
+        """Metal5 from the bottom plate's upper edge straight up to y_end."""
+        drawing.box("Metal5", x - width / 2, self.bottom_plate[3] - 0.3, x + width / 2, y_end)
+
+
+def inverter(drawing, name, x):
+    """The kit's sg13g2_inv_1 standing on the rail; returns (A, Y, VDD) points on Metal1."""
+    drawing.size(name)
     library = pya.Layout()
     library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds",
                               "sg13g2_stdcell.gds"))
-    source = library.cell("sg13g2_inv_1")
-    if "sg13g2_inv_1" not in drawing.cells:
-        cell = drawing.layout.create_cell("sg13g2_inv_1")
-        cell.copy_tree(source)
-        drawing.cells["sg13g2_inv_1"] = cell
-    cell = drawing.cells["sg13g2_inv_1"]
-    origin = x + 1.6
-    lift = 0.2
-    drawing.place(cell, origin, lift)
-    pins = device["pins"]
-    # A and Y are carried out of the cell on Metal1, since their own centres are off the grid.
-    drawing.box("Metal1", origin - 1.0, lift + 1.52, origin + 0.625, lift + 1.85)
-    drawing.stack("Metal1", "Metal3", origin - 1.0, lift + 1.685)
-    drawing.strap(origin - 1.0, lift + 1.685, pins["a"])
-    drawing.box("Metal1", origin + 0.855, lift + 1.52, origin + 2.4, lift + 1.85)
-    drawing.stack("Metal1", "Metal3", origin + 2.4, lift + 1.685)
-    drawing.strap(origin + 2.4, lift + 1.685, pins["y"])
-    drawing.box("Metal1", origin + 0.57, lift + 3.78, origin + 0.87, lift + 5.0)
-    drawing.stack("Metal1", "Metal3", origin + 0.72, lift + 5.0)
-    drawing.strap(origin + 0.72, lift + 5.0, pins["vdd"])
-    if pins["vss"] != GROUND:
-        fail(f"{device['name']}: the inverter's VSS must be the ground rail")
-    drawing.keepout.append((x, origin + 3.0))
-    return origin + 2.75
+    cell = drawing.layout.create_cell("sg13g2_inv_1")
+    cell.copy_tree(library.cell("sg13g2_inv_1"))
+    y = RAIL[1]
+    drawing.place(cell, x, y)
+    drawing.keepout.append((x - 1.0, x + 2.5))
+    return (x + 0.4675, y + 1.685), (x + 0.97, y + 2.5), (x + 0.72, y + 3.78)
 
 
-def draw_device(drawing, group, x):
-    device = group[0]
-    if is_mos(device):
-        return draw_group(drawing, group, x)
-    if device["model"] in ("rppd", "rsil", "rhigh"):
-        return draw_resistor(drawing, device, x)
-    if device["model"] == "cap_cmim":
-        return draw_cap(drawing, device, x)
-    return draw_inverter(drawing, device, x)
-
-
-# Channel
-
-def route(drawing, ports, right_edge):
-    """Horizontal Metal2 tracks packed by the left-edge rule, VDD as the wide top track."""
-    spans = {}
-    for x, _, net, _, width in drawing.straps:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x - width / 2), max(high, x + width / 2))
-    edges = {ports[0]: "left", "rfout": "right"}
-    for net, side in edges.items():
-        if net in spans:
-            low, high = spans[net]
-            spans[net] = (0.0, high) if side == "left" else (low, right_edge)
-    tops = [y for _, y, _, _, _ in drawing.straps]
-    channel = max(drawing.heights + tops) + CHANNEL_GAP
-    rows = []
-    track = {}
-    for net in sorted((net for net in spans if net != SUPPLY), key=lambda net: (spans[net][0], net)):
-        low, high = spans[net]
-        for index, end in enumerate(rows):
-            if end + 2.0 < low:
-                rows[index] = high
-                track[net] = index
-                break
-        else:
-            rows.append(high)
-            track[net] = len(rows) - 1
-    pitch = TRACK_WIDTH + TRACK_SPACE
-    centre = {net: channel + index * pitch for net, index in track.items()}
-    centre[SUPPLY] = channel + len(rows) * pitch - TRACK_WIDTH / 2 + TRACK_SPACE + VDD_WIDTH / 2
-    spans[SUPPLY] = (0.0, right_edge)
-
-    for net, (low, high) in spans.items():
-        half = VDD_WIDTH / 2 if net == SUPPLY else TRACK_WIDTH / 2
-        drawing.box("Metal2", low - 0.35, centre[net] - half, high + 0.35, centre[net] + half)
-    for x, y, net, layer, width in drawing.straps:
-        if net == GROUND:
-            fail(f"a strap at x = {x:.2f} um is on the ground net")
-        end = centre[net]
-        reach = 0.82 if layer == "TopMetal1" else 0.35
-        drawing.box(layer, x - width / 2, y, x + width / 2, end + reach)
-        if layer != "Metal2":
-            drawing.stack("Metal2", layer, x, end)
-    top = channel + len(rows) * pitch + TRACK_SPACE + VDD_WIDTH
-    return centre, top + coil_pads(drawing, centre, top + 1.0)
-
-
-def coil_pads(drawing, centre, base):
-    """A TopMetal2 pad on the top edge for each coil pin, over one of its straps.
-
-    RFIN's gate takes the strap nearest the left edge; the others take the middle one of
-    their straps, moved along where it would come within 6 um of a pad already placed."""
-    placed = []
-    for net in COIL_PINS:
-        places = sorted(x for x, _, strap_net, _, _ in drawing.straps if strap_net == net)
-        if not places:
-            fail(f"the coil pin {net} reaches no device")
-        if net != COIL_PINS[0]:
-            middle = places[len(places) // 2]
-            places.sort(key=lambda x: abs(x - middle))
-        x = next((x for x in places if all(abs(x - other) >= 6.0 for other in placed)), None)
-        if x is None:
-            fail(f"no room for the pad of the coil pin {net}")
-        placed.append(x)
-        params = {"b_layer": "Metal2", "t_layer": "TopMetal2", "vn_columns": 2, "vn_rows": 2,
-                  "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}
-        drawing.place(drawing.pcell("via_stack", params), x, centre[net])
-        drawing.box("TopMetal2", x - 1.0, centre[net], x + 1.0, base)
-        drawing.box("TopMetal2", x - PAD / 2, base, x + PAD / 2, base + PAD)
-    return 1.0 + PAD
-
-
-def draw_rail(drawing, right_edge):
-    drawing.box("Metal1", 0.0, -RAIL_HEIGHT, right_edge, 0.0)
-    drawing.box("Metal2", 0.0, -RAIL_HEIGHT, right_edge, 0.0)
+def rail(drawing, right):
+    low, high = RAIL
+    drawing.box("Metal1", 0.0, low, right, high)
+    drawing.box("Metal2", 0.0, low, right, high)
     x = 1.0
-    while x + 1.0 < right_edge:
-        drawing.box("Via1", x, -RAIL_HEIGHT + 0.5, x + 0.19, -RAIL_HEIGHT + 0.69)
-        drawing.box("Via1", x, -1.0, x + 0.19, -0.81)
+    while x + 1.0 < right:
+        drawing.box("Via1", x, low + 0.5, x + 0.19, low + 0.69)
+        drawing.box("Via1", x, high - 0.69, x + 0.19, high - 0.5)
         x += 1.0
     tap = drawing.pcell("ptap1", {"w": "1u", "l": "1u"})
     x = 1.0
-    while x + 1.0 < right_edge:
-        if not any(low - 1.0 < x + 1.0 and x < high + 1.0 for low, high in drawing.keepout):
-            drawing.place(tap, x, -2.0)
+    while x + 1.0 < right:
+        if not any(a < x + 1.0 and x < b for a, b in drawing.keepout):
+            drawing.place(tap, x, (low + high) / 2 - 0.5)
         x += TAP_PITCH
-    for x in drawing.rail_stacks:
-        drawing.stack("Metal2", "Metal5", x, -RAIL_HEIGHT / 2)
 
 
-def label(drawing, text, x, y):
-    drawing.top.shapes(drawing.layer("Metal2.text")).insert(pya.Text(text, pya.Trans(um(x), um(y))))
+def to_rail(drawing, x, y_top, width=1.0):
+    """A Metal2 strap from y_top down onto the rail."""
+    drawing.box("Metal2", x - width / 2, RAIL[1] - 0.5, x + width / 2, y_top)
 
 
 def main():
-    """Every device is placed as a kit PCell in one row above the ground rail, stage by stage
-    from RFIN's side to RFOUT's, and brings its pins up on vertical straps to a channel of
-    Metal2 tracks, one per net, under the wide VDD line. Sizes and connections all come from
-    the netlists, so a resized stage is redrawn by running the script again."""
-    ports, stages = core_devices()
-    drawing = Drawing()
-    x = EDGE
-    for stage in stages:
-        for group in placement_order(stage):
-            x = draw_device(drawing, group, x)
-            device = group[0]
-            if device["model"] == "cap_cmim":
-                drawing.heights.append(DEVICE_Y + number(device["params"]["l"]) * 1e6 + 0.6)
-            x = um(x + SLOT_GAP) / 1000
-    right_edge = x
-    drawing.heights.append(max(y for _, y, _, _, _ in drawing.straps))
-    draw_rail(drawing, right_edge)
-    centre, height = route(drawing, ports, right_edge)
+    """The floorplan, left to right in signal order, in three bands.
 
-    # port labels on the tracks, the ground on the rail
-    for port in ports:
-        if port == GROUND:
-            label(drawing, port, 1.0, -RAIL_HEIGHT / 2)
-        elif port in centre:
-            low = min(x for x, _, net, _, _ in drawing.straps if net == port)
-            spot = 0.5 if port == ports[0] else right_edge - 0.5 if port == "rfout" else low
-            label(drawing, port, spot, centre[port])
+    Bottom: the MIMs hang from CAP_TOP, so each plate's edge is a few um from the rail and the
+    devices: Cvcas1, Cb, Cx (stage 1), Cc, Cf1, Cfg, Cf2 (stage 2, the GCT's filter cap in the
+    gap between the branch caps), Cvcas2, Co1, Co2 (buffer), then the six decoupling plates
+    at the supply entry on the right, where the VDD pin is.
+    Middle: the ground rail with a p-tap every 6 um.
+    Top: the devices in two rows just above the rail. M1 under M2, M3 under M4 and M6 under
+    M6c are stacks whose middle node is one short Metal1 bar between the rows; each replica
+    pair stands at the end of its stack, past a grounded dummy finger. The GCT sits over the
+    gap between Cf1 and Cf2 beside M3, with rsil and the two rhigh at its ends. The RF nets
+    are short direct wires down to the plates: g1, g3, d2 and the branch's bottom plates on
+    Metal5, the top plates (cha, chc, d1, src) on TopMetal1. Above the devices run the vcas
+    line (Metal4) and the VDD line (Metal3), and the coil pads sit on the top edge over their
+    devices, RFIN's under Cb on the bottom edge."""
+    drawing = Drawing(netlist_sizes())
+    d = drawing
+
+    # ---- caps, left to right along CAP_TOP: stage 1, stage 2 with the branch, buffer, decoupling
+    c_vcas1 = Mim(d, "xin.xcvcas", 3.0)
+    c_b = Mim(d, "xin.xcb", 42.5)
+    c_x = Mim(d, "xin.xcx", 90.2)
+    c_c = Mim(d, "xgain.xcc", 113.2)
+    c_f1 = Mim(d, "xgain.xcf1", 152.7)
+    c_fg = Mim(d, "xgain.xcfg", 228.7)
+    c_f2 = Mim(d, "xgain.xcf2", 257.5)
+    c_vcas2 = Mim(d, "xgain.xcvcas", 333.5)
+    c_o1 = Mim(d, "xbuf.xco1", 373.0)
+    c_o2 = Mim(d, "xbuf.xco2", 433.7)
+    decaps = []
+    x = 497.0
+    for name in ("xcu1", "xcu2", "xcd1", "xcd2", "xcd3", "xcd4"):
+        decaps.append(Mim(d, "xdecap." + name, x))
+        x += decaps[-1].w + 3.0
+    right_edge = grid(x + 1.0)
+
+    # ---- stage 1: M1 under M2, the replica pair beside them with a dummy between
+    row_b = ROW_A + 2.0 + ROW_GAP
+    m1 = Row(d, "xin.xm1", 40.0, ROW_A, "bottom", "even")
+    m1_dummy = dummy(d, grid(m1.right + 1.0), ROW_A, 2.0, 0.13, "bottom", "Metal1")
+    m1r = Row(d, "xin.xm1r", grid(m1_dummy.right + 1.0), ROW_A, "bottom", "odd")
+    m2 = Row(d, "xin.xm2", grid(m1.right - (d.size("xin.xm2")["ng"] * 0.51 + 0.3)), row_b, "top", "odd")
+    dummy(d, m1_dummy.left, row_b, 2.0, 0.13, "top", "Metal4")
+    m2r = Row(d, "xin.xm2r", m1r.left, row_b, "top", "odd")
+    # drain1: M1's drains up, M2's sources down, one Metal1 bar between
+    stack_bar(d, m1, m2)
+    # r1mid: the replica pair's middle bar
+    stack_bar(d, m1r, m2r)
+    # ... M1r's sources (odd strips joined on Metal2) go down to the rail beside its gate bar
+    to_rail(d, m1r.right - 0.5, m1r.bar[3], 0.8)
+    # M1's gate, g1: Metal5 down to Cb's bottom plate; TopMetal1 to Cx's top plate
+    g1_x = 44.0
+    d.box("Metal1", g1_x - 0.35, ROW_A - 1.55, g1_x + 0.35, m1.gate_bar[3])
+    d.via(g1_x, ROW_A - 1.2, "Metal1", "Metal5")
+    c_b.bottom_lead(d, g1_x, ROW_A + 9.0)
+    g1_top_x = 78.0
+    d.box("Metal1", g1_top_x - 0.35, ROW_A - 1.55, g1_top_x + 0.35, m1.gate_bar[3])
+    d.via(g1_top_x, ROW_A - 1.2, "Metal1", "TopMetal1")
+    d.wire("TopMetal1", 1.64, (g1_top_x, ROW_A - 1.2), (g1_top_x, 78.6), (95.0, 78.6))
+    c_x.top_lead(d, 95.0, 79.4)
+    # rb1 from ib1 (at M2r's drain) to g1 (on the Metal5 lead at g1_x), lying above row B
+    rb1 = horizontal_resistor(d, "xin.xrb", g1_x + 1.0, ROW_A + 8.5)
+    d.box("Metal1", g1_x - 0.35, rb1[0][1], rb1[0][2], rb1[0][3])
+    d.via(g1_x, (rb1[0][1] + rb1[0][3]) / 2, "Metal1", "Metal5")
+    # src1: M1's sources (Metal2 over the Activ) to Cx's bottom plate and the coil pad
+    src_x = 75.5
+    d.via(src_x, (m1.bar[1] + m1.bar[3]) / 2, "Metal2", "Metal5")
+    d.wire("Metal5", 1.0, (src_x, (m1.bar[1] + m1.bar[3]) / 2), (src_x, 76.5), (92.5, 76.5))
+    c_x.bottom_lead(d, 92.5, 76.5)
+    # d1: M2's drains (Metal2) to Cc's top plate on TopMetal1, the coil pad and rq1
+    d1_y = (m2.bar[1] + m2.bar[3]) / 2
+    d.via(m2.right - 1.0, d1_y, "Metal2", "TopMetal1")
+    d.wire("TopMetal1", 1.64, (m2.right - 1.0, d1_y), (m2.right - 1.0, ROW_A + 7.3), (116.0, ROW_A + 7.3),
+           (116.0, 79.0))
+    c_c.top_lead(d, 116.0, 79.0)
+    rq1 = vertical_resistor(d, "xin.xrq", m2.left + 6.0, ROW_A + 11.5)
+    d.wire("Metal2", 0.5, (m2.left + 6.25, m2.bar[3]), (m2.left + 6.25, ROW_A + 11.2))
+    d.box("Metal1", rq1[0][0], ROW_A + 10.9, rq1[0][2], rq1[0][3])
+    d.via(m2.left + 6.25, ROW_A + 11.1, "Metal1", "Metal2", 1, 1)
+    # M2r's drain, ib1: over the dummy column to M1r's gate bar and to rb1's right end
+    ib1_x = m1r.right + 1.0
+    d.box("Metal2", m2r.bar[0], m2r.bar[1], ib1_x + 0.35, m2r.bar[3])
+    d.via(ib1_x, (m2r.bar[1] + m2r.bar[3]) / 2, "Metal2", "Metal3")
+    d.box("Metal1", m1r.gate_bar[0], m1r.gate_bar[1], ib1_x + 0.35, m1r.gate_bar[3])
+    d.via(ib1_x, m1r.gate_bar[1] - 0.2, "Metal1", "Metal3")
+    d.wire("Metal3", 0.6, (ib1_x, m1r.gate_bar[1] - 0.2), (ib1_x, rb1[1][1] + 0.15))
+    d.via(ib1_x, (rb1[1][1] + rb1[1][3]) / 2, "Metal1", "Metal3")
+    d.box("Metal1", rb1[1][0], rb1[1][1], ib1_x + 0.35, rb1[1][3])
+
+    # ---- stage 2: M3 under M4, replicas on the left, the GCT beside M3 over Cfg
+    m3r = Row(d, "xgain.xm3r", 171.0, ROW_A, "bottom", "odd")
+    m3_dummy = dummy(d, grid(m3r.right + 1.0), ROW_A, 2.0, 0.13, "bottom", "Metal1")
+    m3 = Row(d, "xgain.xm3", grid(m3_dummy.right + 1.0), ROW_A, "bottom", "even", band=1.0)
+    m4r = Row(d, "xgain.xm4r", m3r.left, row_b, "top", "odd")
+    dummy(d, m3_dummy.left, row_b, 2.0, 0.13, "top", "Metal4")
+    m4 = Row(d, "xgain.xm4", m3.left, row_b, "top", "odd")
+    stack_bar(d, m3, m4)
+    stack_bar(d, m3r, m4r)
+    # M3's and M3r's sources to the rail
+    for x in (m3.left + 1.0, m3.left + 12.0, m3.left + 23.0, m3.left + 34.0, m3.right - 1.0):
+        to_rail(d, x, m3.bar[3], 1.0)
+    to_rail(d, m3r.right - 0.5, m3r.bar[3], 0.8)
+    # g3: M3's gate bar down on Metal5 to Cf1's bottom plate, which is joined to Cc's
+    for g3_x in (m3.left + 6.0, m3.right - 6.0):
+        d.box("Metal1", g3_x - 0.35, ROW_A - 1.55, g3_x + 0.35, m3.gate_bar[3])
+        d.via(g3_x, ROW_A - 1.2, "Metal1", "Metal5")
+        c_f1.bottom_lead(d, g3_x, ROW_A - 1.2)
+    d.box("Metal5", c_c.bottom_plate[2] - 0.1, c_c.y0 + 1.0, c_f1.bottom_plate[0] + 0.1, c_c.bottom_plate[3])
+    # rb3 from ib3 to g3, standing left of M3r; its foot drops to Cf1's bottom plate
+    rb3_x = m3r.left - 3.0
+    rb3 = vertical_resistor(d, "xgain.xrb", rb3_x, ROW_A + 1.0)
+    d.via(rb3_x + 0.25, rb3[0][1] - 0.2, "Metal1", "Metal5")
+    d.box("Metal1", rb3[0][0], rb3[0][1] - 0.55, rb3[0][2], rb3[0][3])
+    c_f1.bottom_lead(d, rb3_x + 0.25, rb3[0][1] - 0.2)
+    # ib3: M4r's drains (Metal2), M3r's gate bar and rb3's top
+    ib3_x = m3r.left - 1.0
+    d.box("Metal2", ib3_x - 0.35, m4r.bar[1], m4r.bar[2], m4r.bar[3])
+    d.box("Metal1", ib3_x - 0.35, m3r.gate_bar[1], m3r.gate_bar[2], m3r.gate_bar[3])
+    d.via(ib3_x, m3r.gate_bar[1] - 0.1, "Metal1", "Metal3")
+    d.via(ib3_x, (m4r.bar[1] + m4r.bar[3]) / 2, "Metal2", "Metal3")
+    d.wire("Metal3", 0.6, (ib3_x, m3r.gate_bar[1] - 0.1), (ib3_x, rb3[1][3] + 0.8))
+    d.box("Metal1", rb3[1][0], rb3[1][1], rb3[1][2], rb3[1][3] + 1.1)
+    d.via(rb3_x + 0.25, rb3[1][3] + 0.8, "Metal1", "Metal3")
+    d.wire("Metal3", 0.6, (rb3_x + 0.25, rb3[1][3] + 0.8), (ib3_x, rb3[1][3] + 0.8))
+
+    # GCT: gate (gg) faces Cfg below, drains (cha) on Metal2 to Cf1's top plate, sources (chb)
+    # up to rsil and rh2; Cf2's top plate (chc) takes rsil's other end
+    gct = Row(d, "xgain.xgct", 234.5, ROW_A, "bottom", "even", band=0.4)
+    chb_bar = gct.out_bar(d)
+    cha_x = gct.left - 1.5
+    d.box("Metal2", cha_x - 0.8, gct.bar[1], gct.bar[0] + 0.5, gct.bar[3])
+    d.via(cha_x, (gct.bar[1] + gct.bar[3]) / 2, "Metal2", "TopMetal1")
+    d.wire("TopMetal1", 1.64, (cha_x, (gct.bar[1] + gct.bar[3]) / 2), (cha_x, 78.6), (c_f1.x1 - 2.0, 78.6))
+    c_f1.top_lead(d, c_f1.x1 - 2.0, 79.4)
+    gg_x = (gct.left + gct.right) / 2
+    d.box("Metal1", gg_x - 0.35, ROW_A - 1.55, gg_x + 0.35, gct.gate_bar[3])
+    d.via(gg_x, ROW_A - 1.2, "Metal1", "TopMetal1")
+    c_fg.top_lead(d, gg_x, ROW_A - 1.2)
+    rh1 = vertical_resistor(d, "xgain.xrh1", cha_x - 0.25 - 3.0, ROW_A + 1.5)
+    d.box("Metal1", rh1[1][0], rh1[1][1], cha_x + 0.35, rh1[1][3])
+    d.via(cha_x, (rh1[1][1] + rh1[1][3]) / 2, "Metal1", "Metal2")
+    d.wire("Metal2", 0.8, (cha_x, (gct.bar[1] + gct.bar[3]) / 2), (cha_x, (rh1[1][1] + rh1[1][3]) / 2))
+    d.box("Metal1", rh1[0][0], RAIL[1] - 0.1, rh1[0][2], rh1[0][3])
+    rs = horizontal_resistor(d, "xgain.xrs", gct.right + 1.0, chb_bar[3] + 1.0)
+    d.box("Metal1", chb_bar[2] - 0.3, chb_bar[1], rs[0][2], rs[0][3])
+    d.box("Metal1", rs[0][0], chb_bar[1], chb_bar[2], rs[0][3])
+    rh2 = vertical_resistor(d, "xgain.xrh2", gct.right + 1.0, chb_bar[1] - 1.95)
+    d.box("Metal1", chb_bar[2] - 0.2, rh2[1][1], rh2[1][2], rh2[1][3])
+    d.box("Metal1", rh2[0][0], RAIL[1] - 0.1, rh2[0][2], rh2[0][3])
+    chc_x = c_f2.x0 + 2.0
+    d.box("Metal1", rs[1][0], rs[1][1], chc_x + 0.35, rs[1][3])
+    d.via(chc_x, (rs[1][1] + rs[1][3]) / 2, "Metal1", "TopMetal1")
+    c_f2.top_lead(d, chc_x, (rs[1][1] + rs[1][3]) / 2)
+    # gg: the filter resistor from vctrl lies above, the GCT's gate climbs to it on Metal3
+    rf = horizontal_resistor(d, "xgain.xrf", gct.left - 30.0, ROW_A + 12.5)
+    rf_y = (rf[1][1] + rf[1][3]) / 2
+    d.box("Metal1", rf[1][0], rf[1][1], gg_x + 0.35, rf[1][3])
+    d.via(gg_x, rf_y, "Metal1", "Metal3")
+    d.wire("Metal3", 0.6, (gg_x, ROW_A - 1.2), (gg_x, rf_y))
+    pins = {"vctrl": (rf[0][0] + 0.25, rf_y, "Metal1")}
+
+    # d2: M4's drains (Metal2) on Metal5 over the branch, down onto Cf2's bottom plate and on
+    # to rg at the follower; its coil pad rises from M4 and rq2 stands above M4
+    d2_y = ROW_A + 9.5
+    d2_x = m4.right - 1.0
+    d2_drop = c_f2.x0 + 14.0
+    d.via(d2_x, (m4.bar[1] + m4.bar[3]) / 2, "Metal2", "Metal5")
+    m5_left = 292.0
+    rg_x = m5_left - 3.0
+    d.wire("Metal5", 1.0, (d2_x, (m4.bar[1] + m4.bar[3]) / 2), (d2_x, d2_y), (rg_x + 0.25, d2_y))
+    d.box("Metal5", d2_drop - 0.5, c_f2.bottom_plate[3] - 0.3, d2_drop + 0.5, d2_y)
+    pads = {"src1": 50.0, "d1": m2.left + 2.0, "d2": m4.left + 6.0}
+    rq2 = vertical_resistor(d, "xgain.xrq", m4.left + 10.0, ROW_A + 11.5)
+    d.wire("Metal2", 0.5, (m4.left + 10.5 + 0.5, m4.bar[3]), (m4.left + 11.0, ROW_A + 11.2))
+    d.box("Metal1", rq2[0][0], ROW_A + 10.9, rq2[0][2], rq2[0][3])
+    d.box("Metal1", rq2[0][0], ROW_A + 10.9, m4.left + 11.35, ROW_A + 11.5)
+    d.via(m4.left + 11.0, ROW_A + 11.1, "Metal1", "Metal2", 1, 1)
+
+    # ---- buffer: M5, rg at its gate, then the sink stack (M6 under M6c) with its replicas
+    m5 = Row(d, "xbuf.xm5", m5_left, ROW_A, "bottom", "even")
+    m5_vdd = m5.out_bar(d)
+    rg = vertical_resistor(d, "xbuf.xrg", rg_x, ROW_A - 0.5)
+    d.via(rg_x + 0.25, rg[1][3] + 0.2, "Metal1", "Metal5")
+    d.box("Metal1", rg[1][0], rg[1][1], rg[1][2], rg[1][3] + 0.5)
+    d.box("Metal5", rg_x - 0.25, rg[1][3] + 0.2, rg_x + 0.75, d2_y)
+    d.box("Metal1", rg[0][0], m5.gate_bar[1], m5.gate_bar[0] + 0.3, m5.gate_bar[3])
+    d.box("Metal1", rg[0][0], rg[0][1], rg[0][2], m5.gate_bar[3])
+    sink_x = 322.0
+    m6r = Row(d, "xbuf.xm6r", sink_x, ROW_A, "bottom", "even")
+    m6_dummy = dummy(d, grid(m6r.right + 1.0), ROW_A, 2.0, 0.5, "bottom", "Metal1")
+    m6 = Row(d, "xbuf.xm6", grid(m6_dummy.right + 1.0), ROW_A, "bottom", "even", parts=2)
+    m6rc = Row(d, "xbuf.xm6rc", sink_x, row_b, "top", "odd")
+    dummy(d, m6_dummy.left, row_b, 2.0, 0.3, "top", "Metal4")
+    m6c = Row(d, "xbuf.xm6c", m6.left, row_b, "top", "odd", parts=2)
+    stack_bar(d, m6, m6c)
+    stack_bar(d, m6r, m6rc)
+    for x in [m6.left + 1.0 + 12.0 * k for k in range(17)]:
+        if x < m6.right - 0.5:
+            to_rail(d, x, m6.bar[3], 1.0)
+    to_rail(d, m6r.left + 0.5, m6r.bar[3], 0.8)
+    # src: M5's sources and M6c's drains meet the output caps' top plates on a TopMetal1 bus
+    src_bus = 80.0
+    d.via(m5.left + 3.0, (m5.bar[1] + m5.bar[3]) / 2, "Metal2", "TopMetal1")
+    d.wire("TopMetal1", 1.64, (m5.left + 3.0, (m5.bar[1] + m5.bar[3]) / 2), (m5.left + 3.0, src_bus),
+           (c_o2.x1 - 10.0, src_bus))
+    for x in (m6c.left + 10.0, m6c.left + 60.0, m6c.right - 10.0):
+        d.via(x, (m6c.bar[1] + m6c.bar[3]) / 2, "Metal2", "TopMetal1")
+        d.wire("TopMetal1", 1.64, (x, (m6c.bar[1] + m6c.bar[3]) / 2), (x, src_bus))
+    c_o1.top_lead(d, c_o1.x0 + 20.0, src_bus)
+    c_o2.top_lead(d, c_o2.x1 - 10.0, src_bus)
+    # sink_gate: M6rc's drains, M6r's and M6's gate bars and rsink's left end, on Metal3
+    sg_y = ROW_A - 1.2
+    sg_x = sink_x - 1.2
+    d.box("Metal2", sg_x - 0.35, m6rc.bar[1], m6rc.bar[0] + 0.3, m6rc.bar[3])
+    d.via(sg_x, (m6rc.bar[1] + m6rc.bar[3]) / 2, "Metal2", "Metal3")
+    for x in ((m6r.left + m6r.right) / 2, m6.left + 3.0, m6.right - 3.0):
+        d.box("Metal1", x - 0.35, sg_y - 0.31, x + 0.35, m6.gate_bar[3])
+        d.via(x, sg_y, "Metal1", "Metal3")
+    d.wire("Metal3", 0.6, (sg_x, ROW_A + 8.9), (sg_x, sg_y), (m6.right - 3.0, sg_y))
+    rsink = horizontal_resistor(d, "xbuf.xrsink", sg_x + 0.5, ROW_A + 8.5)
+    d.box("Metal1", sg_x - 0.35, rsink[0][1], rsink[0][2], rsink[0][3])
+    d.via(sg_x, (rsink[0][1] + rsink[0][3]) / 2, "Metal1", "Metal3")
+    # ibuf: M6rc's and M6c's gate bars, joined over the dummy on Metal2, and rsink's right end
+    ib_y = m6c.gate_bar[3] + 1.35
+    for x in (m6rc.left + 0.6, m6c.left + 1.0, rsink[1][0] + 0.2):
+        if x == rsink[1][0] + 0.2:
+            d.box("Metal1", x - 0.2, ib_y - 0.2, rsink[1][2], rsink[1][3])
         else:
-            fail(f"the port {port} reaches no device")
+            d.box("Metal1", x - 0.2, m6c.gate_bar[1], x + 0.2, ib_y + 0.2)
+        d.via(x, ib_y, "Metal1", "Metal2", 1, 1)
+    d.wire("Metal2", 0.4, (m6rc.left + 0.6, ib_y), (max(m6c.left + 1.0, rsink[1][0] + 0.2), ib_y))
+    pins["ibuf"] = (m6c.left + 1.0, ib_y, "Metal2")
+    # M5's drains to the VDD line
+    d.via(m5.left + 12.0, m5_vdd[3] + 0.1, "Metal1", "Metal3")
+    d.wire("Metal3", 1.0, (m5.left + 12.0, m5_vdd[3] + 0.1), (m5.left + 12.0, VDD_LINE[0] + 0.5))
 
+    # ---- the power-down pull-up and its inverter, right of the branch
+    inv_x = 254.0
+    inv_a, inv_y, inv_vdd = inverter(d, "xgain.xinv", inv_x)
+    d.box("Metal1", inv_x - 1.35, inv_a[1] - 0.165, inv_x + 0.625, inv_a[1] + 0.165)
+    d.via(inv_x - 1.0, inv_a[1], "Metal1", "Metal2", 1, 1)
+    pins["pd"] = (inv_x - 1.0, inv_a[1], "Metal2")
+    d.box("Metal1", inv_x + 0.855, RAIL[1] + 1.52, inv_x + 2.75, RAIL[1] + 1.85)
+    d.via(inv_x + 2.4, RAIL[1] + 1.685, "Metal1", "Metal3")
+    d.box("Metal1", inv_x + 0.57, RAIL[1] + 3.78, inv_x + 0.87, RAIL[1] + 5.3)
+    d.via(inv_x + 0.72, RAIL[1] + 5.3, "Metal1", "Metal3")
+    d.wire("Metal3", 1.0, (inv_x + 0.72, RAIL[1] + 5.3), (inv_x + 0.72, VDD_LINE[0] + 0.5))
+    pu, pu_tap = pmos(d, "xgain.xpu", inv_x + 1.0, ROW_A + 8.5, "bottom")
+    d.box("Metal1", inv_x + 2.4 - 0.35, pu.gate_bar[1] - 0.5, pu.gate_bar[2], pu.gate_bar[3])
+    d.via(inv_x + 2.4, pu.gate_bar[1] - 0.2, "Metal1", "Metal3")
+    d.wire("Metal3", 0.6, (inv_x + 2.4, RAIL[1] + 1.685), (inv_x + 2.4, pu.gate_bar[1] - 0.2))
+    pu_out = pu.out_bar(d)
+    d.box("Metal1", gg_x - 0.35, pu_out[1], pu_out[2], pu_out[3] + 0.3)
+    d.via(gg_x, pu_out[3] + 0.1, "Metal1", "Metal3")
+    d.via(pu_tap[0], pu_tap[1], "Metal1", "Metal3")
+    d.wire("Metal3", 0.8, pu_tap, (pu_tap[0], VDD_LINE[0] + 0.5))
+    d.box("Metal2", pu_tap[0] - 0.3, pu.bar[1], pu.bar[2], pu.bar[3])
+
+    # ---- vcas: one Metal4 line over both stacks, down to each cascode's gate bar and cap
+    vcas_y = ROW_A + 7.5
+    vcas_taps = [m2.left + 10.0, (m2r.left + m2r.right) / 2, m4.left + 15.0, (m4r.left + m4r.right) / 2]
+    for x, row in zip(vcas_taps, (m2, m2r, m4, m4r)):
+        d.box("Metal1", x - 0.2, row.gate_bar[1], x + 0.2, vcas_y)
+        d.via(x, vcas_y, "Metal1", "Metal4")
+    vcas_left, vcas_right = c_vcas1.x0 + 18.0, c_vcas2.x0 + 18.0
+    d.wire("Metal4", 0.6, (vcas_left, vcas_y), (vcas_right, vcas_y))
+    for x in (vcas_left, vcas_right):
+        d.wire("Metal4", 0.6, (x, vcas_y), (x, 75.4))
+        d.via(x, 75.4, "Metal4", "TopMetal1")
+    c_vcas1.top_lead(d, vcas_left, 75.4)
+    c_vcas2.top_lead(d, vcas_right, 75.4)
+    d.via(c_c.x0 + 5.0, vcas_y, "Metal2", "Metal4")
+    pins["vcas"] = (c_c.x0 + 5.0, vcas_y, "Metal2")
+    pins["ib1"] = (ib1_x, (rb1[1][1] + rb1[1][3]) / 2, "Metal3")
+    pins["ib3"] = (ib3_x, rb3[1][3] + 0.8, "Metal3")
+
+    # ---- supply: the Metal3 VDD line, rq1 and rq2 on it, the decoupling at its right end
+    d.box("Metal3", 0.0, VDD_LINE[0], right_edge, VDD_LINE[1])
+    for pad in (rq1[1], rq2[1]):
+        x = (pad[0] + pad[2]) / 2
+        d.box("Metal1", pad[0], pad[1], pad[2], pad[3] + 0.6)
+        d.via(x, pad[3] + 0.3, "Metal1", "Metal3")
+        d.wire("Metal3", 0.7, (x, pad[3] + 0.3), (x, VDD_LINE[0] + 0.5))
+    for cap in decaps:
+        x = (cap.x0 + cap.x1) / 2
+        cap.top_lead(d, x, VDD_LINE[1] - 0.5, 4.0)
+        for dx in (-1.0, 1.0):
+            d.via(x + dx, (VDD_LINE[0] + VDD_LINE[1]) / 2, "Metal3", "TopMetal1")
+    for cap in decaps[:2]:
+        for x in (cap.x0 + 10.0, cap.x1 - 10.0):
+            cap.bottom_lead(d, x, (RAIL[0] + RAIL[1]) / 2, 2.0)
+            d.via(x, (RAIL[0] + RAIL[1]) / 2, "Metal2", "Metal5")
+    for left, right in zip(decaps[2:], decaps[3:]):
+        d.box("Metal5", left.bottom_plate[2] - 0.1, left.y0 + 5.0, right.bottom_plate[0] + 0.1, left.y1 - 5.0)
+    rd_x = decaps[3].x0 + 20.0
+    rd = vertical_resistor(d, "xdecap.xrd", rd_x, ROW_A)
+    d.box("Metal1", rd[0][0], RAIL[1] - 0.1, rd[0][2], rd[0][3])
+    d.box("Metal1", rd[1][0], rd[1][1], rd[1][2], rd[1][3] + 1.0)
+    for dx in (2.0, 5.0, 8.0):
+        d.via(rd_x + dx, rd[1][3] + 0.6, "Metal1", "Metal5", 4, 2)
+    d.box("Metal5", rd_x + 0.5, rd[1][3] + 1.0, rd_x + 9.5, rd[1][3] + 0.2)
+    d.box("Metal5", rd_x + 11.0, decaps[3].bottom_plate[3] - 0.3, rd_x + 14.0, rd[1][3] + 1.0)
+    d.box("Metal5", rd_x + 0.5, rd[1][3] + 0.2, rd_x + 14.0, rd[1][3] + 1.0)
+    pins["vdd"] = (right_edge - 2.0, (VDD_LINE[0] + VDD_LINE[1]) / 2, "Metal3")
+
+    # ---- coil pads on the top edge (gate's on the bottom edge under Cb), and rfout
+    pad_boxes = {}
+    for net, x in pads.items():
+        row = {"src1": m1, "d1": m2, "d2": m4}[net]
+        y = (row.bar[1] + row.bar[3]) / 2
+        d.via(x, y, "Metal2", "TopMetal2")
+        d.box("TopMetal2", x - 1.0, y, x + 1.0, PAD_Y[0])
+        pad_boxes[net] = (x - 2.0, PAD_Y[0], x + 2.0, PAD_Y[1])
+        d.box("TopMetal2", *pad_boxes[net])
+        pins[net] = (x, y, "Metal2")
+    gate_x = c_b.x0 + 10.0
+    d.box("TopMetal1", gate_x - 1.0, -2.0, gate_x + 1.0, c_b.top_plate[1] + 2.0)
+    d.via(gate_x, -2.0, "Metal2", "TopMetal2")
+    pad_boxes["gate"] = (gate_x - 2.0, -6.0, gate_x + 2.0, -2.0)
+    d.box("TopMetal2", *pad_boxes["gate"])
+    pins["gate"] = (gate_x, -2.0, "Metal2")
+    out_x = c_o1.x1 + 1.5
+    d.box("Metal5", c_o1.bottom_plate[2] - 0.1, c_o1.y0 + 2.0, c_o2.bottom_plate[0] + 0.1, c_o1.y1 - 2.0)
+    d.box("Metal5", out_x - 0.5, -2.0, out_x + 0.5, c_o1.y0 + 2.0)
+    d.via(out_x, -2.0, "Metal2", "Metal5")
+    pins["rfout"] = (out_x, -2.0, "Metal2")
+    # the bottom plates on ground: the cascode caps and the GCT gate's filter cap
+    for cap in (c_vcas1, c_vcas2, c_fg):
+        for x in (cap.x0 + 4.0, cap.x1 - 4.0):
+            cap.bottom_lead(d, x, (RAIL[0] + RAIL[1]) / 2, 2.0)
+            d.via(x, (RAIL[0] + RAIL[1]) / 2, "Metal2", "Metal5")
+    # the bias, control and power-down pins climb on Metal2 to the top edge, over the VDD line
+    for net in ("vctrl", "ib1", "ib3", "ibuf", "vcas", "pd"):
+        x, y, layer = pins[net]
+        if layer == "Metal1":
+            d.via(x, y, "Metal1", "Metal2", 1, 1)
+        elif layer != "Metal2":
+            d.via(x, y, "Metal2", layer)
+        d.box("Metal2", x - 0.25, y, x + 0.25, PAD_Y[1])
+        pins[net] = (x, PAD_Y[1] - 0.3, "Metal2")
+    pins["vss"] = (1.0, (RAIL[0] + RAIL[1]) / 2, "Metal2")
+    return d, right_edge, pad_boxes, pins
+
+
+def write_lef(d, pins, pad_boxes, path):
+    """The block's abstract: its size, each pin on its own net's metal, all other metal as OBS.
+
+    Pins are the label squares (and for the coil pins the TopMetal2 pads, for vss the rail
+    and for vdd the VDD line); OBS is every metal shape of the layout, merged and cut into
+    rectangles, less the pin shapes on that layer."""
+    box = d.top.bbox()
+    width, height = box.width() / 1000, box.height() / 1000
+    lines = ["# lna_core abstract, written by layout/lna_core.py with the GDS", "VERSION 5.8 ;",
+             'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+             "MACRO lna_core", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN lna_core 0 0 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    cut = {}
+    supply = {"vdd": "POWER", "vss": "GROUND"}
+    for net, shapes in pins.items():
+        lines += [f"  PIN {net}", "    DIRECTION " + ("INOUT" if net in supply else "OUTPUT" if net == "rfout" else "INPUT") + " ;",
+                  f"    USE {supply.get(net, 'SIGNAL')} ;", "    PORT"]
+        for layer, (x0, y0, x1, y1) in shapes:
+            lines += [f"      LAYER {layer} ;", f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"]
+            cut.setdefault(layer, pya.Region()).insert(pya.Box(um(x0), um(y0), um(x1), um(y1)))
+        lines += ["    END", f"  END {net}"]
+    lines.append("  OBS")
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        region = pya.Region(d.top.begin_shapes_rec(d.layer(layer))).merged() - cut.get(layer, pya.Region())
+        rects = []
+        for polygon in region.each():
+            for piece in polygon.decompose_trapezoids():
+                b = piece.bbox()
+                rects.append(f"        RECT {b.left / 1000:.3f} {b.bottom / 1000:.3f} {b.right / 1000:.3f} {b.top / 1000:.3f} ;")
+        if rects:
+            lines += [f"      LAYER {layer} ;"] + rects
+    lines += ["  END", "END lna_core", "", "END LIBRARY", ""]
+    with open(path, "w") as out:
+        out.write("\n".join(lines))
+
+
+def finish(d, right_edge, pads, pins):
+    """Rail, labels, the check that every netlist device was drawn, the GDS moved to start at
+    (0, 0), and its LEF abstract."""
+    rail(d, right_edge)
+    for net, (x, y, layer) in pins.items():
+        if layer == "Metal1":
+            d.via(x, y, "Metal1", "Metal2", 1, 1)
+        elif layer != "Metal2":
+            d.via(x, y, "Metal2", layer)
+        d.box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        d.label(net, x, y)
+    missing = sorted(set(d.sizes) - d.drawn)
+    if missing:
+        fail("not drawn: " + ", ".join(missing))
+    box = d.top.bbox()
+    shift = (-box.left / 1000, -box.bottom / 1000)
+    d.top.transform(pya.Trans(-box.left, -box.bottom))
+    moved = lambda b: (b[0] + shift[0], b[1] + shift[1], b[2] + shift[0], b[3] + shift[1])
+    shapes = {}
+    for net, (x, y, layer) in pins.items():
+        shapes[net] = [("Metal2", moved((x - 0.3, y - 0.3, x + 0.3, y + 0.3)))]
+    for net, pad in pads.items():
+        shapes[net].append(("TopMetal2", moved(pad)))
+    shapes["vss"] = [("Metal2", moved((0.0, RAIL[0], right_edge, RAIL[1])))]
+    shapes["vdd"] = [("Metal3", moved((0.0, VDD_LINE[0], right_edge, VDD_LINE[1])))]
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    drawing.layout.write(GDS)
-    print(f"lna_core: {sum(len(group) for stage in stages for group in placement_order(stage))} devices, "
-          f"{right_edge:.1f} by {height + RAIL_HEIGHT:.1f} um, written to {os.path.relpath(GDS, ROOT)}")
+    d.layout.write(GDS)
+    write_lef(d, shapes, pads, GDS.replace(".gds", ".lef"))
+    print(f"lna_core: {len(d.drawn)} devices, {box.width() / 1000:.1f} by {box.height() / 1000:.1f} um, "
+          f"written to {os.path.relpath(GDS, ROOT)} and its .lef")
 
 
 try:
-    main()
+    finish(*main())
 except Exception as error:
     import traceback
     traceback.print_exc()
