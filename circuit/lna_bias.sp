@@ -103,17 +103,4 @@ xclamp_ibuf ibuf pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xclamp_string idac_string pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xclamp_amp idac_amp pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* wire loads
-xwire_master master vss cparasitic c=20f
-xwire_trim trim_gate vss cparasitic c=20f
-xwire_dac dac_gate vss cparasitic c=20f
-xwire_pd_n pd_n vss cparasitic c=10f
-xwire_ib1 ib1 vss cparasitic c=80f
-xwire_ib3 ib3 vss cparasitic c=80f
-xwire_ibuf ibuf vss cparasitic c=80f
-xwire_string idac_string vss cparasitic c=30f
-xwire_rep idac_rep vss cparasitic c=30f
-xwire_amp idac_amp vss cparasitic c=30f
-xwire_low idac_low vss cparasitic c=30f
-xwire_vcas vcas vss cparasitic c=80f
 .ends lna_bias

@@ -1,4 +1,4 @@
-# Drawn RF core: GDS from the stage netlists, and its picture
+# Drawn blocks: the RF core and the bias generator, GDS and LEF by their scripts, and pictures
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -9,12 +9,18 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_core.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_bias.py
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_core_png.py
+	LNA_BLOCK=lna_core KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
+	LNA_BLOCK=lna_bias LNA_PNG_WIDTH=1200 KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
 
-# The whole circuit's rows simulate Magic's netlist of the core with each group of identical
-# parallel fingers written as one instance with m, which runs several times faster.
+# The whole circuit's rows simulate Magic's netlists of the drawn blocks with each group of
+# identical parallel fingers written as one instance with m, which runs several times faster.
+# The kit scales each instance's mismatch by 1/sqrt(m w l), so a merged group keeps the
+# spread of its fingers.
 merged: layout
 	signoff extract signoff/lna_core.toml lna_core
 	python3 tools/merge_fingers.py build/extracted/lna_core.spice build/merged/lna_core.spice
+	signoff extract signoff/lna_bias.toml lna_bias
+	python3 tools/merge_fingers.py build/extracted/lna_bias.spice build/merged/lna_bias.spice

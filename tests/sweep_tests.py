@@ -121,6 +121,65 @@ def test_bench_failure_flagged(folder):
     return ok, "a bench's error line is flagged and a clean line is not"
 
 
+def bias_logs(folder, currents, corner="tt", garble=None, drop=None, twice=None):
+    """bias_block sample logs under folder, currents[k] giving sample k+1's settled uA per line."""
+    for k, sample in enumerate(currents, start=1):
+        run = Path(folder) / f"{corner}_sample_{k}"
+        run.mkdir(parents=True)
+        lines = []
+        for name in sweep.BIAS_LINES:
+            if (k, name) == drop:
+                continue
+            value = "2.5.1" if (k, name) == garble else f"{sample.get(name, 100.0):.6g}"
+            lines.append(f"line {name} settled_ua {value} error_pct 1e-08")
+            if (k, name) == twice:
+                lines.append(lines[-1])
+        lines.append("settle_error_pct = 1e-08")
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+    return Path(folder)
+
+
+def test_bias_spread_known_answer(folder):
+    # ib1 100, 110, 90 uA: sigma 10, mean 100, so 10 %; ib3 50, 51, 52: sigma 1, mean 51, so 1.96 %
+    currents = [{"ib1": 100, "ib3": 50}, {"ib1": 110, "ib3": 51}, {"ib1": 90, "ib3": 52}]
+    spread = sweep.bias_spread(bias_logs(folder, currents), "tt", 3)
+    ok = abs(spread["ib1"] - 10.0) < 1e-6 and abs(spread["ib3"] - 100 / 51) < 1e-6 and spread["ibuf"] == 0
+    return ok, f"ib1 {spread['ib1']:.4f} %, ib3 {spread['ib3']:.4f} %, ibuf {spread['ibuf']:.4f} % (expected 10, 1.9608, 0)"
+
+
+def test_bias_spread_order_free(folder):
+    # the same currents in the other order give the same spread
+    one = sweep.bias_spread(bias_logs(Path(folder) / "a", [{"ib1": 90}, {"ib1": 110}]), "tt", 2)
+    two = sweep.bias_spread(bias_logs(Path(folder) / "b", [{"ib1": 110}, {"ib1": 90}]), "tt", 2)
+    ok = abs(one["ib1"] - two["ib1"]) < 1e-9 and abs(one["ib1"] - 100 * (200 ** 0.5) / 100) < 1e-6
+    return ok, f"ib1 {one['ib1']:.4f} % and {two['ib1']:.4f} % (expected 14.1421 both)"
+
+
+def test_bias_garbled_current(folder):
+    return expect_error(lambda: sweep.bias_spread(bias_logs(folder, [{}, {}], garble=(2, "ibuf")), "tt", 2))
+
+
+def test_bias_missing_line(folder):
+    return expect_error(lambda: sweep.bias_spread(bias_logs(folder, [{}, {}], drop=(1, "idac_low")), "tt", 2))
+
+
+def test_bias_line_twice(folder):
+    return expect_error(lambda: sweep.bias_spread(bias_logs(folder, [{}, {}], twice=(1, "ib3")), "tt", 2))
+
+
+def test_bias_missing_sample(folder):
+    return expect_error(lambda: sweep.bias_spread(bias_logs(folder, [{}, {}]), "tt", 3))
+
+
+def test_untrimmed_spread(folder):
+    for k, value in enumerate((8.0, 8.5, 9.0), start=1):
+        run = Path(folder) / f"tt_sample_{k}"
+        run.mkdir()
+        (run / "run.log").write_text(f"idd_ma = 8.5\nidd_untrimmed_ma = {value}\n")
+    spread = sweep.untrimmed_spread(Path(folder), "tt", 3)
+    return abs(spread - 100 * 0.5 / 8.5) < 1e-6, f"{spread:.4f} % (expected 5.8824)"
+
+
 TESTS = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
 
 

@@ -1,13 +1,19 @@
-# Generates doc/lna_core_layout.png from build/layout/lna_core.gds (run after layout/lna_core.py).
+# Draws doc/BLOCK_layout.png from build/layout/BLOCK.gds (make layout-png), for BLOCK in
+# LNA_BLOCK (lna_core or lna_bias), after the block's layout script has run.
 import os
 
 import pya
 
 ROOT = os.environ.get("LNA_ROOT", os.getcwd())
-GDS = os.path.join(ROOT, "build", "layout", "lna_core.gds")
-PNG = os.environ.get("LNA_PNG", os.path.join(ROOT, "doc", "lna_core_layout.png"))
+BLOCK = os.environ.get("LNA_BLOCK", "lna_core")
+GDS = os.path.join(ROOT, "build", "layout", BLOCK + ".gds")
+PNG = os.environ.get("LNA_PNG", os.path.join(ROOT, "doc", BLOCK + "_layout.png"))
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
+if not os.path.exists(GDS):
+    # KLayout's batch mode exits 0 on SystemExit, so leave the hard way
+    print(f"layout/picture.py: {GDS} is missing: run make layout first", flush=True)
+    os._exit(1)
 view = pya.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(LAYER_PROPERTIES)
