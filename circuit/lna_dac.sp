@@ -84,7 +84,6 @@ xrs1p xrs1_mid tap0 vss rppd w=2u l=1.0u
 * in triode still keeps the loop gain above 14 at ss with bcs passives, 1.08 V and 85 C
 xrsbot tap0 string_leg vss rppd w=2u l=17.9u
 xmsleg string_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the string in power-down
-xcstring idac_string vss cparasitic c=20f
 
 * switch tree, b0 at the taps and b4 at the output
 * A tap whose index has bit k set passes when code bit k is low, so code 0 selects tap 31.
@@ -154,14 +153,12 @@ xt29b sel3_1 b3_n sel2_3 vss sg13_lv_nmos w=1u l=0.13u
 
 xt30a tree_out b4 sel3_0 vss sg13_lv_nmos w=1u l=0.13u
 xt30b tree_out b4_n sel3_1 vss sg13_lv_nmos w=1u l=0.13u
-xctree tree_out vss cparasitic c=20f
 
 * amplifier bias: idac_amp diode, halved into a PMOS diode of two 2.5 uA fingers
 xbias_diode idac_amp idac_amp vss vss sg13_lv_nmos w=4u l=2u ng=2 $ receives 10 uA
 xbias_mirror pbias idac_amp vss vss sg13_lv_nmos w=2u l=2u $ 5 uA
 xpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xpbias_off pbias pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xcpbias pbias vss cparasitic c=10f
 
 * input stage
 * The pair's body is on VDD. Its Vgs of 0.49 to 0.59 V then leaves at least 0.17 V
@@ -173,9 +170,6 @@ xinput_p stage1 tree_out tail vdd sg13_lv_pmos w=20u l=2u ng=4
 xload_diode load load vss vss sg13_lv_nmos w=8u l=4u ng=2 $ long for gain, short enough to keep the mirror pole clear
 xload_mirror stage1 load vss vss sg13_lv_nmos w=8u l=4u ng=2
 xstage1_off stage1 pd vss vss sg13_lv_nmos w=0.5u l=0.5u
-xctail tail vss cparasitic c=10f
-xcload load vss cparasitic c=10f
-xcstage1 stage1 vss cparasitic c=10f
 
 * output stage
 * The output device runs in triode at code 31 (50 to 63 mV). At 0.2 um its threshold keeps
@@ -186,15 +180,12 @@ xoutput out stage1 vss vss sg13_lv_nmos w=24u l=0.2u ng=8
 xoutput_source out pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xrz stage1 comp vss rppd w=0.5u l=40u $ 20 kohm puts the zero under the output pole
 xcc comp out cap_cmim w=23u l=23u $ 0.8 pF, loop crossover 3.5 to 9 MHz
-xccomp comp vss cparasitic c=20f
-xcout out vss cparasitic c=20f
 
 * feedback divider, gain 2 from two 50 kohm units
 * Gain 2 rather than 3, so the loop keeps a gain of 14 at code 31 with the output stage in triode.
 xrf1 out fb vss rppd w=0.5u l=100u
 xrf2 fb divider_leg vss rppd w=0.5u l=100u
 xmdleg divider_leg pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ opens the divider in power-down
-xcfb fb vss cparasitic c=10f
 
 * loop test point
 * The loop-gain bench places its injection source across this resistor.
@@ -210,14 +201,14 @@ xlevel_off vlevel pd_n vdd vdd sg13_lv_pmos w=1u l=0.3u $ vlevel, vctrl and the 
 * amplifier's and the bias feeds' last settling from below, so after a wake vctrl comes down
 * to its code-0 level from above and is still falling at the end of the hold. vlevel is
 * outside the amplifier's loop, so the loop keeps its margin. 4 pF (34 ns) was too fast.
-xcvlevel vlevel vss cap_cmim w=81.6u l=81.6u
-xcvlevel_wire vlevel vss cparasitic c=10f
+* Two plates of 5 pF, since one MIM may not pass 5625 um2.
+xcvlevel1 vlevel vss cap_cmim w=57.7u l=57.7u
+xcvlevel2 vlevel vss cap_cmim w=57.7u l=57.7u
 
 * code-31 level, 2 uA from the bias generator into 65 kohm: near 0.13 V
 * The replica alone drops 0.18 to 0.43 V, so no tap reaches this. At 0.13 V the GCT stays
 * off through the channel's negative swings, which set the compression at code 31.
 xrlow idac_low vss vss rppd w=0.5u l=125u b=0
-xclow idac_low vss cparasitic c=20f
 
 * code 31 selects the low level, unless powered down
 xdecode_high decode_n b4 b3 b2 b1 vdd vss sg13g2_nand4_1
@@ -229,6 +220,5 @@ xdecode_inv sel_low_n sel_low vdd vss sg13g2_inv_1
 xpass_n vlevel sel_low_n vctrl vss sg13_lv_nmos w=12u l=0.13u ng=6
 xpass_p vlevel sel_low vctrl vdd sg13_lv_pmos w=24u l=0.13u ng=12
 xpass_low idac_low sel_low vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 0.6 kohm at 0.13 V, ss_cold
-xcvctrl_wire vctrl vss cparasitic c=10f
 
 .ends lna_dac

@@ -14,6 +14,7 @@ LIBRARY = "SG13_dev"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
     "Metal2": (10, 0), "Metal2.text": (10, 25), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "NWell": (31, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
@@ -158,6 +159,20 @@ class Drawing:
         if bottom == "Metal5":
             params = {"b_layer": bottom, "t_layer": top, "vt1_columns": 2, "vt1_rows": 2}
         self.place(self.pcell("via_stack", params), x, y)
+
+    def tower(self, x, y, bottom, top, flat=False, pad_bottom=True):
+        """A narrow via stack of single vias (0.26 by 0.62 um pads, each over the minimum
+        area, standing or flat), for pins of standard cells and lines on a tight pitch.
+        pad_bottom=False leaves out the lowest pad, where a cell's own pin shape is the pad."""
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        low, high = order.index(bottom), order.index(top)
+        x, y = grid(x), grid(y)
+        half_x, half_y = (0.31, 0.13) if flat else (0.13, 0.31)
+        for index in range(low, high + 1):
+            if index > low or pad_bottom:
+                self.box(order[index], x - half_x, y - half_y, x + half_x, y + half_y)
+            if index < high:
+                self.box("Via%d" % (index + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def label(self, text, x, y):
         self.top.shapes(self.layer("Metal2.text")).insert(pya.Text(text, pya.Trans(um(x), um(y))))

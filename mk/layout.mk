@@ -1,4 +1,4 @@
-# Drawn blocks: the RF core and the bias generator, GDS and LEF by their scripts, and pictures
+# Drawn blocks: the RF core, the bias generator and the DAC, GDS and LEF by their scripts, and pictures
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -10,10 +10,12 @@ layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_core.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_bias.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_dac.py
 
 layout-png: layout
 	LNA_BLOCK=lna_core KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
 	LNA_BLOCK=lna_bias LNA_PNG_WIDTH=1200 KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
+	LNA_BLOCK=lna_dac LNA_PNG_WIDTH=1200 KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
 
 # The whole circuit's rows simulate Magic's netlists of the drawn blocks with each group of
 # identical parallel fingers written as one instance with m, which runs several times faster.
@@ -24,3 +26,5 @@ merged: layout
 	python3 tools/merge_fingers.py build/extracted/lna_core.spice build/merged/lna_core.spice
 	signoff extract signoff/lna_bias.toml lna_bias
 	python3 tools/merge_fingers.py build/extracted/lna_bias.spice build/merged/lna_bias.spice
+	signoff extract signoff/lna_dac.toml lna_dac
+	python3 tools/merge_fingers.py build/extracted/lna_dac.spice build/merged/lna_dac.spice

@@ -180,6 +180,47 @@ def test_untrimmed_spread(folder):
     return abs(spread - 100 * 0.5 / 8.5) < 1e-6, f"{spread:.4f} % (expected 5.8824)"
 
 
+def test_dnl_known_answer(folder):
+    # nominal steps 15 mV; the sample's step from code 4 to 5 is 18 mV (+0.2) and from 7 to 8
+    # 13.5 mV (-0.1): the worst is +0.2 at 4 to 5
+    nominal = [0.86 - 0.015 * code for code in range(32)]
+    sample = list(nominal)
+    for code in range(5, 32):
+        sample[code] -= 0.003
+    for code in range(8, 32):
+        sample[code] += 0.0015
+    a, b = Path(folder) / "nominal", Path(folder) / "sample"
+    a.mkdir(), b.mkdir()
+    worst = sweep.step_error(codes_log(a, ramp(), vctrl=nominal), codes_log(b, ramp(), vctrl=sample))
+    ok = worst[1] == 4 and abs(worst[2] - 0.2) < 1e-6
+    return ok, f"worst {worst[2]:+.4f} at step {worst[1]} (expected +0.2 at 4)"
+
+
+def test_dnl_sign_and_order(folder):
+    # a short step (-0.3) and a long one (+0.25), the short one first and then last: the worst is
+    # the short one wherever it is
+    nominal = [0.86 - 0.015 * code for code in range(32)]
+    results = []
+    for short_at, long_at in ((2, 20), (20, 2)):
+        sample = list(nominal)
+        for code in range(short_at + 1, 32):
+            sample[code] += 0.0045
+        for code in range(long_at + 1, 32):
+            sample[code] -= 0.00375
+        a, b = Path(folder) / f"n{short_at}", Path(folder) / f"s{short_at}"
+        a.mkdir(), b.mkdir()
+        results.append(sweep.step_error(codes_log(a, ramp(), vctrl=nominal), codes_log(b, ramp(), vctrl=sample)))
+    ok = results[0][1] == 2 and abs(results[0][2] + 0.3) < 1e-6 and results[1][1] == 20 and abs(results[1][2] + 0.3) < 1e-6
+    return ok, f"worst {results[0][2]:+.3f} at {results[0][1]}, then {results[1][2]:+.3f} at {results[1][1]} (expected -0.3 at 2, then -0.3 at 20)"
+
+
+def test_dnl_flat_nominal(folder):
+    flat = [0.5] * 32
+    a, b = Path(folder) / "n", Path(folder) / "s"
+    a.mkdir(), b.mkdir()
+    return expect_error(lambda: sweep.step_error(codes_log(a, ramp(), vctrl=flat), codes_log(b, ramp(), vctrl=flat)))
+
+
 TESTS = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
 
 

@@ -100,6 +100,23 @@ def codes_summary(log):
     }
 
 
+def step_error(nominal_log, sample_log):
+    """The DAC's differential nonlinearity in nominal steps: for each step of vctrl between
+    the string's codes 0 to 30, the sample's step over the nominal run's step, less 1; code 31
+    is the fixed low level, not a tap, and is left out. Returns (largest magnitude, step k
+    from code k to k + 1, signed value)."""
+    nominal, sample = read_codes(nominal_log), read_codes(sample_log)
+    worst = None
+    for k in range(30):
+        expected = nominal[k][0] - nominal[k + 1][0]
+        if abs(expected) < 1e-6:
+            raise SweepError(f"{nominal_log}: no vctrl step from code {k} to {k + 1}")
+        error = (sample[k][0] - sample[k + 1][0]) / expected - 1.0
+        if worst is None or abs(error) > abs(worst[2]):
+            worst = (abs(error), k, error)
+    return worst
+
+
 def row_lines(text, benches=()):
     """signoff's own lines, as printed: each bench's figures at the corner, then each row's verdict."""
     lines = text.splitlines()
@@ -203,8 +220,8 @@ def corners_table(results):
              f"Each corner ran the codes bench (S21 at 2.3 GHz and S11 over the band at every code) and the "
              f"trim bench once without mismatch and on {SAMPLES} fixed-seed mismatch samples, every device "
              "of the kit drawn with its mismatch, so the bias mirrors, the DAC string and the GCT replica "
-             "among them. The RF core and the bias generator are their extracted netlists (Magic's, with "
-             "identical parallel fingers merged) and the DAC and the coils their schematics; signoff's "
+             "among them. The RF core, the bias generator and the DAC are their extracted netlists "
+             "(Magic's, with identical parallel fingers merged) and the coils their schematics; signoff's "
              "lines say 'on the schematic' for every row of this configuration, which is of kind models. "
              f"The bias generator alone (signoff/lna_bias.toml, bias_block, its extracted netlist) ran on "
              f"{SAMPLES} samples too: the table gives each output's sigma over mean beside that of the whole "
@@ -219,13 +236,16 @@ def corners_table(results):
                   "| " + " | ".join(BIAS_LINES) + " | supply before trim |",
                   "|" + "---|" * (len(BIAS_LINES) + 1),
                   "| " + " | ".join(f"{spread[name]:.2f} %" for name in BIAS_LINES) + f" | {supply:.2f} % |", ""]
-        lines += ["| run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V |",
-                  "|---|---|---|---|---|---|---|---|"]
+        lines += ["| run | range dB | least step dB | at code | gain-minimum code | S21 code 31 dB | S11 worst dB | vctrl V | DNL, nominal steps |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for name, summary in runs:
+            dnl = summary.get("dnl")
+            dnl_text = f"{dnl[2]:+.3f} at {dnl[1]} to {dnl[1] + 1}" if dnl else "(reference)"
             lines.append(f"| {name} | {summary['range_db']:.3f} | {summary['least_step_db']:.4f} | "
                          f"{summary['least_step_code']} to {summary['least_step_code'] + 1} | "
                          f"{summary['gain_min_code']} | {summary['s21_code31_db']:.3f} | "
-                         f"{summary['s11_max_db']:.3f} | {summary['vctrl_min_v']:.3f} to {summary['vctrl_max_v']:.3f} |")
+                         f"{summary['s11_max_db']:.3f} | {summary['vctrl_min_v']:.3f} to {summary['vctrl_max_v']:.3f} | "
+                         f"{dnl_text} |")
         lines += ["", "signoff's verdicts:", ""] + [f"- {line}" for line in verdicts] + [""]
     return "\n".join(lines)
 
@@ -240,6 +260,8 @@ def sweep_corner(corner, config, out_root):
         runs = [("nominal", codes_summary(folder / corner / "run.log"))]
         runs += [(f"sample {k}", codes_summary(folder / f"{corner}_sample_{k}" / "run.log"))
                  for k in range(1, SAMPLES + 1)]
+        for k in range(1, SAMPLES + 1):
+            runs[k][1]["dnl"] = step_error(folder / corner / "run.log", folder / f"{corner}_sample_{k}" / "run.log")
         bias = (bias_command, bias_spread(bias_out / "spec" / "bias_block", corner, SAMPLES),
                 untrimmed_spread(out / "spec" / "trim", corner, SAMPLES))
         return corner, command, runs, row_lines(text, ("codes", "trim")), None, bias
