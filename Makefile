@@ -6,7 +6,7 @@ BENCH   ?=
 CORNER  ?= tt
 SPEC    ?= build/signoff/semper_gain/spec
 
-.PHONY: all codes sim plots signoff test test-make pending clean
+.PHONY: all codes sim plots datasheet-tables signoff test test-make pending clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ sim: rtl merged
 plots:
 	python3 tools/plots.py --spec $(SPEC) $(if $(RUN),--run "$(RUN)")
 
+# the datasheet's tables at every corner (doc/tables/) from a signoff run; RUN names what made it
+datasheet-tables:
+	python3 tools/datasheet_tables.py --spec $(SPEC) --run "$(RUN)"
+
 # Every configuration runs, and any one failing fails the target.
 signoff: rtl merged
 	@status=0; for config in signoff/lna_core.toml signoff/lna_dac.toml signoff/lna_bias.toml $(CONFIG); do \
@@ -48,7 +52,7 @@ signoff: rtl merged
 pending:
 	@cat signoff/pending
 
-test: rtl test-rtl test-measures test-merge test-sweep test-logic test-flow test-model test-plots test-linearity test-make signoff
+test: rtl test-rtl test-measures test-merge test-sweep test-logic test-flow test-model test-plots test-linearity test-datasheet-tables test-make signoff
 
 test-make:
 	@$(MAKE) --no-print-directory sim BENCH=nobench 2>&1 | grep -q "unknown bench 'nobench'" \

@@ -166,302 +166,19 @@ ends of the mu sweep the amplifier is unilateral and the ports see the DC blocks
 is 1/abs(S22) or 1/abs(S11) of a nearly lossless reactance and sits just above 1 at every code. In
 band it is far larger.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 9 9 9 9 9
-
-   * - packaged figure
-     - limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - S21 at code 31, lowest over band (dB)
-     - >= 11
-     - 14.36
-     - 13.10
-     - 15.68
-     - 12.63
-     - 15.02
-   * - S11, every code, highest over band (dB)
-     - <= -8
-     - -11.60
-     - -10.15
-     - -10.75
-     - -9.88
-     - -10.04
-   * - mu, 10 MHz to 0.5 GHz, every code
-     - >= 1
-     - 1.0015 at 10 MHz
-     - 1.0020 at 10 MHz
-     - 1.0017 at 10 MHz
-     - 1.0013 at 10 MHz
-     - 1.0011 at 10 MHz
-   * - mu, 0.5 to 40 GHz, every code
-     - >= 1
-     - 1.0022 at 39.7 GHz
-     - 1.0022 at 39.7 GHz
-     - 1.0022 at 39.7 GHz
-     - 1.0022 at 39.7 GHz
-     - 1.0022 at 39.7 GHz
-   * - ringing after an input kick, every code
-     - <= 0.01
-     - 1.1e-4
-     - 1.1e-4
-     - 2.7e-4
-     - 3.4e-5
-     - 1.1e-4
-   * - supply impedance at VDD, 2.1 to 2.5 GHz (ohm)
-     - <= 10
-     - 4.90
-     - 5.42
-     - 4.36
-     - 5.27
-     - 4.39
-   * - supply impedance peak (ohm, at GHz)
-     - reported
-     - 11.6 at 0.84
-     - 10.4 at 0.84
-     - 11.2 at 0.78
-     - 12.4 at 0.88
-     - 13.8 at 0.86
-
 The trim is set once at test. The one-trim rows search it at 1.20 V on each mismatch sample and
 then read the supply current at 1.08 and 1.32 V with the same code, the reference stand-in held
 at 1.20 V, because the chip's reference is not on the macro's supply.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
+.. include:: tables/package.rst
 
-   * - figure
-     - limit
-     - 150 samples, every corner
-   * - supply current at 1.08 V and 1.32 V, the lower of the two (mA)
-     - >= 8.075
-     - 8.317 (ss_cold sample 20) to 8.487
-   * - supply current at 1.08 V and 1.32 V, the higher of the two (mA)
-     - <= 8.925
-     - 8.494 to 8.672 (ss_hot sample 1)
 
 Results at every corner
 -----------------------
 
 Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF are at code 31.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 9 9 9 9 9 9
-
-   * - figure
-     - limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-     - source
-   * - S21 at code 31, lowest over band (dB)
-     - >= 11
-     - 14.88
-     - 13.49
-     - 16.47
-     - 12.96
-     - 15.66
-     - extracted
-   * - control range at 2.3 GHz (dB)
-     - >= 20
-     - 25.72
-     - 27.14
-     - 28.54
-     - 22.44
-     - 23.08
-     - extracted
-   * - least step, code k to k+1 (dB)
-     - >= 0
-     - 0.769
-     - 0.472
-     - 0.516
-     - 0.437
-     - 0.661
-     - extracted
-   * - NF at code 31, highest over band (dB)
-     - <= 5.0
-     - 3.31
-     - 4.36
-     - 2.84
-     - 3.82
-     - 2.45
-     - extracted
-   * - S11, every code, highest over band (dB)
-     - <= -8
-     - -11.57
-     - -9.01
-     - -9.89
-     - -13.85
-     - -15.00
-     - extracted
-   * - S22 at code 31, highest over band (dB, stretch)
-     - <= -10
-     - -13.94
-     - -14.08
-     - -13.73
-     - -13.79
-     - -13.14
-     - extracted
-   * - mu, 0.1 to 20 GHz, every code
-     - >= 1
-     - 1.140
-     - 1.163
-     - 1.157
-     - 1.119
-     - 1.107
-     - extracted
-   * - ringing after an input kick, every code
-     - <= 0.01
-     - 1.1e-4
-     - 1.1e-4
-     - 2.7e-4
-     - 3.6e-5
-     - 1.1e-4
-     - extracted
-   * - gain woken by the sequencer to code 31 (dB)
-     - >= 11
-     - 16.37
-     - 15.18
-     - 18.15
-     - 14.23
-     - 16.94
-     - extracted
-   * - drain current error 1 us after enable (%)
-     - <= 1
-     - 0.023
-     - 0.132
-     - 0.155
-     - 0.004
-     - 0.004
-     - extracted
-   * - vctrl error 2 us after enable (LSB)
-     - <= 1
-     - 0.087
-     - 0.195
-     - 0.235
-     - 0.024
-     - 0.032
-     - extracted
-   * - vctrl against its code-0 level during the wake (mV)
-     - >= 0
-     - 0.0001
-     - 0.0018
-     - 0.00099
-     - 0.001
-     - 0.00027
-     - extracted
-   * - output envelope during the wake over its code-0 level
-     - <= 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - extracted
-   * - power at code 31 (mW)
-     - <= 20 at tt
-     - 9.82
-     - 8.52
-     - 8.50
-     - 11.19
-     - 10.98
-     - extracted
-   * - supply after trim, 30 samples a corner (mA)
-     - 8.075 to 8.925
-     - 8.417 to 8.579 over all 150 samples
-     -
-     -
-     -
-     -
-     - extracted
-   * - spread before trim, sigma over mean (%)
-     - reported
-     - 2.17
-     - 2.00
-     - 2.30
-     - 1.97
-     - 2.35
-     - extracted
-   * - power-down current, VDD and IREF pin (uA)
-     - <= 10 at ff_hot
-     -
-     -
-     -
-     - 2.72
-     -
-     - extracted
-   * - vctrl at code 0 (V)
-     - <= 0.9
-     - 0.758
-     - 0.874
-     - 0.862
-     - 0.643
-     - 0.664
-     - schematic DAC
-   * - GCT filter input at code 31, the low level (V)
-     - >= 0.1
-     - 0.130
-     - 0.143
-     - 0.139
-     - 0.120
-     - 0.118
-     - schematic DAC
-   * - DAC amplifier phase margin (deg)
-     - >= 60
-     - 90.2
-     - 91.1
-     - 94.1
-     - 85.7
-     - 88.1
-     - schematic DAC
-   * - model against transistors, S21 at 2.3 GHz, every code (dB)
-     - <= 1
-     - 0.012
-     - 0.011
-     - 0.015
-     - 0.005
-     - 0.014
-     - model
-   * - control range (dB)
-     - >= 20
-     - 25.72
-     - 27.14
-     - 28.54
-     - 22.44
-     - 23.08
-     - model
-   * - NF at code 31, highest over band (dB)
-     -
-     - 3.31
-     - 4.36
-     - 2.84
-     - 3.82
-     - 2.45
-     - model
-   * - supply current at code 31 (mA)
-     -
-     - 8.18
-     - 7.89
-     - 7.87
-     - 8.48
-     - 8.32
-     - model
-   * - wake to vctrl within 1 LSB of code 31 (ns)
-     -
-     - 1691
-     - 1716
-     - 1741
-     - 1645
-     - 1669
-     - model
+.. include:: tables/results.rst
 
 The model's NF reads within 0.003 dB of the noise bench's at every corner.
 

@@ -283,8 +283,9 @@ inductance in its supply and grounds, operating points at both supply ends, forc
 a removal study of the drawn core's wiring capacitance, mu from 10 MHz to 40 GHz, and the wake
 read against static runs. A fresh reading of the change that followed added R31 to R34, and a run
 with stand-ins added R35. Figures named CI are from the clean-clone ``bash .ci/run`` of commit
-ca4e19c, with the RF core extracted. R29 and R30 belong to the next two parts of the second
-release and stand in signoff/pending until then.
+ca4e19c, with the RF core extracted. R29 is built by the redrawn core (its figures from the
+clean-clone CI run named in the README); R30 belongs to the next part of the second release and
+stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +343,13 @@ release and stand in signoff/pending until then.
    * - R29
      - medium
      - The drawn core's wiring costs 2.2 to 2.7 dB of S21 and tilts the band.
-     - The core redrawn by hand placement.
-     - Not done in this part. Pending as R29.
+     - The core redrawn by hand placement: the caps hung from one line under the rail, the
+       stacks drawn with one middle bar, the GCT beside M3 over the gap between Cf1 and Cf2 with
+       Cf1's top plate on cha, the RF nets as short wires down to the plates (note on the
+       lna_core layout).
+     - The README's extraction table: S21 loses 1.40 to 1.81 dB and NF 0.16 to 0.33 dB. The
+       NF target is met; the S21 target of 1 dB is not, after three recorded attempts (R36), and
+       stands pending as extraction_loss_s21.
    * - R30
      - medium
      - wake_hold and wake_envelope pass by construction and do not cover the ramp.
@@ -389,3 +395,47 @@ release and stand in signoff/pending until then.
      - vcas tracks M1's VGS (0.85 V at ff_hot to 0.99 V at ss_cold).
      - Operating points of M1, M3 and their replicas at every corner in the note on the cascode
        gates on vcas: every one saturated, the least margin 9 mV (M4's replica, ff_hot).
+
+Drawing the blocks (R36 to R39)
+-------------------------------
+
+Found while the core was redrawn and the DAC and the bias generator were drawn, by their own
+DRC, LVS and extraction and by a removal study of the core's extracted wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by, and status
+   * - R36
+     - medium
+     - Most of what the hand-drawn core still loses is on M3's gate: 97 fF, of which about
+       70 fF are the bottom plates of Cf1 and Cc to the substrate (Metal5, 7.1 aF/um2 plus its
+       edges). Removing it regains 0.87 dB at tt; cha's 32 fF, 0.42 dB.
+     - None within the drawing: any 8 pF and 2 pF MIM carries those plates. Three attempts are
+       recorded in the note on the lna_core layout.
+     - Pending as extraction_loss_s21, with the best figure.
+   * - R37
+     - medium
+     - vlevel's 10 pF was one 81.6 um square MIM, 6,660 um2, larger than the kit allows in one
+       plate. The DAC had only been simulated, so nothing had checked it.
+     - Two plates of 57.7 um, 6,659 um2 together, in the schematic and the layout.
+     - DRC of signoff/lna_dac.toml, passed.
+   * - R38
+     - low
+     - The DAC's and the bias generator's schematics carried estimated wire loads, which LVS
+       refuses as ideal elements.
+     - Removed once the blocks were drawn; the extracted netlists carry the wiring.
+     - LVS of both configurations, passed.
+   * - R39
+     - medium
+     - A fault planted in a schematic alone no longer reaches the whole circuit's simulation
+       once its block is drawn, since the extracted netlist is what runs.
+     - The bias generator's power-down fault patches the schematic and the layout script alike;
+       the DAC's divider fault patches the schematic, and the layout script draws each resistor
+       at its netlist length. Both faults rebuild the extracted netlists before their run.
+     - Both faults caught in CI (README).

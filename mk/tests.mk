@@ -1,6 +1,6 @@
 # Known-answer tests of the benches' measurement code
 
-.PHONY: test-measures test-flow test-model test-plots test-merge test-linearity
+.PHONY: test-measures test-flow test-model test-plots test-merge test-linearity test-datasheet-tables
 
 test-measures:
 	python3 tests/bench_measures.py
@@ -23,3 +23,7 @@ test-merge:
 # the linearity table's reading of iip3 runs, on logs written by the test
 test-linearity:
 	python3 tests/linearity_tests.py
+
+# the datasheet's tables from a signoff run's values and logs, on a spec folder written by the test
+test-datasheet-tables:
+	python3 tests/datasheet_tables_tests.py

@@ -1,37 +1,45 @@
 # lna_core layout
 
-The drawn core is built by layout/lna_core.py from the three stage netlists, so a resized stage is redrawn with `make layout` (a few seconds) and nothing in the script names a device. Every device is one of the kit's PCells (sg13_lv_nmos and sg13_lv_pmos as nmos and pmos, rppd, rsil, rhigh, cap_cmim as cmim, ptap1, ntap1, via_stack), and the power-down inverter is the kit's sg13g2_inv_1 placed as an instance. The picture is doc/lna_core_layout.png, made by layout/lna_core_png.py (`make layout-png`).
+The drawn core is built by layout/lna_core.py, a hand placement: every device group sits at coordinates chosen for it in the script, and every net is a wire drawn there by name. Only the sizes (width, length, fingers) come from the stage netlists, so a resized device is redrawn at its place, and a netlist device that the script does not place stops it. The drawing helpers that the three drawn blocks share (the kit's PCells placed at given coordinates, transistor rows with their gate bars and straps, via stacks, the GDS and LEF written at the end) are in layout/draw.py. The picture is doc/lna_core_layout.png, drawn by layout/picture.py from the GDS (`make layout-png`).
 
 ![lna_core](../lna_core_layout.png)
 
-## Placement
+## Floorplan
 
-The devices sit in one row on a 6 um ground rail of Metal1 and Metal2, with a p-tap every 6 um along it, so every N+ area is within a few um of a tie (LU.b asks 20 um). Stage 1 is on the left and the buffer on the right. Within a stage the order comes from a walk along the signal from the stage's input: a transistor is entered at any pin but left only through its drain or source, and the walk stops at the stage's other ports. For stage 2 this gives the coupling cap, M3, its gate resistor, Cf1, the GCT with one rhigh, the rsil with the other rhigh, Cf2, and then the load resistor and the gate-control parts. A transistor named after another with an r (xm1r after xm1) is its replica, and it is drawn at the end of that device's finger row, in the same orientation, after a one-finger dummy of the same finger width and length with every terminal on ground. The replica shares the rail's ties with its device.
+The core is 862 by 116 um in three bands, with the signal running left to right.
 
-Each transistor's gates are joined by a poly bar above the Activ, its drains by Metal2 over the fingers, and its sources by a Metal1 bar below or straight into the rail. The PMOS has an n-tap in its own well. A MIM's top plate leaves on TopMetal1 and its bottom plate on Metal5.
+The MIMs hang from one line along the bottom band, so each plate's upper edge is a few um from the devices: Cvcas1, Cb, Cx (stage 1), Cc, Cf1, Cfg, Cf2 (stage 2, with the GCT gate's filter cap in the gap between the two branch caps), Cvcas2, Co1, Co2 (buffer) and the six decoupling plates at the right end, where the VDD pin is. The ground rail, Metal1 and Metal2 with a p-tap every 6 um, runs above them. The devices stand in two rows above the rail: M1 under M2, M3 under M4 and the buffer's sink (M6 under M6c) are stacks whose middle node is one short Metal1 bar between the rows, each with its replica pair at the end of its stack past a grounded dummy finger. The GCT stands beside M3 over the gap between Cf1 and Cf2, with rsil and the two rhigh at its ends, and the follower M5 with its gate resistor beside it. Above the rows run the vcas line (Metal4) and the VDD line (Metal3), and the coil pads (TopMetal2) sit on the top edge over their devices; RFIN's pad is under Cb on the bottom edge, RFOUT's label under the output caps.
 
-## Wiring
+The RF nets are short direct wires down to the plates: M1's gate, M3's gate, stage 2's output and the bottom plates on Metal5, the top plates (cha, chc, node A, the follower's source) on TopMetal1. Cf1's top plate is on cha and its bottom plate on M3's gate (the schematic lists the top plate first).
 
-Every pin that is not on ground goes up on a vertical strap (Metal3, or the MIM's own plate layer) to a channel of horizontal Metal2 tracks, one net a track, packed by the left-edge rule. VDD is a 4 um line parallel to the rail above the channel. All tracks keep 0.6 um apart, the kit's wide-metal spacing. The coil pins (gate, src1, d1, d2) are brought up to 4 um TopMetal2 pads on the top edge. The ports carry Metal2 labels with the schematic's names, gate at the left edge and rfout at the right.
+## Extraction against the schematic
 
-## Results
+In the run of the first drawing at tt (core_sparam, the core alone between its coils), removing the extracted wiring capacitance net by net gave these shares of the loss of S21 against the schematic (ngspice on copies of signoff's deck, one net's capacitors removed per copy):
 
-| figure | value | run |
+| net | capacitance to all, fF | S21 regained, dB |
 |---|---|---|
-| size | 1537.3 by 102.2 um, 157,181 um2 of cell area | `make layout` |
-| drc, lvs | clean | `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit ca4e19c |
-| extracted wiring | 1,870 fF, capacitance only | same run |
-| core_s21 | 14.68 (tt), 13.96 (ss_hot), 16.89 (ss_cold), 12.32 (ff_hot), 15.15 (ff_cold) dB, limit 11 dB | same run |
+| M3's gate (g3) | 97 (81 to ground) | 0.87 |
+| cha | 32 | 0.42 |
+| M1's gate (g1) | 52 | 0.27 (and 1.26 dB of S11) |
+| chb | 10 | 0.26 |
+| node A (d1) | 35 | 0.24 |
+| under M3's cascode (drain3) | 48 | 0.14 |
+| all wiring | 1,230 | 1.47 |
 
-The figures are for the second release's core: the cascodes on vcas with a 2 pF MIM beside each,
-the 216-finger buffer sink and the supply decoupling (six 5 pF plates and the 5 ohm rsil), which
-the script places after the buffer as a fourth group. The first release's strip was 865.9 um long
-and gave 14.38 dB or more of core_s21 (clean-clone CI run of commit 3e098fb). A first drawing of
-the earlier sizes gave 17.10 dB of core_s21 at tt against 14.79 dB on its schematic, where the
-whole circuit lost 2.5 dB of S21 to extraction (see the note on the extracted core's gain).
+With all the wiring removed the extracted core reads 0.2 dB under its schematic, the difference between the finger-by-finger devices and one multi-finger instance. Of M3's gate's 81 fF to ground about 70 fF are the bottom plates of Cf1 (5,330 um2) and Cc (1,330 um2), Metal5 at 7.1 aF/um2 plus its edges, which any drawing of 8 pF and 2 pF MIMs carries; on cha the GCT's own strips, interleaved drain and source, hold about 5 fF of its coupling to chb.
 
-The layout fault (tests/faults/vdd_line_on_signal_track.patch) draws the VDD line over the top signal track, and LVS reports the short.
+Three attempts to bring the loss under 1 dB are recorded; the figures are S21 of core_sparam at tt on the extracted core (17.41 dB on the schematic):
+
+1. The hand placement above, against the netlist-driven strip: 15.73 dB (the strip gave 14.68 dB).
+2. The GCT's drain bar on Metal2 cut to a 0.4 um band at the gate end, so that it no longer covers the source strips: 15.78 dB.
+3. M3's source bar cut to a 1 um band for the same reason under the cascode's node: 15.79 dB.
+
+The whole circuit's loss is in the README's extraction table. It stays above 1 dB (1.4 to 1.8 dB), and signoff/pending says so with the best figure; the NF loss is under 0.5 dB at every corner.
+
+## Checks
+
+DRC (the kit's whole KLayout deck), LVS, extraction and the LEF abstract pass in signoff/lna_core.toml. The LEF (build/layout/lna_core.lef, written by the script with the GDS) gives the block's size, each pin on its own net's metal (the Metal2 label squares, the coil pads on TopMetal2, the ground rail, the VDD line) and every other metal shape as OBS. The layout fault (tests/faults/replica_bar_on_cascode.patch) draws M3's replica's middle bar out to M4's strips, which joins the replica's middle node to the node under M3's cascode, and LVS reports it.
 
 ## Not drawn
 
-The script refuses, rather than draws wrongly, an NMOS whose body is not ground, a PMOS with a replica, a bent resistor, a MIM with its top plate on ground and any element other than the kit's devices and sg13g2_inv_1. The core is long and low because it is one row, and the RF net d2 runs across both Cf plates on its track.
+The script draws no bent resistor and no NMOS off the ground body, and the core's grounds are one net: VSSIN, the degeneration coil's own return, is split outside the drawn core, in semper_gain.
