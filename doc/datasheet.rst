@@ -7,17 +7,18 @@ whose output, vctrl, sets the channel resistance of a gain-control transistor (G
 second stage. A wake-up sequencer brings the macro up at the lowest gain and ramps the code one
 step a clock cycle, so the stage that follows never sees a gain spike. The macro takes a 50 uA
 reference and trims its own supply current with four bits. In power-down its transistors draw
-1.84 uA at ff_hot.
+2.71 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit ca4e19c (1126 s of wall time on 8 cores), in which
-``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core extracted by
-Magic from its drawn layout (capacitance only) and the DAC, the bias generator and the coils as
-schematics. Each group of identical parallel fingers in Magic's netlist is written as one instance
-with m (tools/merge_fingers.py), and signoff matches that netlist against the schematic in the run.
-signoff's own table labels every row of this configuration "on the schematic", since the
-configuration is of kind models, and its notes name only the coils, the DAC and the bias generator
-as simulated without layout. Rows marked
+clean-clone run of ``bash .ci/run`` on commit 6bff540, in which ``signoff run
+signoff/semper_gain.toml`` simulates the whole circuit with the RF core, the DAC and the bias
+generator extracted by Magic from their drawn layouts (capacitance only) and the coils as
+schematics. Each group of identical parallel fingers in Magic's netlists is written as one
+instance with m (tools/merge_fingers.py), and signoff matches each netlist against its schematic
+in the run. signoff's own table labels every row of this configuration "on the schematic", since
+the configuration is of kind models, and its notes name only the coils as simulated without
+layout. The tables at every corner are generated from that run by tools/datasheet_tables.py.
+Rows marked
 *model* are the real-number model's, with its parameters from block runs at the same corner.
 
 Pins
@@ -161,7 +162,7 @@ VSS wire feeds the output current back into stage 1 (design review, R23). The co
 of decoupling between VDD and VSS, two thirds of it behind 5 ohm, so the bond wire's resonance
 near 0.85 GHz is damped.
 
-The packaged figures are from the same CI run as the rest, on the extracted core, trim 8. At both
+The packaged figures are from the same CI run as the rest, on the extracted blocks, trim 8. At both
 ends of the mu sweep the amplifier is unilateral and the ports see the DC blocks and the pads, so mu
 is 1/abs(S22) or 1/abs(S11) of a nearly lossless reactance and sits just above 1 at every code. In
 band it is far larger.
@@ -187,10 +188,12 @@ Linearity
 
 At code 31 the GCT's gate takes a fixed level near 0.13 V in place of vctrl, so the GCT stays off
 through the channel's negative swings, and the output follower sets the compression: RFOUT clips
-near the sink current times 50 ohm. IIP3 at code 31 is -17.3 dBm at tt on the extracted core
+near the sink current times 50 ohm. IIP3 at code 31 is -17.9 dBm at tt on the extracted blocks
 (stretch limit -12 dBm, missed, CI run). The table is ``make linearity``, the iip3 bench at five
-codes on the schematic at tt and ss_cold (commit 28f4b84, whose circuits differ from the CI run's
-only in the width of the DAC's code-31 transmission gate, which carries no RF). Where
+codes on the schematic at tt and ss_cold on commit 28f4b84, and was not rerun on the drawn blocks.
+Its schematics differ from the CI run's in the DAC's code-31 transmission gate's width, in the
+DAC's and the bias generator's estimated wire loads, which their extracted netlists replaced,
+and in vlevel's cap, now two plates of the same area; none of these carries RF. Where
 the fundamental does not stay within 0.2 dB of its small-signal gain while IM3 moves 3 dB per dB,
 the bench gives no IIP3, as at codes 16 and 24 at tt, where the GCT is partly on and its
 conductance bends the response before any third-order term shows.
@@ -251,10 +254,10 @@ Gain against code
 
 The gain falls at every step down to code 0 at every corner. The DAC's taps are spaced for equal
 steps at tt, so the law is close to linear in dB there: every step from code 0 to code 31 lies
-between 0.769 and 0.863 dB (codes bench, CI run). At the other corners the GCT's threshold moves
-the law, and the least step is 0.437 dB (ff_hot). Most of the range comes from stage 2 and the
-buffer (13.1 to 16.5 dB at 2.3 GHz), the rest from the detuning of the interstage node (9.4 to
-12.1 dB), as printed by the split bench.
+between 0.798 and 0.940 dB (codes bench, CI run). At the other corners the GCT's threshold moves
+the law, and the least step is 0.482 dB (ff_hot). Most of the range comes from stage 2 and the
+buffer (13.4 to 16.8 dB at 2.3 GHz), the rest from the detuning of the interstage node (9.7 to
+12.6 dB), as printed by the split bench.
 
 .. image:: gain_vs_code.png
 
@@ -275,10 +278,10 @@ its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle.
 10 pF capacitor, which with the DAC replica's 1/gm makes a pole of about 85 ns (the model's DAC
 time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
 falling when the hold ends, and the ramp reaches the output smoothed. At code 31 the GCT filter's
-input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.64 to 1.74 us after enable
-in the model, and 2 us after enable in the wake bench the error is at most 0.235 LSB (ss_cold).
+input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.65 to 1.75 us after enable
+in the model, and 2 us after enable in the wake bench the error is at most 0.203 LSB (ss_cold).
 That row's LSB is the span from code 0 to code 31 over 31, and the span now ends at the low level,
-so the LSB grew from about 13 mV to 17 to 23 mV. In millivolts the error is at most 5.4 mV
+so the LSB grew from about 13 mV to 17 to 23 mV. In millivolts the error is at most 4.7 mV
 (ss_cold), under the smallest step of the string at every corner (7.3 mV at ff_cold, 8.7 mV at
 ss_cold, codes bench of the same run). During the hold the output envelope never passes its code-0 level and
 vctrl never falls under it, at every corner.
@@ -287,21 +290,55 @@ vctrl never falls under it, at every corner.
 
 The sequencer's own power in power-down is an estimate from the OpenROAD flow's power analysis at
 the fast corner (clock running, enable low): 4.78 uW, or 3.62 uA at 1.32 V. With the transistors'
-2.72 uA at ff_hot the macro draws about 6.3 uA in power-down. Routed on the kit's stock flow the
+2.71 uA at ff_hot the macro draws about 6.3 uA in power-down. Routed on the kit's stock flow the
 sequencer has no violations, 23.18 ns of setup slack and 0.101 ns of hold slack at the slow and
 fast corners with a 5 % derate (flow bench, same CI run).
 
 Layout
 ------
 
-The RF core is drawn from the kit's PCells in one row, 1537.3 by 102.2 um, with stage 1 on the
-left, the buffer and then the supply decoupling on the right. Coil pins are 4 um TopMetal2 pads on
-the top edge. In the same CI run it is DRC clean on the kit's whole KLayout deck, matches its
-schematic in LVS, and gives at least 12.32 dB of S21 alone between its coils (ff_hot,
-signoff/lna_core.toml, SIGNOFF PASS). The picture is drawn by layout/lna_core_png.py from the GDS
-of that tree. The DAC and the bias generator are not drawn yet.
+The three blocks are drawn by hand placement from the kit's PCells (layout/lna_core.py,
+lna_bias.py and lna_dac.py, with the shared helpers in layout/draw.py), and each ends SIGNOFF PASS
+in its own configuration in the same CI run: DRC clean on the kit's whole KLayout deck, LVS
+matched, extracted, its LEF abstract read by signoff's lef check, and its row on the block alone
+met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 52
+
+   * - block
+     - size (um)
+     - extracted wiring
+     - its row on the block alone
+   * - lna_core
+     - 862 by 116
+     - 1,237 fF
+     - core_s21, the core between its lumped coils: 13.30 dB at the lowest (ff_hot), limit 11 dB
+   * - lna_bias
+     - 332 by 83
+     - 1,405 fF
+     - bias_block_settling: every output within 1.2e-8 % of its final value 1 us after PD
+       falls, limit 1 %
+   * - lna_dac
+     - 354 by 105
+     - 1,082 fF
+     - dac_block_stability: phase margin 83.5 deg at the lowest, limit 60 deg
+
+The core's signal runs left to right: the MIMs hang from one line along the bottom, the ground rail
+runs over them, the devices stand in two rows above it with the cascodes stacked over their gain
+devices, and the coil pads are TopMetal2 squares on the top edge (RFIN's on the bottom edge under
+its DC block). The pin positions are in build/layout/lna_core.lef, which ``make layout`` writes
+with the GDS. The core's extraction against its schematic is in the README's extraction table.
 
 .. image:: lna_core_layout.png
+
+.. image:: lna_bias_layout.png
+
+.. image:: lna_dac_layout.png
+
+The pictures are drawn by layout/picture.py (``make layout-png``) from the GDS that the layout
+scripts write on the commit that the CI run named at the top of this datasheet ran.
 
 Real-number model
 -----------------
@@ -349,7 +386,8 @@ Not met
 
 - IIP3 misses its stretch limit, as above, after three recorded attempts.
 - The sequencer's power-down estimate is above the plan's 3 uA share.
-- The DAC and the bias generator are not drawn, the core is not yet redrawn by hand, and the wake
-  rows against static gains are not built.
+- The drawn core loses 1.42 to 1.82 dB of S21 against its schematic, against the plan's 1 dB, after
+  three recorded attempts; NF loses under 0.5 dB as planned (README, extraction table).
+- The wake rows against static gains (design review R30) and the low-power variant are not built.
 
 Each stands in signoff/pending with its figures and reason.

@@ -347,7 +347,7 @@ stands in signoff/pending until then.
        stacks drawn with one middle bar, the GCT beside M3 over the gap between Cf1 and Cf2 with
        Cf1's top plate on cha, the RF nets as short wires down to the plates (note on the
        lna_core layout).
-     - The README's extraction table: S21 loses 1.40 to 1.81 dB and NF 0.16 to 0.33 dB. The
+     - The README's extraction table: S21 loses 1.42 to 1.82 dB and NF 0.16 to 0.33 dB. The
        NF target is met; the S21 target of 1 dB is not, after three recorded attempts (R36), and
        stands pending as extraction_loss_s21.
    * - R30

@@ -22,4 +22,4 @@ The second ground rail, under the switches and clamps, reached the main rail onl
 
 ## Checks
 
-DRC, LVS, extraction and the LEF pass in signoff/lna_bias.toml, and its row bias_block_settling is met on the extracted block at every corner (the largest error 1.2e-8 % at ff_cold, in the run of the layout's first commit). The layout fault (tests/faults/bias_leg_unit_on_wrong_leg.patch) gives leg 1's right-hand unit to leg 2's tracks, so leg 1 has one finger and leg 2 five, and LVS reports the sizes. The fault on the power-down polarity (tests/faults/bias_pd_polarity.patch) patches the schematic and the layout alike, so the block still matches and the power-down row catches it in the whole circuit.
+DRC, LVS, extraction and the LEF pass in signoff/lna_bias.toml, and its row bias_block_settling is met on the extracted block at every corner (the largest error 1.2e-8 % at ff_cold, clean-clone CI run of commit 6bff540). The layout fault (tests/faults/bias_leg_unit_on_wrong_leg.patch) gives leg 1's right-hand unit to leg 2's tracks, so leg 1 has one finger and leg 2 five, and LVS reports the sizes. The fault on the power-down polarity (tests/faults/bias_pd_polarity.patch) patches the schematic and the layout alike, so the block still matches and the power-down row catches it in the whole circuit.
