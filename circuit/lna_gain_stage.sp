@@ -26,7 +26,8 @@ xcc in g3 cap_cmim w=36.5u l=36.5u
 * 8 pF each (9 ohm at 2.3 GHz): the channel rather than the caps sets the branch near code 0,
 * so the code-0 end keeps its steps and the branch follows the cap corner less
 * Each MIM's top plate (its first node) is on the branch node, cha and chc, and the bottom
-* plate with its 40 fF to substrate on g3 and the stage-2 output, which that load shifts less.
+* plate with its 40 fF to substrate on g3 and the stage-2 output: the removal study in the
+* note on the lna_core layout found a fF on cha costlier than one on g3.
 xcf1 cha g3 cap_cmim w=73u l=73u
 * GCT, 24 fingers of 2 um: Rch near 40 ohm at code 0, tens of kohm below threshold
 xgct cha gg chb vss sg13_lv_nmos w=48u l=0.13u ng=24

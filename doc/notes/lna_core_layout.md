@@ -28,7 +28,7 @@ In the run of the first drawing at tt (core_sparam, the core alone between its c
 
 With all the wiring removed the extracted core reads 0.2 dB under its schematic, the difference between the finger-by-finger devices and one multi-finger instance. Of M3's gate's 81 fF to ground about 70 fF are the bottom plates of Cf1 (5,330 um2) and Cc (1,330 um2), Metal5 at 7.1 aF/um2 plus its edges, which any drawing of 8 pF and 2 pF MIMs carries; on cha the GCT's own strips, interleaved drain and source, hold about 5 fF of its coupling to chb.
 
-Three attempts to bring the loss under 1 dB are recorded; the figures are S21 of core_sparam at tt on the extracted core (17.41 dB on the schematic):
+Three attempts to bring the loss under 1 dB are recorded; the figures are S21 of core_sparam at tt on the extracted core (`signoff sim signoff/lna_core.toml core_sparam --corner tt` on each version, and 17.41 dB with `--schematic`):
 
 1. The hand placement above, against the netlist-driven strip: 15.73 dB (the strip gave 14.68 dB).
 2. The GCT's drain bar on Metal2 cut to a 0.4 um band at the gate end, so that it no longer covers the source strips: 15.78 dB.
