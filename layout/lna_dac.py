@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(os.environ.get("LNA_ROOT", os.getcwd()), "layout
 
 import pya  # noqa: E402
 
-from draw import (Drawing, Mim, Row, dummy, finish, grid, horizontal_resistor,  # noqa: E402,F401
+from draw import (Drawing, Mim, Row, dummy, finish, grid, horizontal_resistor,  # noqa: E402
                   netlist_sizes, rail, run, to_rail, vertical_resistor)
 
 RAIL = (0.0, 3.0)            # ground rail along the bottom
