@@ -4,18 +4,24 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout layout-png merged
 
+# Each KLayout run gets a temporary folder of its own: the kit's PCell library writes each
+# module's preprocessed copy to the temporary folder and deletes it after loading, so two runs
+# that start together (a fault's build beside another) can delete each other's copy.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(2) klayout -zz -r $(1); \
+	status=$$?; rm -rf $$tmp; exit $$status
+
 # Always redrawn: it takes seconds, and a resized stage or a patched script must never
 # meet a stale GDS.
 layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_core.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_bias.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/lna_dac.py
+	$(call KLAYOUT_RUN,layout/lna_core.py)
+	$(call KLAYOUT_RUN,layout/lna_bias.py)
+	$(call KLAYOUT_RUN,layout/lna_dac.py)
 
 layout-png: layout
-	LNA_BLOCK=lna_core KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
-	LNA_BLOCK=lna_bias LNA_PNG_WIDTH=1200 KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
-	LNA_BLOCK=lna_dac LNA_PNG_WIDTH=1200 KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py
+	$(call KLAYOUT_RUN,layout/picture.py,LNA_BLOCK=lna_core)
+	$(call KLAYOUT_RUN,layout/picture.py,LNA_BLOCK=lna_bias LNA_PNG_WIDTH=1200)
+	$(call KLAYOUT_RUN,layout/picture.py,LNA_BLOCK=lna_dac LNA_PNG_WIDTH=1200)
 
 # The whole circuit's rows simulate Magic's netlists of the drawn blocks with each group of
 # identical parallel fingers written as one instance with m, which runs several times faster.

@@ -259,6 +259,9 @@ not built.
   quoted 0.76, so the two definitions differ. Stage 2 keeps its 2.5 mA and the gain minimum stays
   at code 0 at every corner, crossing and mismatch sample.
 - The wake rows that can miss are not built yet (design review R30).
+- CI takes longer than the aim of 30 minutes: 3001 s on a clean clone of commit 4bddfa0 on 8 cores,
+  since every whole-circuit run now carries the extracted DAC and bias generator (wake_tone near
+  1,000 s a corner). It is within the 120-minute limit.
 - The low-power variant semper_gain_lp is not built.
 - The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
   3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
