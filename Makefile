@@ -1,6 +1,6 @@
 # SEMPER-GAIN: benches, logic and sign-off
 CONFIG  := signoff/semper_gain.toml
-BENCHES := sparam codes noise wake wake_tone trim trim_one_supply powerdown dac_loop iip3 kick split compression bias_check bias_split cascode_op branch_ratio sequencer_cosim model logic flow package_sparam package_kick package_supply
+BENCHES := sparam codes noise wake wake_tone wake_ramp trim trim_one_supply powerdown dac_loop iip3 kick split compression bias_check bias_split cascode_op branch_ratio sequencer_cosim model model_wake logic flow package_sparam package_kick package_supply
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 BENCH   ?=
 CORNER  ?= tt
@@ -44,10 +44,16 @@ plots:
 datasheet-tables:
 	python3 tools/datasheet_tables.py --spec $(SPEC) --run "$(RUN)"
 
-# Every configuration runs, and any one failing fails the target.
+# Every configuration runs, side by side, and any one failing fails the target. Each run has
+# a temporary folder of its own, for the same reason as each KLayout run in mk/layout.mk.
 signoff: rtl merged
-	@status=0; for config in signoff/lna_core.toml signoff/lna_dac.toml signoff/lna_bias.toml $(CONFIG); do \
-		signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in signoff/lna_core.toml signoff/lna_dac.toml signoff/lna_bias.toml $(CONFIG); do \
+		name=$$(basename $$config .toml); mkdir -p build/tmp/$$name; \
+		TMPDIR=$(CURDIR)/build/tmp/$$name signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/lna_core.toml signoff/lna_dac.toml signoff/lna_bias.toml $(CONFIG); do \
+		cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -3,10 +3,9 @@ lna_bias alone: output currents 1 us after power-down is released, each into a r
 * supply
 vsupply vdd 0 {vdd}
 
-* chip reference stand-in, 50 uA sourced into iref with real compliance
-iset ref_gate 0 50u
-xref_diode ref_gate ref_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-xref_out ref_out ref_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+* chip reference stand-in
+.include chip_reference.inc
+xreference ref_out vdd chip_reference
 viref ref_out iref 0
 
 * power-down released at 0.5 us through a kit buffer

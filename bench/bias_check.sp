@@ -5,11 +5,9 @@ vsupply vdd 0 {vdd}
 vblock vdd vdd_bias 0
 vref_supply ref_supply 0 {vdd}
 
-* chip reference stand-in, 50 uA sourced into iref with real compliance
-* Its devices carry no mismatch (mm_ok=0) so that a sample's spread is the generator's own.
-iset ref_gate 0 50u
-xref_diode ref_gate ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10 mm_ok=0
-xref_out ref_out ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10 mm_ok=0
+* chip reference stand-in without mismatch, so that a sample's spread is the generator's own
+.include chip_reference.inc
+xreference ref_out ref_supply chip_reference mismatch=0
 viref ref_out iref 0
 
 * power-down, high until 1 us

@@ -23,11 +23,10 @@ rb1 b1_drive b1 1k
 rb0 b0_drive b0 1k
 rpd pd_drive pd 1k
 
-* chip reference: 50 uA sourced into iref by a PMOS mirror on its own supply
+* chip reference on its own supply
+.include chip_reference.inc
 vref_supply ref_supply 0 {vdd}
-iset ref_gate 0 50u
-xref_diode ref_gate ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10
-xref_out ref_out ref_gate ref_supply ref_supply sg13_lv_pmos w=40u l=2u ng=10
+xreference ref_out ref_supply chip_reference
 viref ref_out iref 0
 
 * bias generator at trim code 8

@@ -28,9 +28,13 @@ setplot noise1
 let f = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
 let nf = 10*log10(f)
 let nf_max_db = vecmax(nf)
+let nf_low_db = nf[0]
 let nf_mid_db = nf[20]
+let nf_high_db = nf[40]
 echo "nf_max_db = $&nf_max_db"
+echo "nf_2g1_db = $&nf_low_db"
 echo "nf_2g3_db = $&nf_mid_db"
+echo "nf_2g5_db = $&nf_high_db"
 
 * curve over the band, printed without an equals sign
 let point = 0

@@ -1,10 +1,9 @@
 * Chip reference and static trim pins
 
-* chip reference: 50 uA into a PMOS mirror on its own supply, vref_level
+* chip reference on its own supply, vref_level
+.include chip_reference.inc
 vrefsupply vref 0 {vref_level}
-iset pref 0 50u
-xrefdiode pref pref vref vref sg13_lv_pmos w=4u l=2u ng=2
-xrefout irefout pref vref vref sg13_lv_pmos w=4u l=2u ng=2
+xreference irefout vref chip_reference
 virefpin irefout iref 0
 
 * trim pins through 1 kohm

@@ -23,12 +23,24 @@ venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd} {t_disable}
 renable enable_source enable 50
 xenable_pin enable 0 cparasitic c=10f
 
-* requested code, static
-vreq4 req4 0 {vdd*(floor(code_req/16) - 2*floor(code_req/32))}
-vreq3 req3 0 {vdd*(floor(code_req/8) - 2*floor(code_req/16))}
-vreq2 req2 0 {vdd*(floor(code_req/4) - 2*floor(code_req/8))}
-vreq1 req1 0 {vdd*(floor(code_req/2) - 2*floor(code_req/4))}
-vreq0 req0 0 {vdd*(code_req - 2*floor(code_req/2))}
+* Requested code, code_start until t_request and code_req after it. The default request
+* settles long before enable, and a ramp bench steps it once the hold is over.
+.param code_start=0
+.param t_request=10n
+vreq4 req4 0 pwl(0 {vdd*(floor(code_start/16) - 2*floor(code_start/32))} {t_request} {vdd*(floor(code_start/16) - 2*floor(code_start/32))} {t_request + 0.5n} {vdd*(floor(code_req/16) - 2*floor(code_req/32))})
+vreq3 req3 0 pwl(0 {vdd*(floor(code_start/8) - 2*floor(code_start/16))} {t_request} {vdd*(floor(code_start/8) - 2*floor(code_start/16))} {t_request + 0.5n} {vdd*(floor(code_req/8) - 2*floor(code_req/16))})
+vreq2 req2 0 pwl(0 {vdd*(floor(code_start/4) - 2*floor(code_start/8))} {t_request} {vdd*(floor(code_start/4) - 2*floor(code_start/8))} {t_request + 0.5n} {vdd*(floor(code_req/4) - 2*floor(code_req/8))})
+vreq1 req1 0 pwl(0 {vdd*(floor(code_start/2) - 2*floor(code_start/4))} {t_request} {vdd*(floor(code_start/2) - 2*floor(code_start/4))} {t_request + 0.5n} {vdd*(floor(code_req/2) - 2*floor(code_req/4))})
+vreq0 req0 0 pwl(0 {vdd*(floor(code_start/1) - 2*floor(code_start/2))} {t_request} {vdd*(floor(code_start/1) - 2*floor(code_start/2))} {t_request + 0.5n} {vdd*(floor(code_req/1) - 2*floor(code_req/2))})
+
+* ngspice runs a d_cosim instance for one analysis only, so a deck's static reference is a
+* second analysis after alterparam sequencer_on=0 and reset, in which fixed sources take the
+* bridges' place: pd low and the code pins at static_code. pd_held=1 holds pd low with the
+* sequencer running.
+.param sequencer_on=1
+.param static_code=0
+.param pd_held=0
+.if (sequencer_on == 1)
 
 * Equal thresholds keep the bridged clock from passing through X, which
 * Icarus would count as a second rising edge.
@@ -43,7 +55,19 @@ asequencer [clk_d rst_n_d enable_d req4_d req3_d req2_d req1_d req0_d] [~pd_d b4
 .model lna_sequencer_cosim d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/lna_sequencer_cosim.vvp"]
 
 .model sequencer_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-aoutputs [pd_d b4_d b3_d b2_d b1_d b0_d] [pd_logic b4_logic b3_logic b2_logic b1_logic b0_logic] sequencer_out
+aoutputs [pd_d b4_d b3_d b2_d b1_d b0_d] [pd_bridge b4_logic b3_logic b2_logic b1_logic b0_logic] sequencer_out
+bpd_held pd_logic 0 v = (1 - {pd_held})*v(pd_bridge)
+
+.else
+
+vpd_static pd_logic 0 0
+vb4_static b4_logic 0 {vdd*(floor(static_code/16) - 2*floor(static_code/32))}
+vb3_static b3_logic 0 {vdd*(floor(static_code/8) - 2*floor(static_code/16))}
+vb2_static b2_logic 0 {vdd*(floor(static_code/4) - 2*floor(static_code/8))}
+vb1_static b1_logic 0 {vdd*(floor(static_code/2) - 2*floor(static_code/4))}
+vb0_static b0_logic 0 {vdd*(static_code - 2*floor(static_code/2))}
+
+.endif
 
 * output buffers and their wires
 xpd_buffer pd pd_logic vdd 0 sg13g2_buf_2

@@ -18,12 +18,15 @@ rload rfout 0 50
 .csparam tone_dbm={tone_dbm}
 .csparam t_tone={t_tone}
 .csparam vdd_value={vdd}
+* the print step, which also bounds the time step
+.param print_step=0.2n
+.csparam print_step={print_step}
 .save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply)
 .save i(l.xdut.xls.lcoil) i(l.xdut.xld1.lcoil) i(l.xdut.xld2.lcoil)
 
 .control
 set noaskquit
-tran 0.2n 3.1u
+tran $&print_step 3.1u
 let t_check = t_enable + 1u
 let t_vctrl = t_enable + 2u
 
@@ -77,7 +80,15 @@ echo "hold_margin_mv = $&hold_margin_mv"
 * supply power at code 31, settled
 meas tran idd_final avg i(vsupply) from=2.7u to=2.9u
 let power_mw = abs(idd_final)*vdd_value*1e3
+let idd_ma = abs(idd_final)*1e3
 echo "power_mw = $&power_mw"
+echo "idd_ma = $&idd_ma"
+
+* Wake delay, as the real-number model takes it: from enable until vctrl stays within one LSB
+* of its settled level, up to the tone
+let outside = (abs(v(xdut.vctrl) - vctrl_final) gt lsb) and (time lt t_tone)
+let wake_delay_ns = (vecmax(time*outside) - t_enable)*1e9
+echo "wake_delay_ns = $&wake_delay_ns"
 
 * Wake curve every 10 ns from enable to the end of the run, printed without an equals sign.
 * Each sample is interpolated between the two time points around it, and the code is read

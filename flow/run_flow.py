@@ -140,6 +140,33 @@ def worst_over_corners(corner_slacks):
     return setup, hold
 
 
+def logic_counts(output):
+    """Failed checks and unknown outputs from the logic bench's summary lines, each printed once."""
+    counts = {}
+    for name in ("checks", "failures", "unknown_outputs"):
+        lines = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+        if len(lines) != 1 or not lines[0].isdigit():
+            raise FlowError(f"the logic bench printed {len(lines)} readable '{name}' lines, expected one")
+        counts[name] = int(lines[0])
+    if counts["checks"] == 0:
+        raise FlowError("the logic bench made no check on the final netlist")
+    return counts["failures"], counts["unknown_outputs"]
+
+
+def run_logic(results, work_home):
+    """The logic bench and reset test on the flow's final netlist, with the kit's cell models."""
+    netlist = results / "6_final.v"
+    if not netlist.is_file():
+        raise FlowError(f"missing {netlist}")
+    run = subprocess.run(["bash", str(PROJECT_DIR / "tools" / "logic_bench.sh"), "--netlist", str(netlist)],
+                         env=dict(os.environ, SIGNOFF_DIR=str(work_home / "logic")),
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work_home / "logic.log").write_text(run.stdout)
+    if run.returncode != 0:
+        raise FlowError(f"the logic bench on the final netlist exited with status {run.returncode}")
+    return logic_counts(run.stdout)
+
+
 def run_orfs(work_home):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -201,6 +228,7 @@ def main():
             if corner == POWER_CORNER:
                 power_uw = total_power_w(output) * 1e6
         setup, hold = worst_over_corners(corner_slacks)
+        netlist_failures, netlist_unknown = run_logic(results, work_home)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -213,6 +241,8 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"pd_power_uw = {power_uw:.3f}")
     print(f"pd_current_ua = {power_uw / POWER_CORNER_SUPPLY_V:.3f}")
+    print(f"netlist_failures = {netlist_failures}")
+    print(f"netlist_unknown_outputs = {netlist_unknown}")
     return 0
 
 

@@ -4,12 +4,13 @@
 # how each net runs is in the block's own script; nothing here places or routes.
 
 import os
-import re
 import sys
 
 import pya
 
 ROOT = os.environ.get("LNA_ROOT", os.getcwd())
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import readings  # noqa: E402
 LIBRARY = "SG13_dev"
 
 LAYERS = {
@@ -37,14 +38,6 @@ def um(value):
 
 def grid(value):
     return um(value) / 1000.0
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError("not a number: " + text)
-    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
 # Sizes from the netlists
@@ -78,7 +71,7 @@ def netlist_sizes(top, names):
         model = [word for word in element if "=" not in word][-1]
         found = {"model": model}
         if "w" in params:
-            found.update(w=number(params["w"]) * 1e6, l=number(params["l"]) * 1e6, ng=int(params.get("ng", "1")))
+            found.update(w=readings.spice_number(params["w"]) * 1e6, l=readings.spice_number(params["l"]) * 1e6, ng=int(params.get("ng", "1")))
         return found
 
     sizes = {}

@@ -73,7 +73,6 @@ module semper_gain_model (
                 n = $fgets(rest, file);
                 continue;
             end
-            if (word == "#") continue;
             case (word)
                 "vdd":               begin index = VDD;             n = $fscanf(file, "%f", vdd); end
                 "temp_c":            begin index = TEMP_C;          n = $fscanf(file, "%f", temp_c); end

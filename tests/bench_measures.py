@@ -2,273 +2,20 @@
 """Known-answer tests of the figures that the benches compute, run on ideal stand-ins."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-TESTS = Path(__file__).resolve().parent
-ROOT = TESTS.parent
-BENCH = ROOT / "bench"
-CASES = TESTS / "cases"
-BUILD = ROOT / "build" / "tests"
+from bench_runner import BENCH, BUILD, CASES, FIGURES, ROOT, SetupError, run_bench
+from twoport import HOLD, PAD_6DB, PAD_10DB, UNEQUAL, Z0, db, mu, parallel, series_element, tee_pad
+
 KNOWN_MISSES = CASES / "known_misses.txt"
-
-CIRCUIT_LINES = (".include ../circuit/lna_core.sp", ".include ../circuit/semper_gain.sp")
-MODEL_LIBS = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
-OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
-STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 WORKERS = 2
-
-# dac_loop includes no circuit: signoff supplies its cells, so the stand-in goes in the header
-BENCH_CIRCUIT_LINES = {"dac_loop": ()}
-# benches that place kit logic cells, whose netlists signoff also supplies
-KIT_CELL_BENCHES = ("wake",)
-
-# figures that each bench must print for a run to count as complete
-FIGURES = {
-    "sparam": ("s21_min_db", "s22_max_db", "s11_code31_max_db", "mu_min"),
-    "noise": ("nf_max_db", "nf_2g3_db"),
-    "codes": ("range_db", "least_step_db", "s11_max_db", "gain_min_code"),
-    "iip3": ("ss_gain_db", "p1db_dbm", "pin_two_tone_dbm", "tone_gain_db", "gain_drop_db", "im3_dbm",
-             "im3_slope", "iip3_dbm"),
-    "trim": ("idd_ma", "idd_untrimmed_ma", "trim_code"),
-    "kick": ("ringing_ratio_max",),
-    "split": ("gain_a_code0_db", "gain_a_code31_db", "gain_out_code0_db", "gain_out_code31_db",
-              "node_a_share_db", "stage2_share_db"),
-    "powerdown": ("idd_ua", "vdd_only_ua", "iref_pin_ua"),
-    "dac_loop": ("pm_code0", "pm_code15", "pm_code31", "phase_margin_deg", "unity_gain_hz",
-                 "closed_loop_bw_hz", "vctrl_code0_v", "vctrl_code15_v", "vctrl_code31_v", "lsb_mv",
-                 "idd_dac_ua", "idac_feed_ua"),
-    "wake": ("m1_error_pct", "m3_error_pct", "m5_error_pct", "bias_error_pct", "lsb_mv",
-             "vctrl_error_lsb", "hold_margin_mv", "power_mw", "gain_db"),
-}
-
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|fatal|unable to open", re.IGNORECASE)
-COSIM_PATH = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"')
-
-Z0 = 50.0
-HOLD = 1e6
 T0 = 290.0
 KELVIN = 273.15
-
-
-class SetupError(Exception):
-    pass
-
-
-class Run:
-    def __init__(self, bench, returncode, output):
-        self.bench = bench
-        self.returncode = returncode
-        self.output = output
-        self.figures = {}
-        self.errors = []
-        for line in output.splitlines():
-            if ERROR_LINE.search(line):
-                self.errors.append(line.strip())
-            match = FIGURE_LINE.match(line)
-            if match:
-                self.figures[match.group(1)] = match.group(2)
-
-    def value(self, name):
-        """The figure as a finite float, or None when it is absent or garbled."""
-        text = self.figures.get(name)
-        if not text:
-            return None
-        try:
-            number = float(text)
-        except ValueError:
-            return None
-        return number if math.isfinite(number) else None
-
-    def failure(self):
-        """Why the run counts as failed, or None for a clean run with every figure."""
-        if self.returncode != 0:
-            return f"ngspice exit {self.returncode}"
-        if self.errors:
-            return f"error line '{self.errors[0]}'"
-        for name in FIGURES[self.bench]:
-            if self.value(name) is None:
-                return f"{name} = '{self.figures.get(name, '')}' (absent or not a finite number)"
-        return None
-
-
-# run copies of the benches
-
-def kit_paths():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SetupError("PDK_ROOT is not set")
-    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    libs = [(models / name, section) for name, section in MODEL_LIBS]
-    compiled = [osdi / name for name in OSDI]
-    for path in [path for path, _ in libs] + compiled:
-        if not path.is_file():
-            raise SetupError(f"kit file {path} is missing")
-    return libs, compiled
-
-
-def with_root(text, where):
-    """Puts the project root in for $ROOT, as signoff does, and checks the co-simulation files named."""
-    text = text.replace("$ROOT", str(ROOT))
-    for path in COSIM_PATH.findall(text):
-        if not Path(path).is_file():
-            raise SetupError(f"{where} names {path}, which is missing (make rtl builds it)")
-    return text
-
-
-def bench_include(name, folder):
-    """Path of an included bench file, or of a copy in the run folder when it names $ROOT."""
-    path = (BENCH / name).resolve()
-    if not path.is_file():
-        raise SetupError(f"bench/{name} is missing")
-    text = path.read_text()
-    if "$ROOT" not in text:
-        return path
-    copy = folder / path.name
-    copy.write_text(with_root(text, f"bench/{name}"))
-    return copy
-
-
-def write_deck(bench, standin, temp_c, folder):
-    source = BENCH / f"{bench}.sp"
-    if not source.is_file():
-        raise SetupError(f"{source} is missing")
-    lines = with_root(source.read_text(), f"bench/{bench}.sp").splitlines()
-    title, body = lines[0], lines[1:]
-
-    circuit_lines = BENCH_CIRCUIT_LINES.get(bench, CIRCUIT_LINES)
-    found = {line: 0 for line in circuit_lines}
-    deck_body = []
-    for line in body:
-        stripped = line.strip()
-        if stripped in found:
-            found[stripped] += 1
-            if stripped == circuit_lines[0]:
-                deck_body.append(f".include {standin}")
-            else:
-                deck_body.append("* circuit replaced by the stand-in above")
-            continue
-        include = re.match(r"^(\.include\s+)(\S+)\s*$", stripped, re.IGNORECASE)
-        if include and not include.group(2).startswith(("/", "$")):
-            deck_body.append(include.group(1) + str(bench_include(include.group(2), folder)))
-            continue
-        deck_body.append(line)
-    for line, count in found.items():
-        if count != 1:
-            raise SetupError(f"bench/{bench}.sp holds '{line}' {count} times, expected once")
-
-    libs, _ = kit_paths()
-    header = [f"* known-answer run of bench/{bench}.sp on tests/cases/{standin.name}"]
-    header += [f".lib {path} {section}" for path, section in libs]
-    if bench in KIT_CELL_BENCHES:
-        header.append(f".include {kit_stdcells()}")
-    if not circuit_lines:
-        header.append(f".include {standin}")
-    header += [f".option seed=1 {spice_options()}", f".temp {temp_c}", ".param vdd=1.2", f"* {title}"]
-    deck = folder / "run.sp"
-    deck.write_text("\n".join(header + deck_body) + "\n")
-    return deck
-
-
-def spice_options():
-    """The [spice] options of the project's configuration, which signoff puts in every header."""
-    import tomllib
-    with open(ROOT / "signoff" / "semper_gain.toml", "rb") as handle:
-        options = tomllib.load(handle).get("spice", {}).get("options")
-    if not options:
-        raise SetupError("signoff/semper_gain.toml gives no [spice] options")
-    return options
-
-
-def kit_stdcells():
-    path = Path(os.environ.get("PDK_ROOT", "")) / STDCELLS
-    if not os.environ.get("PDK_ROOT") or not path.is_file():
-        raise SetupError(f"the kit's logic cell netlist {path} is missing")
-    return path
-
-
-def write_spiceinit(folder):
-    _, compiled = kit_paths()
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in compiled]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_bench(bench, standin, folder, temp_c=27):
-    """Runs a copy of bench/BENCH.sp with the circuit swapped for a stand-in."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SetupError("ngspice is not on PATH")
-    standin_path = CASES / standin if isinstance(standin, str) else standin
-    folder.mkdir(parents=True)
-    deck = write_deck(bench, standin_path.resolve(), temp_c, folder)
-    write_spiceinit(folder)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=env,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / "run.log").write_text(result.stdout)
-    return Run(bench, result.returncode, result.stdout)
-
-
-# two-port algebra for the expected S-parameters
-
-def parallel(*resistors):
-    return 1 / sum(1 / r for r in resistors)
-
-
-def inverse(m):
-    (a, b), (c, d) = m
-    det = a * d - b * c
-    return [[d / det, -b / det], [-c / det, a / det]]
-
-
-def product(m, n):
-    return [[sum(m[i][k] * n[k][j] for k in range(2)) for j in range(2)] for i in range(2)]
-
-
-def s_from_y(y):
-    """S = (1 + Z0 Y)^-1 (1 - Z0 Y), both ports referred to 50 ohm."""
-    plus = [[(i == j) + Z0 * y[i][j] for j in range(2)] for i in range(2)]
-    minus = [[(i == j) - Z0 * y[i][j] for j in range(2)] for i in range(2)]
-    return product(inverse(plus), minus)
-
-
-def with_holds(y):
-    return [[y[0][0] + 1 / HOLD, y[0][1]], [y[1][0], y[1][1] + 1 / HOLD]]
-
-
-def tee_pad(series, shunt):
-    z = [[series + shunt, shunt], [shunt, series + shunt]]
-    return s_from_y(with_holds(inverse(z)))
-
-
-def series_element(z):
-    return s_from_y(with_holds([[1 / z, -1 / z], [-1 / z, 1 / z]]))
-
-
-def mu(s):
-    (s11, s12), (s21, s22) = s
-    delta = s11 * s22 - s12 * s21
-    return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
-
-
-def db(x):
-    return 20 * math.log10(abs(x))
-
-
-PAD_6DB = (50 / 3, 200 / 3)
-PAD_10DB = (50 * (math.sqrt(10) - 1) / (math.sqrt(10) + 1), 100 * math.sqrt(10) / 9)
-
-# 100 ohm behind 0.2*v(rfout) at the input, 25 ohm behind 4*v(rfin) at the output
-UNEQUAL = s_from_y(with_holds([[1 / 100, -0.2 / 100], [-4 / 25, 1 / 25]]))
 
 
 # checks
@@ -554,6 +301,11 @@ def dac_loop_case(*gains_and_poles):
 
 # the harness's enable edge, the bench's check time and its settled window
 T_ENABLE = 100e-9
+# The stand-ins' vctrl steps by one LSB a code through 10 ns. The step to code 31 reaches the pins
+# 30 clock periods after the first, which the sequencer makes on clock edge 22 (687.5 ns) plus
+# 0.6 ns to the pins, and vctrl is then 1 + exp(-31.25/10) LSB from its end, back within one
+# LSB 10 ln(1 + exp(-3.125)) ns later.
+WAKE_DELAY_NS = 687.5 + 0.6 + 30 * 31.25 + 10 * math.log(1 + math.exp(-3.125)) - 100
 T_CHECK = T_ENABLE + 1e-6
 SETTLED = (2.7e-6, 2.9e-6)
 
@@ -567,8 +319,9 @@ def wake_stage(final, share, tau):
     return abs(settle(T_CHECK) / mean - 1) * 100, final * mean
 
 
-def wake_case(stages, lsb_v, tail_v, hold_mv, gain):
-    """Wake figures of three stages (final A, share, tau), vctrl's LSB and tail at 2.1 us, its dip and the voltage gain."""
+def wake_case(stages, lsb_v, tail_v, hold_mv, gain, delay_ns=WAKE_DELAY_NS):
+    """Wake figures of three stages (final A, share, tau), vctrl's LSB and tail at 2.1 us, its dip, the voltage
+    gain and the wake delay."""
     errors, means = zip(*(wake_stage(*stage) for stage in stages))
 
     def check(run):
@@ -584,6 +337,8 @@ def wake_case(stages, lsb_v, tail_v, hold_mv, gain):
             else:
                 outcome.close(run, "hold_margin_mv", hold_mv, 0.01)
             outcome.close(run, "power_mw", 1.2 * sum(means) * 1e3, 1e-3)
+            outcome.close(run, "idd_ma", sum(means) * 1e3, 1e-3)
+            outcome.close(run, "wake_delay_ns", delay_ns, 1)
             # Loose here, so that these cases keep checking the rest. wake_gain_accuracy holds the tone to 0.05 dB.
             outcome.close(run, "gain_db", db(gain / 2), 0.3)
         return outcome
@@ -595,6 +350,42 @@ def wake_gain_case(gain):
         outcome = Outcome()
         if clean(run, outcome):
             outcome.close(run, "gain_db", db(gain / 2), 0.05)
+        return outcome
+    return check
+
+
+def hold_case(margin_db, vctrl_min_mv=0.0, vctrl_end_mv=0.0):
+    """Hold figures of the envelope stand-in, whose code-0 gain is -10 dB."""
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "static_code0_gain_db", -10, 0.005)
+            outcome.close(run, "hold_envelope_margin_db", margin_db, 0.005)
+            outcome.close(run, "hold_vctrl_min_mv", vctrl_min_mv, 0.01)
+            outcome.close(run, "hold_vctrl_end_mv", vctrl_end_mv, 0.01)
+        return outcome
+    return check
+
+
+def envelope_ratio_case(expected):
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "envelope_ratio", expected, 1e-3)
+        return outcome
+    return check
+
+
+def ramp_case(over_db):
+    """Ramp figures of the envelope stand-in: 30 steps of one clock period, settling at 8.6 dB."""
+    def check(run):
+        outcome = Outcome()
+        if clean(run, outcome):
+            outcome.close(run, "ramp_ns", 30 * 31.25, 0.5)
+            outcome.close(run, "static_final_gain_db", -10 + 0.6 * 31, 0.005)
+            outcome.close(run, "ramp_over_final_db", over_db, 0.005)
+            outcome.close(run, "ramp_margin_db", 0.1 - over_db, 0.005)
+            outcome.close(run, "ramp_end_error_db", 0, 0.005)
         return outcome
     return check
 
@@ -723,8 +514,24 @@ CASES_LIST = [
      wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, -20, 4)),
     ("wake_step_feedthrough", "wake", "wake_step_feedthrough.sp", 27,
      wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 6e-3, 0, 4)),
+    ("wake_late_excursion", "wake", "wake_late_excursion.sp", 27,
+     wake_case(((4e-3, 1, 188.739e-9), (2e-3, 1, 160.911e-9), (3e-3, -0.5, 160.911e-9)), 0.015, 20e-3, 0, 4,
+               delay_ns=2325 - 100)),
     ("wake_gain_accuracy", "wake", "wake_m1_slowest.sp", 27, wake_gain_case(4)),
     ("wake_no_probe", "wake", "wake_no_coil.sp", 27, must_fail),
+
+    # output envelope over the hold and the ramp, against static runs in the same deck
+    ("hold_flat", "wake_tone", "envelope_hold_flat.sp", 27, hold_case(0, -5, 3)),
+    ("hold_spike_high_first", "wake_tone", "envelope_hold_high_first.sp", 27, hold_case(-db(1.2))),
+    ("hold_spike_high_last", "wake_tone", "envelope_hold_high_last.sp", 27, hold_case(-db(1.2))),
+    ("hold_spike_before_enable", "wake_tone", "envelope_hold_before_enable.sp", 27, hold_case(0)),
+    ("envelope_ratio_constant_gain", "wake_tone", "envelope_hold_flat.sp", 27, envelope_ratio_case(1)),
+    ("hold_no_probe", "wake_tone", "envelope_no_vctrl.sp", 27, must_fail),
+    ("ramp_clean", "wake_ramp", "envelope_ramp_clean.sp", 27, ramp_case(0)),
+    ("ramp_spike_high_first", "wake_ramp", "envelope_ramp_high_first.sp", 27, ramp_case(0.3)),
+    ("ramp_spike_high_last", "wake_ramp", "envelope_ramp_high_last.sp", 27, ramp_case(0.3)),
+    ("ramp_spikes_outside", "wake_ramp", "envelope_ramp_outside.sp", 27, ramp_case(0)),
+    ("ramp_open_output", "wake_ramp", "open_output.sp", 27, must_fail),
 ]
 
 

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import datasheet_tables as dt  # noqa: E402
 
 ROWS = ["s21_max", "control_range", "monotonic", "noise_figure", "s11", "s22", "lna_stability", "inner_stability",
-        "function", "wake_bias", "wake_vctrl", "wake_hold", "wake_envelope", "vctrl_ceiling", "vctrl_floor",
-        "dac_stability", "model_agreement", "model_range", "package_s21", "package_s11", "package_inner_stability",
+        "function", "wake_bias", "wake_vctrl", "wake_hold", "wake_envelope", "wake_hold_envelope",
+        "wake_ramp_envelope", "vctrl_ceiling", "vctrl_floor", "dac_stability", "model_agreement", "model_range",
+        "model_nf", "model_s11", "model_supply", "model_wake_delay", "package_s21", "package_s11", "package_inner_stability",
         "package_supply_impedance"]
 
 
@@ -27,7 +28,9 @@ def spec(folder, value=None, drop=None, garble=None, trim=None):
             lines.append(f"{row},{corner},{text},,schematic")
         lines.append(f'untrimmed_spread,"{corner}, sigma/mean of 30 samples",0.0{index + 1},,schematic')
         for bench, log, figures in (("wake", "run.log", {"power_mw": 9.8 + index}),
-                                    ("model", "command.log", {"nf_db": 3.0, "idd_ma": 8.2, "wake_delay_ns": 1690}),
+                                    ("wake_tone", "run.log", {"hold_vctrl_end_mv": 0.6}),
+                                    ("model", "command.log", {"nf_db": 3.0}),
+                                    ("model_wake", "command.log", {"idd_ma": 8.2, "wake_delay_ns": 1690}),
                                     ("package_sparam", "run.log", {"mu_low_min": 1.0015, "mu_low_ghz": 0.01,
                                                                    "mu_high_min": 1.0022, "mu_high_ghz": 39.7164}),
                                     ("package_supply", "run.log", {"z_peak_ohm": 11.6, "z_peak_ghz": 0.841169})):

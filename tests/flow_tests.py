@@ -110,6 +110,31 @@ def test_power_cut_short(folder):
     return refused(lambda: run_flow.total_power_w(case("flow_sta_power_cut.log")))
 
 
+LOGIC_CLEAN = "logic bench on the final netlist: 0 failed checks\nchecks = 788\nfailures = 0\nunknown_outputs = 0\n"
+
+
+def test_logic_counts(folder):
+    counts = run_flow.logic_counts(LOGIC_CLEAN.replace("failures = 0", "failures = 3").replace(
+        "unknown_outputs = 0", "unknown_outputs = 2"))
+    return counts == (3, 2), f"{counts} (expected (3, 2))"
+
+
+def test_logic_counts_missing(folder):
+    return refused(lambda: run_flow.logic_counts(LOGIC_CLEAN.replace("unknown_outputs = 0\n", "")))
+
+
+def test_logic_counts_garbled(folder):
+    return refused(lambda: run_flow.logic_counts(LOGIC_CLEAN.replace("failures = 0", "failures = x")))
+
+
+def test_logic_counts_repeated(folder):
+    return refused(lambda: run_flow.logic_counts(LOGIC_CLEAN + "failures = 0\n"))
+
+
+def test_logic_counts_no_check(folder):
+    return refused(lambda: run_flow.logic_counts(LOGIC_CLEAN.replace("checks = 788", "checks = 0")))
+
+
 def test_failed_flow_prints_no_figure(folder):
     environment = dict(os.environ, FLOW_HOME=folder, SIGNOFF_DIR=folder)
     run = subprocess.run([sys.executable, str(PROJECT_DIR / "flow" / "run_flow.py")], env=environment,

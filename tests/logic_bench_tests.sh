@@ -64,9 +64,13 @@ printf '`timescale 1ns / 1ps\n%s\n  initial $fatal(1, "no parameters");\nendmodu
 printf '`timescale 1ns / 1ps\n%s\n  assign vctrl_v = ;\nendmodule\n' "$model_ports" > "$scratch/broken_model.sv"
 
 runs_and_fails() {
-    local message=$1 output status
+    local message=$1 output status arguments=()
     shift
-    output=$(env "$@" SIGNOFF_DIR="$scratch/run" bash tools/logic_bench.sh 2>&1)
+    if [[ ${1:-} == --netlist ]]; then
+        arguments=("$1" "$2")
+        shift 2
+    fi
+    output=$(env "$@" SIGNOFF_DIR="$scratch/run" bash tools/logic_bench.sh "${arguments[@]}" 2>&1)
     status=$?
     [[ $status -ne 0 && $output == *"$message"* && $output != *"failures = "* ]] && echo yes || echo no
 }
@@ -86,6 +90,15 @@ expect "$(runs_and_fails 'stopped with an error' \
 expect "$(runs_and_fails 'PDK_ROOT is not set' \
     -u PDK_ROOT MODEL_SOURCES="$scratch/fatal_model.sv" MODEL_PARAMS="$scratch/params.txt")" \
     "a missing PDK fails"
+
+# a given gate netlist
+printf 'module lna_sequencer (input clk);\n  wire x = ;\nendmodule\n' > "$scratch/broken_netlist.v"
+expect "$(runs_and_fails 'missing' --netlist nokit/6_final.v)" "a missing final netlist fails"
+expect "$(runs_and_fails 'logic_tb did not compile' --netlist "$scratch/broken_netlist.v")" \
+    "a final netlist that does not compile fails"
+output=$(bash tools/logic_bench.sh --final 2>&1)
+[[ $? -ne 0 && $output == *"unknown argument --final"* ]] && result=yes || result=no
+expect "$result" "an unknown argument fails"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import model_bench as bench  # noqa: E402
 
 Z0 = bench.Z0
+# the middle of the nine frequency points, 2.3 GHz
+MID = 4
 
 
 def expect_error(action):
@@ -129,8 +131,8 @@ def model_text(gains, drop=None, garble=False):
         for f in range(bench.FREQ_POINTS):
             if (k, f) == drop:
                 continue
-            hz = bench.FREQ_START + f * (bench.FREQ_STOP - bench.FREQ_START) / (bench.FREQ_POINTS - 1)
-            s21 = gains[k] - abs(f - bench.MID)
+            hz = 2.1e9 + f * 0.05e9
+            s21 = gains[k] - abs(f - MID)
             lines.append(f"model code {k} freq_hz {hz:g} vctrl 0.5 s21_db {s21:.4f} s11_db {-12 - f:.4f} "
                          f"nf_db {3 + 0.1 * f:.4f}")
     lines.append("model wake_delay_ns 1534.000 idd_ma 8.2 gain_db 16.6")
@@ -139,16 +141,21 @@ def model_text(gains, drop=None, garble=False):
     return "\n".join(lines) + "\n"
 
 
+# The model's NF at code 31 is 3.0, 3.4 and 3.8 dB at 2.1, 2.3 and 2.5 GHz. The noise bench here
+# reads 3.1, 3.4 and 3.5 dB.
+NF_BENCH = {2.1e9: 3.1, 2.3e9: 3.4, 2.5e9: 3.5}
+
+
 def test_model_figures(folder):
     gains = [-8 + 0.8 * k for k in range(32)]
     response, wake = bench.parse_model(model_text(gains))
     # the transistors sit 0.3 dB under the model at code 3 and 0.5 dB over it at code 20
     transistors = {k: (gains[k] + (-0.3 if k == 3 else 0.5 if k == 20 else 0.0), -12.0) for k in range(32)}
-    figures = bench.figures(response, wake, transistors)
+    figures = bench.figures(response, transistors, NF_BENCH)
     ok = abs(figures["gain_error_db"] - 0.5) < 1e-9 and figures["gain_error_code"] == 20
     ok = ok and abs(figures["range_db"] - 24.8) < 1e-9 and abs(figures["least_step_db"] - 0.8) < 1e-9
     ok = ok and abs(figures["nf_db"] - 3.8) < 1e-9 and abs(figures["s11_max_db"] + 12) < 1e-9
-    ok = ok and figures["wake_delay_ns"] == 1534.0
+    ok = ok and abs(figures["nf_error_db"] - 0.3) < 1e-9 and figures["nf_error_ghz"] == 2.5
     return ok, f"{figures}"
 
 
@@ -156,8 +163,46 @@ def test_model_worst_other_order(folder):
     gains = [-8 + 0.8 * k for k in range(32)]
     response, wake = bench.parse_model(model_text(gains))
     transistors = {k: (gains[k] + (0.5 if k == 3 else -0.3 if k == 20 else 0.0), -12.0) for k in range(32)}
-    figures = bench.figures(response, wake, transistors)
-    return abs(figures["gain_error_db"] - 0.5) < 1e-9 and figures["gain_error_code"] == 3, f"{figures}"
+    figures = bench.figures(response, transistors, {2.1e9: 2.6, 2.3e9: 3.4, 2.5e9: 3.6})
+    ok = abs(figures["gain_error_db"] - 0.5) < 1e-9 and figures["gain_error_code"] == 3
+    ok = ok and abs(figures["nf_error_db"] - 0.4) < 1e-9 and figures["nf_error_ghz"] == 2.1
+    return ok, f"{figures}"
+
+
+def test_model_nf_point_missing(folder):
+    gains = [-8 + 0.8 * k for k in range(32)]
+    response, wake = bench.parse_model(model_text(gains))
+    transistors = {k: (gains[k], -12.0) for k in range(32)}
+    return expect_error(lambda: bench.figures(response, transistors, {2.1e9: 3.1, 2.32e9: 3.4, 2.5e9: 3.5}))
+
+
+def test_wake_figures(folder):
+    # the model's wake of 1534 ns and 8.2 mA against the wake bench's 1600 ns and 8.0 mA, then the other way
+    response, wake = bench.parse_model(model_text([0.0] * 32))
+    figures = bench.wake_figures(wake, {"wake_delay_ns": 1600.0, "idd_ma": 8.0})
+    other = bench.wake_figures([1600.0, 8.0], {"wake_delay_ns": 1534.0, "idd_ma": 8.2})
+    ok = abs(figures["wake_delay_error_pct"] - 66 / 16) < 1e-9 and abs(figures["idd_error_pct"] - 2.5) < 1e-9
+    ok = ok and abs(other["wake_delay_error_pct"] - 6600 / 1534) < 1e-9 and abs(other["idd_error_pct"] - 20 / 8.2) < 1e-9
+    ok = ok and figures["wake_delay_ns"] == 1534.0 and figures["idd_ma"] == 8.2
+    return ok, f"{figures}, {other}"
+
+
+def test_unknown_argument(folder):
+    return expect_error(lambda: bench.main(["--nokit"]))
+
+
+def test_printed_figures(folder):
+    text = "noise bench\nnf_2g1_db = 3.25\nnf_2g5_db = 3.5\nnf_max_db = 3.6\n"
+    values = bench.printed(text, ["nf_2g1_db", "nf_2g5_db"], "the noise bench")
+    return values == {"nf_2g1_db": 3.25, "nf_2g5_db": 3.5}, f"{values}"
+
+
+def test_printed_missing(folder):
+    return expect_error(lambda: bench.printed("nf_2g1_db = 3.25\n", ["nf_2g1_db", "nf_2g3_db"], "the noise bench"))
+
+
+def test_printed_garbled(folder):
+    return expect_error(lambda: bench.printed("nf_2g1_db = 3.2.5\n", ["nf_2g1_db"], "the noise bench"))
 
 
 def test_model_missing_point(folder):
@@ -171,6 +216,70 @@ def test_model_garbled_line(folder):
 def test_model_without_wake(folder):
     text = "\n".join(l for l in model_text([0.0] * 32).splitlines() if "wake" not in l)
     return expect_error(lambda: bench.parse_model(text))
+
+
+# bench decks as the model bench runs them
+
+def test_prepared_wake_deck(folder):
+    folder = Path(folder)
+    netlist = folder / "cells.spice"
+    netlist.write_text(".subckt lna_core a b\n.ends\n.subckt sg13g2_buf_2 x a vdd vss\n.ends\n")
+    header = folder / "header.spice"
+    header.write_text("* header\n")
+    saved = {name: bench.os.environ.get(name) for name in ("SIGNOFF_HEADER", "PDK_ROOT")}
+    bench.os.environ.update(SIGNOFF_HEADER=str(header), PDK_ROOT=str(folder))
+    try:
+        deck = bench.prepared("wake", netlist, folder, {"print_step": "1n"})
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                bench.os.environ.pop(name, None)
+            else:
+                bench.os.environ[name] = value
+    includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    harness = folder / "sequencer_harness.inc"
+    ok = includes[:2] == [str(header), str(netlist)] and not any("lna_core.sp" in i for i in includes)
+    ok = ok and str(bench.ROOT / "circuit" / "semper_gain.sp") in includes and str(harness) in includes
+    ok = ok and harness.is_file() and "$ROOT" not in harness.read_text() and "stdcell" not in deck
+    lines = deck.splitlines()
+    ok = ok and lines.index(".param print_step=1n") == lines.index(".control") - 1
+    ok = ok and any(line.startswith("xdut ") for line in lines) and lines[0] == (bench.ROOT / "bench" / "wake.sp").read_text().splitlines()[0]
+    return ok, f"includes {includes}"
+
+
+def test_prepared_missing_deck(folder):
+    return expect_error(lambda: bench.prepared("nokit_deck", Path(folder) / "cells.spice", Path(folder)))
+
+
+# the tt table against a fresh run
+
+TABLE = "# header\nvdd 1.2\nfreq_hz 0 2.1e9\nfreq_hz 1 2.5e9\nvctrl_code 0 0.8\nvctrl_code 1 0.4\n" \
+        "core_y 0 0 1 0.02 -0.01\n"
+
+
+def test_table_drift(folder):
+    # vctrl_code 1 moves 8 mV (1 % of 0.8 V), core_y's imaginary part 0.0001 (0.5 % of 0.02)
+    fresh = TABLE.replace("vctrl_code 1 0.4", "vctrl_code 1 0.408").replace("-0.01", "-0.0101")
+    drift, key = bench.table_drift_pct(fresh, TABLE)
+    return abs(drift - 1.0) < 1e-9 and key == "vctrl_code", f"{drift} % under {key}"
+
+
+def test_table_drift_other_order(folder):
+    fresh = TABLE.replace("vctrl_code 1 0.4", "vctrl_code 1 0.404").replace("-0.01", "-0.0102")
+    drift, key = bench.table_drift_pct(fresh, TABLE)
+    return abs(drift - 1.0) < 1e-9 and key == "core_y", f"{drift} % under {key}"
+
+
+def test_table_missing_entry(folder):
+    return expect_error(lambda: bench.table_drift_pct(TABLE.replace("freq_hz 1 2.5e9\n", ""), TABLE))
+
+
+def test_table_garbled(folder):
+    return expect_error(lambda: bench.table_drift_pct(TABLE.replace("vdd 1.2", "vdd one"), TABLE))
+
+
+def test_table_repeated(folder):
+    return expect_error(lambda: bench.table_drift_pct(TABLE + "vctrl_code 1 0.4\n", TABLE))
 
 
 # the model itself in Icarus, on a network with a known answer
@@ -212,8 +321,8 @@ def known_parameters(path, drop=None, garble=None):
 def test_model_known_network(folder):
     folder = Path(folder)
     response, wake = bench.run_model(folder, known_parameters(folder / "params.txt"))
-    code31 = response[31][bench.MID]
-    code0 = response[0][bench.MID]
+    code31 = response[31][MID]
+    code0 = response[0][MID]
     expected31 = (20 * math.log10(0.5), 20 * math.log10(0.5), 10 * math.log10(3))
     expected0 = (20 * math.log10(100 / 150), 20 * math.log10(1 / 3))
     ok = all(abs(a - b) < 0.01 for a, b in zip(code31[2:5], expected31))

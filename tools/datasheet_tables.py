@@ -8,13 +8,16 @@ figure, or a value that is not a finite number, stops it with nothing written.""
 
 import argparse
 import csv
-import math
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = readings.corners()
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -22,14 +25,8 @@ class TableError(Exception):
     pass
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{where}: '{text}' is not finite")
-    return value
+number = partial(readings.number, error=TableError)
+
 
 
 class Run:
@@ -101,6 +98,12 @@ RESULTS = [
     ("vctrl against its code-0 level during the wake (mV)", ">= 0", "extracted", ("row", "wake_hold"), sci),
     ("output envelope during the wake over its code-0 level", "<= 1", "extracted", ("row", "wake_envelope"),
      fixed(3)),
+    ("static code-0 gain over the envelope in the hold (dB)", ">= 0", "extracted", ("row", "wake_hold_envelope"),
+     fixed(4)),
+    ("vctrl over its static code-0 level at the end of the hold (mV)", "reported", "extracted",
+     ("figure", "wake_tone", "hold_vctrl_end_mv"), fixed(3)),
+    ("0.1 dB less the envelope's rise over the code-31 gain, ramp (dB)", ">= 0", "extracted",
+     ("row", "wake_ramp_envelope"), fixed(4)),
     ("power at code 31 (mW)", "<= 20 at tt", "extracted", ("figure", "wake", "power_mw"), fixed(2)),
     ("spread before trim, sigma over mean (%)", "reported", "extracted", ("percent", "untrimmed_spread"), fixed(2)),
     ("power-down current, VDD and IREF pin (uA)", "<= 10 at ff_hot", "extracted",
@@ -112,9 +115,13 @@ RESULTS = [
      fixed(3)),
     ("control range (dB)", ">= 20", "model", ("row", "model_range"), fixed(2)),
     ("NF at code 31, highest over band (dB)", "", "model", ("figure", "model", "nf_db", "command.log"), fixed(2)),
-    ("supply current at code 31 (mA)", "", "model", ("figure", "model", "idd_ma", "command.log"), fixed(2)),
-    ("wake to vctrl within 1 LSB of code 31 (ns)", "", "model", ("figure", "model", "wake_delay_ns", "command.log"),
+    ("NF against the noise bench, 2.1, 2.3 and 2.5 GHz (dB)", "<= 0.2", "model", ("row", "model_nf"), fixed(3)),
+    ("worst S11 against the transistors, every code (dB)", "<= 0.2", "model", ("row", "model_s11"), fixed(4)),
+    ("supply current at code 31 (mA)", "", "model", ("figure", "model_wake", "idd_ma", "command.log"), fixed(2)),
+    ("supply current against the wake bench (%)", "<= 10", "model", ("row", "model_supply"), fixed(2)),
+    ("wake to vctrl within 1 LSB of code 31 (ns)", "", "model", ("figure", "model_wake", "wake_delay_ns", "command.log"),
      fixed(0)),
+    ("wake delay against the wake bench (%)", "<= 10", "model", ("row", "model_wake_delay"), fixed(2)),
 ]
 
 PACKAGE = [
@@ -169,7 +176,7 @@ def tables(run, label):
     rows = [[name, limit] + [cell(run, how, corner, fmt) for corner in CORNERS] + [source]
             for name, limit, source, how, fmt in RESULTS]
     supply = run.samples("supply_trimmed")
-    rows.insert(14, ["supply after trim, 30 samples a corner (mA)", "8.075 to 8.925",
+    rows.insert(17, ["supply after trim, 30 samples a corner (mA)", "8.075 to 8.925",
                      f"{min(supply):.3f} to {max(supply):.3f} over all {len(supply)} samples", "", "", "", "",
                      "extracted"])
     results = note + list_table(["figure", "limit"] + list(CORNERS) + ["source"], rows, [34, 12, 9, 9, 9, 9, 9, 9])

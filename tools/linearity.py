@@ -4,7 +4,11 @@
 import argparse
 import re
 import sys
+from functools import partial
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
 
 DEFAULT_SPEC = "build/linearity/spec"
 CODES = (0, 8, 16, 24, 31)
@@ -20,14 +24,8 @@ class LinearityError(Exception):
     pass
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LinearityError(f"{where}: '{text}' is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise LinearityError(f"{where}: '{text}' is not finite")
-    return value
+number = partial(readings.number, error=LinearityError)
+
 
 
 def read_run(spec, corner, code):

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Logic bench and reset test in Icarus, on the sequencer's RTL and on its Yosys netlist
+# Logic bench and reset test in Icarus, on the sequencer's RTL and on its Yosys netlist, or with
+# --netlist FILE on a gate netlist of the flow's (its final netlist) alone
 set -u -o pipefail
 
 # MODEL_SOURCES and MODEL_PARAMS can name another model and parameter file
 model_sources=${MODEL_SOURCES:-model/semper_gain_model.sv}
-model_params=${MODEL_PARAMS:-tests/cases/model_params_tt.txt}
+model_params=${MODEL_PARAMS:-model/semper_gain_model_tt.txt}
 sequencer=rtl/lna_sequencer.sv
 
 fail() {
@@ -48,6 +49,14 @@ simulate() {
 }
 
 main() {
+    local netlist=""
+    if [[ ${1:-} == --netlist ]]; then
+        [[ -n ${2:-} ]] || fail "--netlist needs a file"
+        netlist=$(realpath -m "$2")
+        [[ -f $netlist ]] || fail "missing $netlist"
+    elif [[ $# -gt 0 ]]; then
+        fail "unknown argument $1"
+    fi
     cd "$(dirname "${BASH_SOURCE[0]}")/.." || fail "no project root"
 
     # inputs
@@ -66,27 +75,30 @@ main() {
     local out=${SIGNOFF_DIR:-build/logic}
     mkdir -p "$out" || fail "cannot make $out"
 
-    # gate netlist
-    yosys -q -l "$out/synth.log" -p "read_slang $sequencer --top lna_sequencer;
-        synth -top lna_sequencer -flatten;
-        dfflibmap -liberty $liberty;
-        abc -liberty $liberty;
-        opt_clean;
-        hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
-        write_verilog -noattr -noexpr $out/lna_sequencer_gates.v" > /dev/null 2>&1 \
-        || { tail -n 20 "$out/synth.log" >&2; fail "synthesis of $sequencer failed"; }
+    # gate netlist, synthesised here unless one is given
+    local cell_models=("$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v")
+    local levels=(rtl gates)
+    if [[ -n $netlist ]]; then
+        levels=(final)
+    else
+        yosys -q -l "$out/synth.log" -p "read_slang $sequencer --top lna_sequencer;
+            synth -top lna_sequencer -flatten;
+            dfflibmap -liberty $liberty;
+            abc -liberty $liberty;
+            opt_clean;
+            hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
+            write_verilog -noattr -noexpr $out/lna_sequencer_gates.v" > /dev/null 2>&1 \
+            || { tail -n 20 "$out/synth.log" >&2; fail "synthesis of $sequencer failed"; }
+    fi
 
     # compile and run
-    local gates=("$out/lna_sequencer_gates.v" "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v")
     local level label checks=0 failures=0 unknown=0 value sources
-    for level in rtl gates; do
-        if [[ $level == rtl ]]; then
-            label=RTL
-            sources=("$sequencer")
-        else
-            label="gate netlist"
-            sources=("${gates[@]}")
-        fi
+    for level in "${levels[@]}"; do
+        case $level in
+            rtl) label=RTL; sources=("$sequencer") ;;
+            gates) label="gate netlist"; sources=("$out/lna_sequencer_gates.v" "${cell_models[@]}") ;;
+            final) label="final netlist"; sources=("$netlist" "${cell_models[@]}") ;;
+        esac
 
         compile logic_tb "$out/logic_tb_$level.vvp" bench/logic_tb.sv "${sources[@]}" $model_sources
         simulate "$out/logic_tb_$level.vvp" "$out/logic_tb_$level.log" "$label"

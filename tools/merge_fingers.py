@@ -12,6 +12,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
@@ -33,21 +36,6 @@ def parse_instance(line, number):
             raise MergeError(f"line {number}: unreadable parameter '{token}'")
         params[key.lower()] = value
     return tokens[0], positional[:-1], positional[-1], params
-
-
-def number_of(value, number):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    text = value.lower()
-    for suffix in sorted(scale, key=len, reverse=True):
-        if text.endswith(suffix):
-            try:
-                return float(text[:-len(suffix)]) * scale[suffix]
-            except ValueError:
-                break
-    try:
-        return float(text)
-    except ValueError:
-        raise MergeError(f"line {number}: '{value}' is not a number") from None
 
 
 def finger_key(nets, model, params):
@@ -87,7 +75,7 @@ def merge(text):
         if len(nets) != 4:
             raise MergeError(f"line {number}: a MOS needs four nets, {name} has {len(nets)}")
         fingers += 1
-        multiplier = number_of(params.get("m", "1"), number)
+        multiplier = readings.spice_number(params.get("m", "1"), f"line {number}", MergeError)
         key = finger_key(nets, model, params)
         if key in groups:
             groups[key]["m"] += multiplier

@@ -6,27 +6,35 @@ import os
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = 50.0
+# frequency points of the model's tables, as the block decks run them
 FREQ_POINTS = 9
-FREQ_START = 2.1e9
-FREQ_STOP = 2.5e9
-MID = 4
-VC_OFF = 0.0
-VC_STEP = 0.01
 CODES = 32
 CLOCK_PERIOD_NS = 31.25
-T_PD_FALL_NS = 20.0
-T_CODE_STEP_NS = 900.0
-T_STOP_NS = 1300.0
+KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# the noise bench's own band points that the model is held to
+NF_POINTS = {2.1e9: "nf_2g1_db", 2.3e9: "nf_2g3_db", 2.5e9: "nf_2g5_db"}
+# The logic bench reads the tt table beside the model. Row model_table holds a fresh tt run to it
+# (make model-params refreshes it).
+TABLE = ROOT / "model" / "semper_gain_model_tt.txt"
+TABLE_INDICES = {"freq_hz": 1, "core_noise_factor": 1, "core_y": 3, "vc": 1, "gct_y": 4, "vctrl_code": 1}
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class ModelBenchError(Exception):
     pass
+
+
+number = partial(readings.number, error=ModelBenchError)
 
 
 def environment(name):
@@ -35,15 +43,6 @@ def environment(name):
         raise ModelBenchError(f"{name} is not set: run this bench through signoff")
     return value
 
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ModelBenchError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ModelBenchError(f"{where}: '{text}' is not finite")
-    return value
 
 
 # netlists
@@ -139,7 +138,50 @@ def y_from_s(s):
     return (identity - s) @ np.linalg.inv(identity + s) / Z0
 
 
-# ngspice runs
+# ngspice runs of the decks under bench/
+
+def prepared(name, netlist, directory, params=None):
+    """bench/NAME.sp as signoff would run it: its title, the corner's header, the netlist, then the
+    deck with its includes of cells that the netlist holds dropped and every other include of a
+    bench or circuit file made absolute. Includes of files that the bench writes stay as they are.
+    PARAMS set .params again just before the control block, which ngspice takes over the deck's."""
+    source = ROOT / "bench" / f"{name}.sp"
+    if not source.is_file():
+        raise ModelBenchError(f"bench/{name}.sp is missing")
+    title, *body = source.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    held = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)}
+    lines = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {netlist}"]
+    if "sg13g2_buf_2" not in held:
+        lines.append(f".include {Path(environment('PDK_ROOT')) / KIT_CELLS}")
+    for line in body:
+        if line.strip().lower() == ".control" and params:
+            lines += [f".param {key}={value}" for key, value in params.items()]
+            params = None
+        include = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if include:
+            path = (source.parent / include.group(1)).resolve()
+            if path.parent.name == "circuit" and path.stem.lower() in held:
+                continue
+            if path.is_file():
+                line = f".include {with_root(path, directory)}"
+        lines.append(line)
+    if params:
+        raise ModelBenchError(f"bench/{name}.sp has no control block to set {', '.join(params)} before")
+    return "\n".join(lines) + "\n"
+
+
+def with_root(path, directory):
+    """PATH, or a copy of it in DIRECTORY with the project's root put in for $ROOT, as signoff does
+    for the d_cosim image that the sequencer harness names."""
+    text = path.read_text()
+    if "$ROOT" not in text:
+        return path
+    if re.search(r"^\.include\s+[^/$\s]", text, re.MULTILINE | re.IGNORECASE):
+        raise ModelBenchError(f"{path.name} names $ROOT and includes a file by a relative path")
+    copy = directory / path.name
+    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    return copy
+
 
 def run_deck(directory, name, deck):
     path = directory / f"{name}.sp"
@@ -154,14 +196,8 @@ def run_deck(directory, name, deck):
     return text
 
 
-def deck_head(title, directory):
-    return "\n".join([
-        f"SEMPER-GAIN model block: {title}",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST_EXPOSED')}",
-        f".include {directory / 'semper_gain_split.sp'}",
-        f".include {ROOT / 'bench' / 'fixture.inc'}",
-    ]) + "\n"
+def run_bench(directory, name, netlist, params=None):
+    return run_deck(directory, name, prepared(name, netlist, directory, params))
 
 
 def records(text, tag, fields):
@@ -176,259 +212,96 @@ def records(text, tag, fields):
     return found
 
 
-def core_four_port(directory):
-    """S of the core with its coils (RFIN, RFOUT, channel ends) at VC_OFF, supply current and vctrl per code."""
-    pins = "\n".join(f"alter vc{bit} dc = $&v{bit}" for bit in range(5))
-    deck = deck_head("the RF core four-port with the GCT off, vctrl per code", directory) + f"""
-.param trim=8 code=31
-.include {ROOT / 'bench' / 'codepins.inc'}
-.csparam vdd_value={{vdd}}
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl_dac vctrl_core cha chb semper_gain_split
-vcontrol vctrl_core 0 {VC_OFF}
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0}
-vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0}
-vport3 cha 0 dc 0 ac 0 portnum 3 z0 {Z0}
-vport4 chb 0 dc 0 ac 0 portnum 4 z0 {Z0}
+def printed(text, names, where):
+    """Figures printed as 'name = value' by a bench deck."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = number(match.group(2), f"{where}: {match.group(1)}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelBenchError(f"{where} printed no {', '.join(missing)}")
+    return values
 
-.control
-set num_threads=1
-set noaskquit
-op
-let idd = -i(vsupply)*1e3
-echo "idd_on $&idd"
-sp lin {FREQ_POINTS} {FREQ_START} {FREQ_STOP}
-let f = 0
-while f < {FREQ_POINTS}
-  let hz = real(frequency[f])
-  echo "freq $&f $&hz"
-""" + "".join(f"""  let re = real(s_{r}_{c}[f])
-  let im = imag(s_{r}_{c}[f])
-  echo "s $&f {r - 1} {c - 1} $&re $&im"
-""" for r in range(1, 5) for c in range(1, 5)) + f"""  let f = f + 1
-end
 
-* vctrl from the DAC at every code, its output unloaded as at the core's pin
-setplot const
-let k = 0
-while k < {CODES}
-""" + "".join(f"""  let v{bit} = vdd_value*(floor(k/{2 ** bit}) - 2*floor(k/{2 ** (bit + 1)}))
-""" for bit in range(5)) + pins + """
-  op
-  let vc = v(vctrl_dac)
-  echo "vctrl $&k $&vc"
-  setplot const
-  let k = k + 1
-end
-
-* power-down current, with vctrl at VDD as the DAC leaves it
-alter vpd dc = $&vdd_value
-alter vcontrol dc = $&vdd_value
-op
-let idd = -i(vsupply)*1e3
-echo "idd_off $&idd"
-.endc
-.end
-"""
-    text = run_deck(directory, "core", deck)
+def core_four_port(directory, exposed):
+    """S of the core with its coils (RFIN, RFOUT, channel ends) with the GCT off, supply current and vctrl per code."""
+    text = run_bench(directory, "model_core", exposed)
     idd_on = records(text, "idd_on", 1)
     idd_off = records(text, "idd_off", 1)
     freqs = records(text, "freq", 2)
+    points = len(freqs)
     s_lines = records(text, "s", 5)
     vctrl = records(text, "vctrl", 2)
-    if len(idd_on) != 1 or len(idd_off) != 1 or len(freqs) != FREQ_POINTS or len(s_lines) != 16 * FREQ_POINTS \
-            or len(vctrl) != CODES:
-        raise ModelBenchError("core: the run printed too few records")
-    s = np.zeros((FREQ_POINTS, 4, 4), dtype=complex)
+    if len(idd_on) != 1 or len(idd_off) != 1 or points < 3 or len(s_lines) != 16 * points or len(vctrl) != CODES:
+        raise ModelBenchError("model_core: the run printed too few records")
+    s = np.zeros((points, 4, 4), dtype=complex)
     for f, r, c, re_part, im_part in s_lines:
         s[int(f), int(r), int(c)] = complex(re_part, im_part)
     return {
         "freq_hz": [hz for _, hz in sorted(freqs)],
-        "core_y": [y_from_s(s[f]) for f in range(FREQ_POINTS)],
+        "core_y": [y_from_s(s[f]) for f in range(points)],
         "vctrl_code": [v for _, v in sorted(vctrl)],
         "idd_on_ma": idd_on[0][0],
         "idd_off_ma": idd_off[0][0],
     }
 
 
-def core_noise(directory):
+def core_noise(directory, exposed, points):
     """Noise factor of the core with the GCT off, referred to a 290 K source, over the band."""
-    deck = deck_head("noise of the RF core with the GCT off", directory) + f"""
-.param trim=8 code=31
-.include {ROOT / 'bench' / 'codepins.inc'}
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl_dac vctrl_core cha chb semper_gain_split
-vcontrol vctrl_core 0 {VC_OFF}
-vsource src 0 dc 0 ac 1
-rsource src rfin {Z0} noisy=0
-rload rfout 0 {Z0} noisy=0
-
-.control
-set num_threads=1
-set noaskquit
-noise v(rfout) vsource lin {FREQ_POINTS} {FREQ_START} {FREQ_STOP}
-setplot noise1
-let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*{Z0})
-let f = 0
-while f < {FREQ_POINTS}
-  let value = factor[f]
-  echo "noise_factor $&f $&value"
-  let f = f + 1
-end
-.endc
-.end
-"""
-    text = run_deck(directory, "noise", deck)
-    factors = records(text, "noise_factor", 2)
-    if len(factors) != FREQ_POINTS:
-        raise ModelBenchError("noise: the run printed too few records")
+    factors = records(run_bench(directory, "model_noise", exposed), "noise_factor", 2)
+    if len(factors) != points:
+        raise ModelBenchError("model_noise: the run printed too few records")
     return [value for _, value in sorted(factors)]
 
 
-def gct_sweep(directory, gct_lines, vdd):
+def gct_sweep(directory, gct_lines, points):
     """Y of the GCT channel alone against its gate voltage, ends at 0 V as rhigh holds them."""
-    points = int(round(vdd / VC_STEP)) + 1
-    deck = "\n".join([
-        "SEMPER-GAIN model block: the GCT channel against its gate voltage",
-        f".include {environment('SIGNOFF_HEADER')}",
-        ".subckt gct_channel d g s b",
-        *gct_lines,
-        ".ends gct_channel",
-        "xgct cha gate chb 0 gct_channel",
-        f"vport1 cha 0 dc 0 ac 1 portnum 1 z0 {Z0}",
-        f"vport2 chb 0 dc 0 ac 0 portnum 2 z0 {Z0}",
-        "vgate gate 0 dc 0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "let k = 0",
-        f"while k < {points}",
-        f"  let vc = {VC_OFF} + k*{VC_STEP}",
-        "  alter vgate dc = $&vc",
-        "  op",
-        f"  sp lin {FREQ_POINTS} {FREQ_START} {FREQ_STOP}",
-        "  echo \"vc $&k $&vc\"",
-        "  let f = 0",
-        f"  while f < {FREQ_POINTS}",
-        *[line for r in (1, 2) for c in (1, 2) for line in (
-            f"    let re = real(s_{r}_{c}[f])",
-            f"    let im = imag(s_{r}_{c}[f])",
-            f"    echo \"gs $&f $&k {r - 1} {c - 1} $&re $&im\"")],
-        "    let f = f + 1",
-        "  end",
-        "  setplot const",
-        "  let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    text = run_deck(directory, "gct", deck)
+    (directory / "gct_channel.sp").write_text("\n".join([".subckt gct_channel d g s b", *gct_lines, ".ends gct_channel"]) + "\n")
+    text = run_deck(directory, "model_gct", prepared("model_gct", directory / "gct_channel.sp", directory))
     vcs = records(text, "vc", 2)
     s_lines = records(text, "gs", 6)
-    if len(vcs) != points or len(s_lines) != points * FREQ_POINTS * 4:
-        raise ModelBenchError("gct: the run printed too few records")
-    s = np.zeros((FREQ_POINTS, points, 2, 2), dtype=complex)
+    if len(vcs) < 2 or len(s_lines) != len(vcs) * points * 4:
+        raise ModelBenchError("model_gct: the run printed too few records")
+    s = np.zeros((points, len(vcs), 2, 2), dtype=complex)
     for f, k, r, c, re_part, im_part in s_lines:
         s[int(f), int(k), int(r), int(c)] = complex(re_part, im_part)
-    return [v for _, v in sorted(vcs)], [[y_from_s(s[f, k]) for k in range(points)] for f in range(FREQ_POINTS)]
+    return [v for _, v in sorted(vcs)], [[y_from_s(s[f, k]) for k in range(len(vcs))] for f in range(points)]
 
 
-def wake_transient(directory):
+def wake_transient(directory, exposed):
     """Stage currents after pd falls and vctrl after a one-code step, as time constants."""
-    deck = deck_head("stage currents after pd falls, vctrl after a one-code step", directory) + f"""
-.param trim=8
-.csparam t_pd={T_PD_FALL_NS}n
-.csparam t_step={T_CODE_STEP_NS}n
-xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 vctrl vctrl cha chb semper_gain_split
-rsource rfin 0 {Z0}
-rload rfout 0 {Z0}
-
-* pd falls, code 30 then 31, through 1 kohm with 0.5 ns edges
-vpd pds 0 pwl(0 {{vdd}} {T_PD_FALL_NS}n {{vdd}} {T_PD_FALL_NS + 0.5}n 0)
-rpd pds pd 1k
-vc4 cs4 0 {{vdd}}
-vc3 cs3 0 {{vdd}}
-vc2 cs2 0 {{vdd}}
-vc1 cs1 0 {{vdd}}
-vc0 cs0 0 pwl(0 0 {T_CODE_STEP_NS}n 0 {T_CODE_STEP_NS + 0.5}n {{vdd}})
-rc4 cs4 code4 1k
-rc3 cs3 code3 1k
-rc2 cs2 code2 1k
-rc1 cs1 code1 1k
-rc0 cs0 code0 1k
-.save v(vctrl) i(l.xdut.xls.lcoil) i(l.xdut.xld2.lcoil) i(vsupply)
-
-.control
-set num_threads=1
-set noaskquit
-tran 1n {T_STOP_NS}n 0 2n
-let i1 = i(l.xdut.xls.lcoil)
-let i3 = i(l.xdut.xld2.lcoil)
-meas tran i1_final avg i1 from={T_CODE_STEP_NS - 100}n to={T_CODE_STEP_NS}n
-meas tran i3_final avg i3 from={T_CODE_STEP_NS - 100}n to={T_CODE_STEP_NS}n
-let i1_mark = 0.632*i1_final
-let i3_mark = 0.632*i3_final
-meas tran t1 when i1=$&i1_mark rise=1
-meas tran t3 when i3=$&i3_mark rise=1
-meas tran v_before find v(vctrl) at={T_CODE_STEP_NS - 1}n
-meas tran v_after avg v(vctrl) from={T_STOP_NS - 50}n to={T_STOP_NS}n
-let v_mark = v_before + 0.632*(v_after - v_before)
-meas tran t_dac when v(vctrl)=$&v_mark cross=last
-let tau1 = (t1 - t_pd)*1e9
-let tau3 = (t3 - t_pd)*1e9
-let tau_dac = (t_dac - t_step)*1e9
-echo "tau_stage1 $&tau1"
-echo "tau_stage2 $&tau3"
-echo "tau_dac $&tau_dac"
-.endc
-.end
-"""
-    text = run_deck(directory, "wake", deck)
+    text = run_bench(directory, "model_wake", exposed)
     taus = [records(text, tag, 1) for tag in ("tau_stage1", "tau_stage2", "tau_dac")]
     if any(len(t) != 1 for t in taus):
-        raise ModelBenchError("wake: the run printed too few records")
+        raise ModelBenchError("model_wake: the run printed too few records")
     tau1, tau3, tau_dac = (t[0][0] for t in taus)
     if min(tau1, tau3, tau_dac) <= 0:
-        raise ModelBenchError(f"wake: a time constant is not positive ({tau1}, {tau3}, {tau_dac} ns)")
+        raise ModelBenchError(f"model_wake: a time constant is not positive ({tau1}, {tau3}, {tau_dac} ns)")
     return max(tau1, tau3), tau_dac
 
 
-def transistor_codes(directory):
+def transistor_codes(directory, netlist):
     """S21 at 2.3 GHz and the worst S11 over the band at every code, whole circuit."""
-    deck = "\n".join([
-        "SEMPER-GAIN model bench: the transistor netlist at every code",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT / 'circuit' / 'semper_gain.sp'}",
-        f".include {ROOT / 'bench' / 'fixture.inc'}",
-        f".include {ROOT / 'bench' / 'codepins.inc'}",
-        ".param trim=8 code=0",
-        "xdut rfin rfout iref pd code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vdd 0 0 semper_gain",
-        f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0}",
-        f"vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set noaskquit",
-        "let k = 0",
-        f"while k < {CODES}",
-        "  alterparam code = $&k",
-        "  reset",
-        "  op",
-        f"  sp lin {FREQ_POINTS} {FREQ_START} {FREQ_STOP}",
-        f"  let s21 = db(s_2_1[{MID}])",
-        "  let s11 = vecmax(db(s_1_1))",
-        "  echo \"transistor $&k $&s21 $&s11\"",
-        "  setplot const",
-        "  let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    text = run_deck(directory, "transistors", deck)
-    rows = records(text, "transistor", 3)
+    rows = records(run_bench(directory, "model_transistors", netlist), "transistor", 3)
     if sorted(int(r[0]) for r in rows) != list(range(CODES)):
-        raise ModelBenchError("transistors: not every code was run")
+        raise ModelBenchError("model_transistors: not every code was run")
     return {int(k): (s21, s11) for k, s21, s11 in rows}
+
+
+def noise_bench(directory, netlist):
+    """The noise bench's NF at code 31 at the band's ends and middle."""
+    noise = printed(run_bench(directory, "noise", netlist), list(NF_POINTS.values()), "the noise bench")
+    return {hz: noise[name] for hz, name in NF_POINTS.items()}
+
+
+def wake_bench(directory, netlist):
+    """The wake bench's delay (enable until vctrl stays within one LSB of code 31) and settled supply."""
+    # The wake delay and the settled current need no finer step than 1 ns. The bench's own 0.2 ns
+    # serves its tone and its hold margin, and at tt gave a delay 0.6 ns longer.
+    return printed(run_bench(directory, "wake", netlist, {"print_step": "1n"}), ["wake_delay_ns", "idd_ma"],
+                   "the wake bench")
 
 
 # parameter file and the model in Icarus
@@ -447,6 +320,50 @@ def write_parameters(path, corner, vdd, temp, core, noise, vc_grid, gct, tau_bia
               for f in range(FREQ_POINTS) for k, y in enumerate(gct[f]) for r in range(2) for c in range(2)]
     lines += [f"vctrl_code {k} {v:.8g}" for k, v in enumerate(core["vctrl_code"])]
     path.write_text("\n".join(lines) + "\n")
+
+
+def table_entries(text, where):
+    """Parameter lines as {(key, indices): values}, comments left out."""
+    entries = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key, rest = words[0], words[1:]
+        count = TABLE_INDICES.get(key, 0)
+        if len(rest) <= count:
+            raise ModelBenchError(f"{where}: garbled line '{line}'")
+        index = tuple(rest[:count])
+        if not all(word.isdigit() for word in index):
+            raise ModelBenchError(f"{where}: garbled index in '{line}'")
+        if (key, index) in entries:
+            raise ModelBenchError(f"{where}: '{key} {' '.join(index)}' given twice")
+        entries[(key, index)] = [number(word, f"{where}: {key}") for word in rest[count:]]
+    if not entries:
+        raise ModelBenchError(f"{where} holds no parameter")
+    return entries
+
+
+def table_drift_pct(fresh_text, table_text):
+    """Largest change from the table to a fresh parameter file, in % of the largest magnitude under
+    its key, and the key where it is."""
+    fresh = table_entries(fresh_text, "the fresh parameter file")
+    table = table_entries(table_text, "the tt table")
+    if set(fresh) != set(table):
+        differing = sorted(set(fresh) ^ set(table))[0]
+        raise ModelBenchError(f"the tt table and the fresh run differ in their entries ({differing[0]} {' '.join(differing[1])})")
+    scale = {}
+    for (key, _), values in table.items():
+        scale[key] = max([scale.get(key, 0.0)] + [abs(v) for v in values])
+    worst, where = 0.0, None
+    for entry, values in table.items():
+        if len(values) != len(fresh[entry]):
+            raise ModelBenchError(f"'{entry[0]}' has {len(fresh[entry])} values in the fresh run, {len(values)} in the table")
+        change = max(abs(a - b) for a, b in zip(fresh[entry], values))
+        drift = 100 * change / scale[entry[0]] if scale[entry[0]] else (math.inf if change else 0.0)
+        if drift > worst or where is None:
+            worst, where = drift, entry[0]
+    return worst, where
 
 
 def run_model(directory, parameters):
@@ -492,13 +409,20 @@ def parse_model(text):
     return response, wake
 
 
-def figures(response, wake, transistors):
-    """The model's own figures and its largest gap to the transistors at 2.3 GHz."""
+def figures(response, transistors, nf_bench):
+    """The model's own figures, its largest gap to the transistors at 2.3 GHz over the codes, and its
+    NF at code 31 against the noise bench's."""
     model_mid = {k: min(rows, key=lambda row: abs(row[0] - 2.3e9))[2] for k, rows in response.items()}
     if set(transistors) != set(model_mid):
         raise ModelBenchError("the model and the transistors do not cover the same codes")
     errors = {k: abs(model_mid[k] - transistors[k][0]) for k in model_mid}
     steps = [model_mid[k + 1] - model_mid[k] for k in range(CODES - 1)]
+    nf_errors = {}
+    for hz, bench_nf in nf_bench.items():
+        rows = [row for row in response[CODES - 1] if abs(row[0] - hz) < 1e3]
+        if len(rows) != 1:
+            raise ModelBenchError(f"the model printed no NF at {hz / 1e9:g} GHz")
+        nf_errors[hz] = abs(rows[0][4] - bench_nf)
     return {
         "gain_error_db": max(errors.values()),
         "gain_error_code": max(errors, key=errors.get),
@@ -506,46 +430,85 @@ def figures(response, wake, transistors):
         "least_step_db": min(steps),
         "s21_code31_db": model_mid[CODES - 1],
         "nf_db": max(row[4] for row in response[CODES - 1]),
+        "nf_error_db": max(nf_errors.values()),
+        "nf_error_ghz": max(nf_errors, key=nf_errors.get) / 1e9,
         "s11_max_db": max(row[3] for rows in response.values() for row in rows),
         "s11_error_db": max(abs(max(row[3] for row in response[k]) - transistors[k][1]) for k in model_mid),
-        "idd_ma": wake[1],
-        "wake_delay_ns": wake[0],
     }
 
 
-def main():
+def wake_figures(wake, bench):
+    """The model's wake delay and settled supply current against the wake bench's."""
+    wake_delay_ns, idd_ma = wake[0], wake[1]
+    return {
+        "wake_delay_ns": wake_delay_ns,
+        "wake_delay_error_pct": abs(wake_delay_ns / bench["wake_delay_ns"] - 1) * 100,
+        "idd_ma": idd_ma,
+        "idd_error_pct": abs(idd_ma / bench["idd_ma"] - 1) * 100,
+    }
+
+
+def show(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(arguments):
+    if arguments not in ([], ["--wake"]):
+        raise ModelBenchError(f"unknown arguments {' '.join(arguments)} (only --wake)")
     directory = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
     vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
     temp = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
 
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    exposed, gct_lines = expose_channel(netlist)
-    (directory / "cells_exposed.spice").write_text(exposed)
-    os.environ["SIGNOFF_NETLIST_EXPOSED"] = str(directory / "cells_exposed.spice")
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    exposed_text, gct_lines = expose_channel(netlist.read_text())
+    exposed = directory / "cells_exposed.spice"
+    exposed.write_text(exposed_text)
     (directory / "semper_gain_split.sp").write_text(split_top((ROOT / "circuit" / "semper_gain.sp").read_text()))
 
-    core = core_four_port(directory)
-    noise = core_noise(directory)
-    vc_grid, gct = gct_sweep(directory, gct_lines, vdd)
-    tau_bias, tau_dac = wake_transient(directory)
+    core = core_four_port(directory, exposed)
+    if len(core["freq_hz"]) != FREQ_POINTS:
+        raise ModelBenchError(f"model_core ran {len(core['freq_hz'])} frequency points, the model reads {FREQ_POINTS}")
+    noise = core_noise(directory, exposed, FREQ_POINTS)
+    vc_grid, gct = gct_sweep(directory, gct_lines, FREQ_POINTS)
+    tau_bias, tau_dac = wake_transient(directory, exposed)
     parameters = directory / "model_params.txt"
     write_parameters(parameters, corner, vdd, temp, core, noise, vc_grid, gct, tau_bias, tau_dac)
-
     response, wake = run_model(directory, parameters)
-    transistors = transistor_codes(directory)
+    print(f"tau_bias_ns {tau_bias:.2f} tau_dac_ns {tau_dac:.2f} idd_off_ma {core['idd_off_ma']:.6f}")
+
+    # With --wake, the model's wake against the wake bench, which no fault aims at, since the
+    # bench's transient is long.
+    if arguments == ["--wake"]:
+        bench = wake_bench(directory, netlist)
+        print(f"wake_bench wake_delay_ns {bench['wake_delay_ns']:.1f} idd_ma {bench['idd_ma']:.4f}")
+        show(wake_figures(wake, bench))
+        return
+
+    drift = None
+    if corner == "tt":
+        if not TABLE.is_file():
+            raise ModelBenchError(f"the tt table {TABLE.relative_to(ROOT)} is missing")
+        drift = table_drift_pct(parameters.read_text(), TABLE.read_text())
+    transistors = transistor_codes(directory, netlist)
+    nf_bench = noise_bench(directory, netlist)
     for k in range(CODES):
         mid = min(response[k], key=lambda row: abs(row[0] - 2.3e9))
         print(f"code {k} model_s21_db {mid[2]:.3f} transistor_s21_db {transistors[k][0]:.3f} "
               f"model_s11_max_db {max(r[3] for r in response[k]):.3f} transistor_s11_max_db {transistors[k][1]:.3f}")
-    print(f"tau_bias_ns {tau_bias:.2f} tau_dac_ns {tau_dac:.2f} idd_off_ma {core['idd_off_ma']:.6f}")
-    for name, value in figures(response, wake, transistors).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for hz, bench_nf in nf_bench.items():
+        model_nf = next(row[4] for row in response[CODES - 1] if abs(row[0] - hz) < 1e3)
+        print(f"nf code 31 f_ghz {hz / 1e9:g} model_nf_db {model_nf:.3f} noise_bench_nf_db {bench_nf:.3f}")
+    show(figures(response, transistors, nf_bench))
+    if drift is not None:
+        print(f"table drift {drift[0]:.4f} % under {drift[1]}, against {TABLE.relative_to(ROOT)}")
+        print(f"table_drift_pct = {drift[0]:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except ModelBenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

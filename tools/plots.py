@@ -4,11 +4,15 @@
 import argparse
 import re
 import sys
+from functools import partial
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
 
 DEFAULT_SPEC = "build/signoff/semper_gain/spec"
 DEFAULT_OUT = "doc"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = readings.corners()
 # how the title line of each corner's deck begins: process, supply and temperature
 CORNER_TITLES = {
     "tt": "tt, 1.2 v, 27 c",
@@ -46,14 +50,8 @@ class PlotError(Exception):
     pass
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{where}: '{text}' is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise PlotError(f"{where}: '{text}' is not finite")
-    return value
+number = partial(readings.number, error=PlotError)
+
 
 
 def read_lines(spec, bench, corner, kinds):

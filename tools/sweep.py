@@ -7,11 +7,15 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/semper_gain.toml"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = readings.corners()
 SAMPLES = 10
 
 # (name, process, vdd, temp, passives, what it crosses, mismatch samples)
@@ -41,14 +45,8 @@ class SweepError(Exception):
     pass
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SweepError(f"{where}: '{text}' is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise SweepError(f"{where}: '{text}' is not finite")
-    return value
+number = partial(readings.number, error=SweepError)
+
 
 
 def read_figures(log, wanted):
