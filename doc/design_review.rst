@@ -283,9 +283,8 @@ inductance in its supply and grounds, operating points at both supply ends, forc
 a removal study of the drawn core's wiring capacitance, mu from 10 MHz to 40 GHz, and the wake
 read against static runs. A fresh reading of the change that followed added R31 to R34, and a run
 with stand-ins added R35. Figures named CI are from the clean-clone ``bash .ci/run`` of commit
-ca4e19c, with the RF core extracted. R29 is built by the redrawn core (its figures from the
-clean-clone CI run named in the README); R30 belongs to the next part of the second release and
-stands in signoff/pending until then.
+ca4e19c, with the RF core extracted. R29 is built by the redrawn core and R30 by the envelope
+rows, their figures from the clean-clone CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +352,13 @@ stands in signoff/pending until then.
    * - R30
      - medium
      - wake_hold and wake_envelope pass by construction and do not cover the ramp.
-     - Envelope rows against static gains, over the hold and the ramp.
-     - Not done in this part. Pending as R30. The present wake rows are met (CI).
+     - Two rows beside them, each against a static run in the same deck: the envelope over the
+       hold in the wake_tone run against the macro awake at code 0 from its operating point,
+       and the envelope through the ramp (bench wake_ramp, which starts settled at code 0 and
+       steps the request) against the macro at code 31. Windows of 10 periods, each amplitude
+       a fit to the simulated points (R40, R41).
+     - Rows wake_hold_envelope and wake_ramp_envelope, with known-answer tests that plant a
+       spike, met at every corner (CI). The first two rows stay as they were.
    * - R31
      - high
      - No string tap can bring vctrl near 0.12 V, because the replica alone drops 0.18 to 0.43 V.
@@ -378,10 +382,11 @@ stands in signoff/pending until then.
      - medium
      - A tone through the whole wake runs about 19 minutes a corner, and the budget quoted the
        first release's CPU time.
-     - The new benches are short (packaged sp and kick, one-trim, supply impedance), and no
-       fault is aimed at them.
-     - CI wall time printed by .ci/run: 1126 s for commit ca4e19c on 8 cores, under the aim of 30
-       minutes.
+     - The envelope as the present wake_tone run and a ramp run of its own, whose tone starts
+       50 ns before the request. No fault is aimed at a long bench, and the model's wake
+       comparison is a bench of its own (model_wake) so that the model faults stay short.
+     - CI wall time printed by .ci/run, over the aim of 30 minutes since the drawn DAC and bias
+       generator joined every whole-circuit run (pending as ci_time, with its figure).
    * - R34
      - medium
      - The kit's bondpad subcircuit is empty and the fixture had no wire on the RF pins.
@@ -439,3 +444,59 @@ DRC, LVS and extraction and by a removal study of the core's extracted wiring.
        the DAC's divider fault patches the schematic, and the layout script draws each resistor
        at its netlist length. Both faults rebuild the extracted netlists before their run.
      - Both faults caught in CI (README).
+
+Rows that can miss (R40 to R44)
+-------------------------------
+
+Found while the rows of the review of the verification were built, by their known-answer tests
+and by the runs that built them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by, and status
+   * - R40
+     - medium
+     - The first release's envelope_ratio demodulates the output after linearize has put it on
+       the bench's 0.2 ns print grid, which is coarser than the simulated points near a tone
+       and interpolates between them. On a stand-in of constant gain, whose simulated points lie
+       0.2 ns apart, it reads far above 1.
+     - The row stays as it is, since no gate is eased. The new rows fit a cosine, a sine and a
+       constant to the simulated points of each window, which reads the stand-ins exactly.
+     - Known-answer test envelope_ratio_constant_gain, listed as a known miss; the hold and ramp
+       tests, passed.
+   * - R41
+     - medium
+     - A deck cannot run a second analysis after the sequencer's d_cosim: ngspice reports that
+       the VVP simulation has already run, the co-simulation comes back with no ports, and
+       signoff voids the run. So a static run cannot simply follow the wake in the same deck.
+     - The harness puts the co-simulation inside an ``.if`` on sequencer_on, with fixed pins in
+       its other branch, so alterparam and reset bring the deck's static run up without it.
+     - The two envelope rows, met (CI). Note on the wake envelope against static runs.
+   * - R42
+     - medium
+     - The model's NF, S11, supply current and wake delay were printed and judged by nothing, and
+       no fault was planted in the model's own code.
+     - Rows model_nf (against the noise bench at 2.1, 2.3 and 2.5 GHz), model_s11,
+       model_supply and model_wake_delay (against the wake bench, which the model bench runs
+       itself). A planted slip solves S21 from Y rather than its transpose.
+     - The four rows, met (CI). The fault fails model_agreement (CI).
+   * - R43
+     - low
+     - The logic bench never ran the flow's final netlist, with its clock gate cell, buffers and
+       hold fixes.
+     - The flow bench runs the logic bench and the reset test on 6_final.v with the kit's cell
+       models after routing.
+     - Rows flow_netlist_logic and flow_netlist_reset, met (CI).
+   * - R44
+     - low
+     - The tt parameter table that the logic bench reads was refreshed by hand and had drifted
+       5.0 % (core_y) from a fresh tt run, since it was made before the blocks were drawn.
+     - The table moved beside the model, was refreshed, and row model_table holds a fresh tt run
+       within 1 % of it.
+     - Row model_table, met (CI).

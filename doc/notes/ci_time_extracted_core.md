@@ -4,7 +4,7 @@ Once every whole-circuit row ran on the extracted lna_core, the clean-clone `bas
 
 The trim bench was cut first. It now sets the trim pins with `alter`, so no reset is needed between the 16 operating points, and only the two operating points it reports get the short transient check. At tt on the extracted core that took a sample from 50 s to 28 s with the same 16 currents to five digits. A tmax of 2 ns in place of 0.2 ns in the wake transient gave the same figures (gain 16.271 dB, hold -0.0130 mV at tt) but saved little time, so the wake bench was left as it was.
 
-What is left is the fingers themselves. Fewer, wider fingers in the RF devices and their replicas, or a shorter transient plan for the wake and wake_tone benches, are the ways to bring CI back towards the specification's 30 minutes; neither is in this change.
+What is left is the fingers themselves. Fewer, wider fingers in the RF devices and their replicas, or a shorter transient plan for the wake and wake_tone benches, are the ways to bring CI back towards the specification's 30 minutes. Neither is in this change.
 
 With the model bench (about 3 minutes a corner, most of it the transistor run at every code), the
 logic and flow benches and the model and logic faults, the clean-clone run of commit 388820c took

@@ -14,11 +14,11 @@ Above a second ground rail stand the leg switches, the enables, the reference sw
 
 ## Design failures met while drawing
 
-A pull-up's drain was first joined to its mirror's gate bar by a Metal1 run across the mirror's end dummy, whose gate is on VDD, and LVS reported vcas and VDD shorted. The pull-ups now drop on Metal4 to their nets' tracks. The vcas pull-up's gate and drain verticals also ran 0.44 um apart and touched; the drain now leaves past the device's right end.
+A pull-up's drain was first joined to its mirror's gate bar by a Metal1 run across the mirror's end dummy, whose gate is on VDD, and LVS reported vcas and VDD shorted. The pull-ups now drop on Metal4 to their nets' tracks. The vcas pull-up's gate and drain verticals also ran 0.44 um apart and touched, so the drain now leaves past the device's right end.
 
 The inverter's output first climbed straight over the cell's VDD rail and shorted pd_n to VDD. It now leaves the cell sideways at mid height.
 
-The second ground rail, under the switches and clamps, reached the main rail only through the substrate until it was joined to it with metal at both ends of the mirror; LVS reported a device reaching its net only through the substrate.
+The second ground rail, under the switches and clamps, reached the main rail only through the substrate until it was joined to it with metal at both ends of the mirror. Before that, LVS reported a device reaching its net only through the substrate.
 
 ## Checks
 

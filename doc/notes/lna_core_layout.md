@@ -8,7 +8,7 @@ The drawn core is built by layout/lna_core.py, a hand placement: every device gr
 
 The core is 862 by 116 um in three bands, with the signal running left to right.
 
-The MIMs hang from one line along the bottom band, so each plate's upper edge is a few um from the devices: Cvcas1, Cb, Cx (stage 1), Cc, Cf1, Cfg, Cf2 (stage 2, with the GCT gate's filter cap in the gap between the two branch caps), Cvcas2, Co1, Co2 (buffer) and the six decoupling plates at the right end, where the VDD pin is. The ground rail, Metal1 and Metal2 with a p-tap every 6 um, runs above them. The devices stand in two rows above the rail: M1 under M2, M3 under M4 and the buffer's sink (M6 under M6c) are stacks whose middle node is one short Metal1 bar between the rows, each with its replica pair at the end of its stack past a grounded dummy finger. The GCT stands beside M3 over the gap between Cf1 and Cf2, with rsil and the two rhigh at its ends, and the follower M5 with its gate resistor beside it. Above the rows run the vcas line (Metal4) and the VDD line (Metal3), and the coil pads (TopMetal2) sit on the top edge over their devices; RFIN's pad is under Cb on the bottom edge, RFOUT's label under the output caps.
+The MIMs hang from one line along the bottom band, so each plate's upper edge is a few um from the devices: Cvcas1, Cb and Cx of stage 1, then Cc, Cf1, Cfg and Cf2 of stage 2 (the GCT gate's filter cap sits in the gap between the two branch caps), Cvcas2, Co1 and Co2 of the buffer, and the six decoupling plates at the right end, where the VDD pin is. The ground rail, Metal1 and Metal2 with a p-tap every 6 um, runs above them. The devices stand in two rows above the rail: M1 under M2, M3 under M4 and the buffer's sink (M6 under M6c) are stacks whose middle node is one short Metal1 bar between the rows, each with its replica pair at the end of its stack past a grounded dummy finger. The GCT stands beside M3 over the gap between Cf1 and Cf2, with rsil and the two rhigh at its ends, and the follower M5 with its gate resistor beside it. Above the rows run the vcas line (Metal4) and the VDD line (Metal3), and the coil pads (TopMetal2) sit on the top edge over their devices. RFIN's pad is under Cb on the bottom edge, and RFOUT's label under the output caps.
 
 The RF nets are short direct wires down to the plates: M1's gate, M3's gate, stage 2's output and the bottom plates on Metal5, the top plates (cha, chc, node A, the follower's source) on TopMetal1. Cf1's top plate is on cha and its bottom plate on M3's gate (the schematic lists the top plate first).
 
@@ -26,15 +26,15 @@ In the run of the first drawing at tt (core_sparam, the core alone between its c
 | under M3's cascode (drain3) | 48 | 0.14 |
 | all wiring | 1,230 | 1.47 |
 
-With all the wiring removed the extracted core reads 0.2 dB under its schematic, the difference between the finger-by-finger devices and one multi-finger instance. Of M3's gate's 81 fF to ground about 70 fF are the bottom plates of Cf1 (5,330 um2) and Cc (1,330 um2), Metal5 at 7.1 aF/um2 plus its edges, which any drawing of 8 pF and 2 pF MIMs carries; on cha the GCT's own strips, interleaved drain and source, hold about 5 fF of its coupling to chb.
+With all the wiring removed the extracted core reads 0.2 dB under its schematic, the difference between the finger-by-finger devices and one multi-finger instance. Of M3's gate's 81 fF to ground about 70 fF are the bottom plates of Cf1 (5,330 um2) and Cc (1,330 um2), Metal5 at 7.1 aF/um2 plus its edges, which any drawing of 8 pF and 2 pF MIMs carries. On cha the GCT's own strips, interleaved drain and source, hold about 5 fF of its coupling to chb.
 
-Three attempts to bring the loss under 1 dB are recorded; the figures are S21 of core_sparam at tt on the extracted core (`signoff sim signoff/lna_core.toml core_sparam --corner tt` on each version, and 17.41 dB with `--schematic`):
+Three attempts to bring the loss under 1 dB are recorded. The figures are S21 of core_sparam at tt on the extracted core (`signoff sim signoff/lna_core.toml core_sparam --corner tt` on each version, and 17.41 dB with `--schematic`):
 
 1. The hand placement above, against the netlist-driven strip: 15.73 dB (the strip gave 14.68 dB).
 2. The GCT's drain bar on Metal2 cut to a 0.4 um band at the gate end, so that it no longer covers the source strips: 15.78 dB.
 3. M3's source bar cut to a 1 um band for the same reason under the cascode's node: 15.79 dB.
 
-The whole circuit's loss is in the README's extraction table. It stays above 1 dB (1.4 to 1.8 dB), and signoff/pending says so with the best figure; the NF loss is under 0.5 dB at every corner.
+The whole circuit's loss is in the README's extraction table. It stays above 1 dB (1.4 to 1.8 dB), and signoff/pending says so with the best figure. The NF loss is under 0.5 dB at every corner.
 
 ## Checks
 

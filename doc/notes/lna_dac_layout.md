@@ -8,11 +8,11 @@ layout/lna_dac.py draws the DAC by hand placement into build/layout/lna_dac.gds 
 
 The block is 354 by 105 um.
 
-The string stands as a row of columns, one segment a column: the rsil bar from its tap at the foot, the rppd trim piece above it, and a Metal2 return from the piece's top down to the next column's foot, so every tap is at the foot of its column. The bars' lengths follow the gain law's tap spacing, which gives the row its U shape. A dummy rsil bar of 40 um stands at each end with both ends on ground. The segments differ in length, so they are not interdigitated unit by unit; their order along the row is the string's own.
+The string stands as a row of columns, one segment a column: the rsil bar from its tap at the foot, the rppd trim piece above it, and a Metal2 return from the piece's top down to the next column's foot, so every tap is at the foot of its column. The bars' lengths follow the gain law's tap spacing, which gives the row its U shape. A dummy rsil bar of 40 um stands at each end with both ends on ground. The segments differ in length, so they are not interdigitated unit by unit, and their order along the row is the string's own.
 
 The switch tree sits under the taps: level 0 at the columns' feet, and each later level in its own row under the pair that it selects between, with each bit and its complement on a Metal3 line over the row and the pair's drains bridged on Metal1 and dropped on Metal4 to the next row. A tap strip with p-taps runs between the tree and the string, tied to the ground rail at both ends. The code inverters, the power-down inverter and the code-31 decoder stand on the ground rail at the left, the bits' lines run left to the pins at the edge, and pd, pd_n, sel_low, sel_low_n and VDD run to the analog part on Metal5 lines over the rail.
 
-The analog part is at the right. Its NMOS row holds the amplifier's bias mirror (diode, mirror, diode) and load mirror (diode, mirror, mirror, diode), each common-centroid with grounded dummies, then the stage-1 clamp, the output device, the divider's leg, the code-31 transmission gate's NMOS, the low level's switch and the 64-finger GCT replica. Its PMOS row, to the right of the NMOS row so that no vertical of one row meets the other's, holds the PMOS bias mirror (output source, tail, diode, diode, tail, output source) and the input pair in the order N, P, P, N, each with VDD-tied dummies, then the two pull-ups and the transmission gate's PMOS. Ten Metal3 tracks run between the rows; the NMOS row reaches them on Metal4 and the PMOS row on Metal5. Over the VDD rail lie the feedback divider (its two 100 um units ending together at fb), the loop test resistor, the 125 um low-level resistor, the zero, the replica's feed stub, the 0.8 pF Miller cap and vlevel's 10 pF, drawn as two 5 pF plates because one MIM may not pass 5,625 um2 (the schematic lists the two plates).
+The analog part is at the right. Its NMOS row holds the amplifier's bias mirror (diode, mirror, diode) and load mirror (diode, mirror, mirror, diode), each common-centroid with grounded dummies, then the stage-1 clamp, the output device, the divider's leg, the code-31 transmission gate's NMOS, the low level's switch and the 64-finger GCT replica. Its PMOS row, to the right of the NMOS row so that no vertical of one row meets the other's, holds the PMOS bias mirror (output source, tail, diode, diode, tail, output source) and the input pair in the order N, P, P, N, each with VDD-tied dummies, then the two pull-ups and the transmission gate's PMOS. Ten Metal3 tracks run between the rows. The NMOS row reaches them on Metal4 and the PMOS row on Metal5. Over the VDD rail lie the feedback divider (its two 100 um units ending together at fb), the loop test resistor, the 125 um low-level resistor, the zero, the replica's feed stub, the 0.8 pF Miller cap and vlevel's 10 pF, drawn as two 5 pF plates because one MIM may not pass 5,625 um2 (the schematic lists the two plates).
 
 ## Design failures met while drawing
 
@@ -24,4 +24,4 @@ The Metal5 lines to the analog part first began at the VDD tap, right of the log
 
 ## Checks
 
-DRC, LVS, extraction and the LEF pass in signoff/lna_dac.toml, and its row dac_block_stability is met on the extracted block at every corner. The DAC's fault in the whole circuit (tests/faults/dac_feedback_short_unit.patch) shortens the divider's upper unit in the schematic; the layout script draws each resistor at its netlist length, so the drawn block still matches and the model's range row catches it.
+DRC, LVS, extraction and the LEF pass in signoff/lna_dac.toml, and its row dac_block_stability is met on the extracted block at every corner. The DAC's fault in the whole circuit (tests/faults/dac_feedback_short_unit.patch) shortens the divider's upper unit in the schematic. The layout script draws each resistor at its netlist length, so the drawn block still matches and the model's range row catches it.
