@@ -278,6 +278,15 @@ def stack_bar(drawing, lower, upper):
     return bar
 
 
+def join_strips(drawing, row, y, gate):
+    """Both strips of a one-finger dummy run into its gate's Metal1 bar."""
+    for centre in row.strips:
+        if gate == "bottom":
+            drawing.box("Metal1", centre - 0.08, row.gate_bar[1], centre + 0.08, y + 0.1)
+        else:
+            drawing.box("Metal1", centre - 0.08, row.top - 0.1, centre + 0.08, row.gate_bar[3])
+
+
 def dummy(drawing, x, y, width, length, gate, rail_layer):
     """A one-finger dummy of the neighbour's finger size, every terminal on ground.
 
@@ -286,12 +295,7 @@ def dummy(drawing, x, y, width, length, gate, rail_layer):
     of the Metal3 wires that run between the rows and the rail."""
     size = {"w": width, "l": length, "ng": 1}
     row = Row(drawing, "dummy", x, y, gate, "even", reach=0.0, size=size)
-    if gate == "bottom":
-        for centre in row.strips:
-            drawing.box("Metal1", centre - 0.08, row.gate_bar[1], centre + 0.08, y + 0.1)
-    else:
-        for centre in row.strips:
-            drawing.box("Metal1", centre - 0.08, row.top - 0.1, centre + 0.08, row.gate_bar[3])
+    join_strips(drawing, row, y, gate)
     centre = (row.left + row.right) / 2
     if rail_layer == "Metal1":
         drawing.box("Metal1", centre - 0.2, drawing.rail[1] - 0.1, centre + 0.2, row.gate_bar[1])
@@ -302,6 +306,22 @@ def dummy(drawing, x, y, width, length, gate, rail_layer):
         middle = (drawing.rail[0] + drawing.rail[1]) / 2
         drawing.wire(rail_layer, 0.6, (centre, via_y), (centre, middle))
         drawing.via(centre, middle, "Metal2", rail_layer)
+    return row
+
+
+def pmos_dummy(drawing, x, y, width, length, gate, vdd_edge, layer):
+    """A one-finger PMOS dummy, every terminal on VDD. Its gate bar reaches the VDD rail, whose
+    lower edge is vdd_edge, on Metal1 or, through a tower, on Metal2."""
+    row = Row(drawing, "dummy", x, y, gate, "even", reach=0.0, size={"w": width, "l": length, "ng": 1},
+              model="pmos")
+    join_strips(drawing, row, y, gate)
+    if layer == "Metal1":
+        centre = (row.left + row.right) / 2
+        drawing.box("Metal1", centre - 0.2, row.gate_bar[1], centre + 0.2, vdd_edge + 0.1)
+    else:
+        centre = grid((row.left + row.right) / 2)
+        drawing.tower(centre, row.gate_bar[1] + 0.05, "Metal1", "Metal2", flat=True)
+        drawing.box("Metal2", centre - 0.13, row.gate_bar[1] - 0.08, centre + 0.13, vdd_edge + 0.5)
     return row
 
 

@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.join(os.environ.get("LNA_ROOT", os.getcwd()), "layout"))
 
 from draw import (Drawing, Row, dummy, finish, grid, horizontal_resistor, inverter,  # noqa: E402
-                  netlist_sizes, rail, run, stack_bar, to_rail)
+                  netlist_sizes, pmos_dummy, rail, run, stack_bar, to_rail)
 
 RAIL = (0.0, 4.0)            # ground rail under the NMOS mirror
 N_LOW = 6.0                  # the NMOS mirror's lower (long, matching) row
@@ -112,7 +112,7 @@ def pmos_mirror(d, x, lower_name, upper_name, order):
     columns = []
     lower_size = d.size(lower_name(order[0][0]))
     finger = lower_size["w"] / lower_size["ng"]
-    first_dummy = dummy_p(d, x, finger, lower_size["l"])
+    first_dummy = pmos_dummy(d, x, P_LOWER, finger, lower_size["l"], "top", VDD_RAIL[0], "Metal1").right
     x = grid(first_dummy + 1.0)
     for name, fingers in order:
         low = piece(d, lower_name(name), fingers, x, P_LOWER, "top", "even", model="pmos")
@@ -126,18 +126,7 @@ def pmos_mirror(d, x, lower_name, upper_name, order):
             up, bar = None, low.out_bar(d)
         columns.append((name, low, up, bar))
         x = grid(low.right + 1.0)
-    return columns, dummy_p(d, x, finger, lower_size["l"])
-
-
-def dummy_p(d, x, finger, length):
-    """A one-finger PMOS dummy unit in the lower row, every terminal on VDD; returns its right edge."""
-    size = {"w": finger, "l": length, "ng": 1}
-    row = Row(d, "dummy", x, P_LOWER, "top", "even", reach=0.0, size=size, model="pmos")
-    for centre in row.strips:
-        d.box("Metal1", centre - 0.08, row.top - 0.1, centre + 0.08, row.gate_bar[3])
-    centre = (row.left + row.right) / 2
-    d.box("Metal1", centre - 0.2, row.gate_bar[1], centre + 0.2, VDD_RAIL[0] + 0.1)
-    return row.right
+    return columns, pmos_dummy(d, x, P_LOWER, finger, lower_size["l"], "top", VDD_RAIL[0], "Metal1").right
 
 
 def main():

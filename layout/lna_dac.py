@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(os.environ.get("LNA_ROOT", os.getcwd()), "layout
 import pya  # noqa: E402
 
 from draw import (Drawing, Mim, Row, dummy, finish, grid, horizontal_resistor,  # noqa: E402
-                  netlist_sizes, rail, run, to_rail, vertical_resistor)
+                  netlist_sizes, pmos_dummy, rail, run, to_rail, vertical_resistor)
 
 RAIL = (0.0, 3.0)            # ground rail along the bottom
 X0 = 34.0                    # the string's and the tree's left edge
@@ -127,7 +127,7 @@ def pieces(d, specs, x, y, gate, model, dummy_size):
     if model == "nmos":
         left = dummy(d, x, y, dummy_size[0], dummy_size[1], gate, "Metal1")
     else:
-        left = dummy_vdd(d, x, y, dummy_size)
+        left = pmos_dummy(d, x, y, dummy_size[0], dummy_size[1], "bottom", VDD_RAIL[0], "Metal2")
     x = grid(left.right + 0.9)
     for name, fingers in specs:
         size = dict(d.size(name))
@@ -137,20 +137,8 @@ def pieces(d, specs, x, y, gate, model, dummy_size):
         rows.append((name, row))
         x = grid(row.right + 0.9)
     right = dummy(d, x, y, dummy_size[0], dummy_size[1], gate, "Metal1") if model == "nmos" \
-        else dummy_vdd(d, x, y, dummy_size)
+        else pmos_dummy(d, x, y, dummy_size[0], dummy_size[1], "bottom", VDD_RAIL[0], "Metal2")
     return rows, right.right
-
-
-def dummy_vdd(d, x, y, size):
-    """A one-finger PMOS dummy, gate at the bottom, every terminal on VDD."""
-    row = Row(d, "dummy", x, y, "bottom", "even", reach=0.0, size={"w": size[0], "l": size[1], "ng": 1},
-              model="pmos")
-    for centre in row.strips:
-        d.box("Metal1", centre - 0.08, row.gate_bar[1], centre + 0.08, y + 0.1)
-    centre = grid((row.left + row.right) / 2)
-    d.tower(centre, row.gate_bar[1] + 0.05, "Metal1", "Metal2", flat=True)
-    d.box("Metal2", centre - 0.13, row.gate_bar[1] - 0.08, centre + 0.13, VDD_RAIL[0] + 0.5)
-    return row
 
 
 def drop(d, x, y_from, net, layer_from, layer="Metal4"):
