@@ -19,9 +19,16 @@ rload rfout 0 50
 .csparam vdd_value={vdd}
 .save v(rfout) v(pd) v(b0) v(xdut.vctrl)
 
+* The tone's gain is read by fitting the simulated points, so the integration must not damp
+* it. Gear at the points that its error control picks reads the settled code-0 gain 0.4 dB under
+* the .sp figure at tt, and by an amount that moves with the step, so a waking run and its
+* static run could differ by 0.3 dB on steps alone. Trapezoidal steps of 10 ps or less read
+* within 0.03 dB of .sp, and the same bound holds in both runs (note on the wake envelope).
+.option method=trap
+
 .control
 set noaskquit
-tran 0.2n 695n
+tran 0.2n 695n 0 10p
 let half_vdd = vdd_value/2
 let tone_peak = sqrt(8*50*1e-3*10^(tone_dbm/10))
 let w = 2*pi*2.3e9
@@ -104,7 +111,7 @@ alterparam sequencer_on=0
 alterparam static_code=0
 alterparam t_tone=0
 reset
-tran 0.2n 40n
+tran 0.2n 40n 0 10p
 meas tran vctrl_static avg v(xdut.vctrl) from=20n to=38n
 let tone_peak = sqrt(8*50*1e-3*10^(tone_dbm/10))
 let w = 2*pi*2.3e9

@@ -445,7 +445,7 @@ DRC, LVS and extraction and by a removal study of the core's extracted wiring.
        at its netlist length. Both faults rebuild the extracted netlists before their run.
      - Both faults caught in CI (README).
 
-Rows that can miss (R40 to R44)
+Rows that can miss (R40 to R45)
 -------------------------------
 
 Found while the rows of the review of the verification were built, by their known-answer tests
@@ -463,9 +463,8 @@ and by the runs that built them.
    * - R40
      - medium
      - The first release's envelope_ratio demodulates the output after linearize has put it on
-       the bench's 0.2 ns print grid, which is coarser than the simulated points near a tone
-       and interpolates between them. On a stand-in of constant gain, whose simulated points lie
-       0.2 ns apart, it reads far above 1.
+       the bench's 0.2 ns print grid, which samples the 2.3 GHz tone about twice a period. On a
+       stand-in of constant gain it reads above 1.
      - The row stays as it is, since no gate is eased. The new rows fit a cosine, a sine and a
        constant to the simulated points of each window, which reads the stand-ins exactly.
      - Known-answer test envelope_ratio_constant_gain, listed as a known miss; the hold and ramp
@@ -500,3 +499,12 @@ and by the runs that built them.
      - The table moved beside the model, was refreshed, and row model_table holds a fresh tt run
        within 1 % of it.
      - Row model_table, met (CI).
+   * - R45
+     - high
+     - With the project's Gear integration a 2.3 GHz tone loses gain to the method itself, by an
+       amount that follows the step: the settled code-0 gain at tt read 0.4 dB under .sp in a
+       static run and 0.1 dB under it beside a waking macro, whose steps were finer, so the hold
+       margin read -0.16 or +0.12 dB by the steps alone.
+     - The envelope decks set the trapezoidal method and steps of at most 10 ps in the waking and
+       the static run alike: within about 0.03 dB of .sp at tt (note on the wake envelope).
+     - The two envelope rows (CI).

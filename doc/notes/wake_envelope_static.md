@@ -24,9 +24,23 @@ For the ramp the harness can also hold pd low while the sequencer runs (pd_held)
 starts from an operating point that is awake at code 0 and stays there through the sequencer's
 synchroniser and hold until the request steps.
 
+The first runs of the new rows at tt then disagreed with themselves. The static code-0 gain read
+-9.545 dB in the static run and -9.261 dB in the second macro of the earlier attempt, against
+-9.146 dB from .sp in the codes bench, and the hold's margin came out -0.164 dB against the one and
++0.120 dB against the other. A static run of 300 ns printed every window within 0.01 dB of
+-9.54, so nothing was settling. The difference was the integration. The project's Gear method
+damps the 2.3 GHz tone by an amount that depends on the step, and its error control picks finer
+steps in a waking run than in a quiet static one. Static runs of 60 ns at tt read -9.520 dB with
+Gear and steps of at most 20 ps, -9.177 dB at 5 ps, and with the trapezoidal method -9.240 dB at
+20 ps, -9.174 dB at 10 ps and -9.155 dB at 5 ps. Both envelope decks now set the trapezoidal
+method and bound the step at 10 ps in the waking and the static run alike, which puts the tone's
+gain within about 0.03 dB of .sp and makes the two runs' steps the same where nothing moves. The
+wake bench still reads its own tone at code 31 under Gear (row function), where the loss makes
+the gain read low, the safe side of that row's lower limit: 17.10 dB at tt against 17.31 dB from
+the model's .sp figures in the clean-clone CI run of commit 8708d8a.
+
 The windows are 10 periods of 2.3 GHz (4.348 ns). The first release demodulated its 10 ns windows
-after linearize had put the output on the 0.2 ns print grid, which interpolates between the
-simulated points. On a stand-in of constant gain, whose points lie 0.2 ns apart, that reads far
-above 1 (known-answer test envelope_ratio_constant_gain, a listed known miss, since the row stays
-as it is). The new rows fit a cosine, a sine and a constant to the simulated points of each
+after linearize had put the output on the 0.2 ns print grid, which samples the tone about twice a
+period. On a stand-in of constant gain that reads above 1 (known-answer test
+envelope_ratio_constant_gain, a listed known miss, since the row stays as it is). The new rows fit a cosine, a sine and a constant to the simulated points of each
 window, which reads every stand-in exactly.
