@@ -10,16 +10,8 @@ reference and trims its own supply current with four bits. In power-down its tra
 2.71 uA at ff_hot.
 
 Every figure below names the run that made it. Unless a row says otherwise it comes from the
-clean-clone run of ``bash .ci/run`` on commit 6bff540, in which ``signoff run
-signoff/semper_gain.toml`` simulates the whole circuit with the RF core, the DAC and the bias
-generator extracted by Magic from their drawn layouts (capacitance only) and the coils as
-schematics. Each group of identical parallel fingers in Magic's netlists is written as one
-instance with m (tools/merge_fingers.py), and signoff matches each netlist against its schematic
-in the run. signoff's own table labels every row of this configuration "on the schematic", since
-the configuration is of kind models, and its notes name only the coils as simulated without
-layout. The tables at every corner are generated from that run by tools/datasheet_tables.py.
-Rows marked
-*model* are the real-number model's, with its parameters from block runs at the same corner.
+clean-clone run of ``bash .ci/run`` on commit e8624af, on the drawn blocks extracted (see
+"How the figures are made").
 
 Pins
 ----
@@ -174,6 +166,21 @@ at 1.20 V, because the chip's reference is not on the macro's supply.
 .. include:: tables/package.rst
 
 
+How the figures are made
+------------------------
+
+``signoff run signoff/semper_gain.toml`` simulates the whole circuit with the RF core, the DAC and
+the bias generator extracted by Magic from their drawn layouts (capacitance only) and the coils as
+schematics. Each group of identical parallel fingers in Magic's netlists is written as one
+instance with m (tools/merge_fingers.py), and signoff matches each netlist against its schematic
+in the run. signoff's own table labels every row of this configuration "on the schematic",
+because the configuration is of kind models, and its notes name only the coils as simulated
+without layout. The rows are nonetheless run on the extracted blocks, which the configuration's
+layout keys name. The tables at every corner below are generated from the CI run by
+tools/datasheet_tables.py, and the plots by tools/plots.py, each naming the run it read. Rows
+marked *model* are the real-number model's, with its parameters from block runs at the same
+corner.
+
 Results at every corner
 -----------------------
 
@@ -181,7 +188,6 @@ Extracted core, trim 8, no mismatch, unless the row says otherwise. S21 and NF a
 
 .. include:: tables/results.rst
 
-The model's NF reads within 0.003 dB of the noise bench's at every corner.
 
 Linearity
 ---------
@@ -247,7 +253,9 @@ conductance bends the response before any third-order term shows.
      - -30.9
      - -20.8
 
-.. image:: linearity.png
+.. figure:: linearity.png
+
+   IIP3 and P1dB against code at tt and ss_cold. Drawn by tools/linearity.py (``make linearity``) from the iip3 runs on the schematic, commit 28f4b84.
 
 Gain against code
 -----------------
@@ -259,7 +267,9 @@ the law, and the least step is 0.482 dB (ff_hot). Most of the range comes from s
 buffer (13.4 to 16.8 dB at 2.3 GHz), the rest from the detuning of the interstage node (9.7 to
 12.6 dB), as printed by the split bench.
 
-.. image:: gain_vs_code.png
+.. figure:: gain_vs_code.png
+
+   S21 at 2.3 GHz against code at every corner. Drawn by tools/plots.py (``make plots``) from the codes bench of the clean-clone CI run of commit e8624af.
 
 Over the band
 -------------
@@ -267,7 +277,9 @@ Over the band
 S21 and S11 at codes 0 and 31, and NF at code 31, at tt and at the worst corner of each: ff_hot
 for S21, ss_hot for S11 and NF.
 
-.. image:: band.png
+.. figure:: band.png
+
+   S21, S11 and NF over the band. Drawn by tools/plots.py (``make plots``) from the codes and noise benches of the clean-clone CI run of commit e8624af.
 
 Wake-up
 -------
@@ -283,10 +295,24 @@ in the model, and 2 us after enable in the wake bench the error is at most 0.203
 That row's LSB is the span from code 0 to code 31 over 31, and the span now ends at the low level,
 so the LSB grew from about 13 mV to 17 to 23 mV. In millivolts the error is at most 4.7 mV
 (ss_cold), under the smallest step of the string at every corner (7.3 mV at ff_cold, 8.7 mV at
-ss_cold, codes bench of the same run). During the hold the output envelope never passes its code-0 level and
-vctrl never falls under it, at every corner.
+ss_cold, codes bench of the same run).
 
-.. image:: wake.png
+The envelope is held to the macro's settled gains. In the wake_tone run a 2.3 GHz tone at -40 dBm
+runs through the wake, and a static run in the same deck (pd low and code 0 from the operating
+point) gives the settled code-0 gain. No window of 10 periods from enable to the end of the hold
+may rise above it. The margin is 0.117 dB at tt and 0.034 dB at the lowest (ff_cold), and at the
+end of the hold vctrl is still 0.11 to 1.94 mV above its static code-0 level. The wake_ramp bench
+starts awake and settled at code 0, steps the request to 31 and reads the envelope from the first
+code step to 300 ns after the last, which may rise no more than 0.1 dB above the static code-31
+gain. At tt its highest window is 0.018 dB above it, a margin of 0.082 dB, and 300 ns after the
+last step the gain is 0.008 dB above it. The lowest margin is 0.052 dB (ss_cold). Each window's
+amplitude is a least-squares fit to the simulated
+points, on the trapezoidal method with steps of at most 10 ps, which reads the settled code-0
+gain at tt within 0.03 dB of the codes bench's .sp figure (note on the wake envelope).
+
+.. figure:: wake.png
+
+   Wake-up at tt. Drawn by tools/plots.py (``make plots``) from the wake and wake_tone benches of the clean-clone CI run of commit e8624af.
 
 The sequencer's own power in power-down is an estimate from the OpenROAD flow's power analysis at
 the fast corner (clock running, enable low): 4.78 uW, or 3.62 uA at 1.32 V. With the transistors'
@@ -331,14 +357,17 @@ devices, and the coil pads are TopMetal2 squares on the top edge (RFIN's on the 
 its DC block). The pin positions are in build/layout/lna_core.lef, which ``make layout`` writes
 with the GDS. The core's extraction against its schematic is in the README's extraction table.
 
-.. image:: lna_core_layout.png
+.. figure:: lna_core_layout.png
 
-.. image:: lna_bias_layout.png
+   lna_core, 862 by 116 um. Drawn by layout/picture.py (``make layout-png``) from the GDS that layout/lna_core.py writes on commit e8624af.
 
-.. image:: lna_dac_layout.png
+.. figure:: lna_bias_layout.png
 
-The pictures are drawn by layout/picture.py (``make layout-png``) from the GDS that the layout
-scripts write on the commit that the CI run named at the top of this datasheet ran.
+   lna_bias, 332 by 83 um. Drawn by layout/picture.py (``make layout-png``) from the GDS that layout/lna_bias.py writes on commit e8624af.
+
+.. figure:: lna_dac_layout.png
+
+   lna_dac, 354 by 105 um. Drawn by layout/picture.py (``make layout-png``) from the GDS that layout/lna_dac.py writes on commit e8624af.
 
 Real-number model
 -----------------
@@ -348,8 +377,10 @@ RFOUT and the two channel ends), adds the GCT channel's own two-port at the pres
 solves the network for S21, S11 and the noise that the channel adds. vctrl follows the code through
 the DAC's settled levels and time constant, and the stage currents follow pd. The parameter file is
 written by ``signoff sim signoff/semper_gain.toml model --corner NAME`` (tools/model_bench.py)
-from block runs at that corner. The model reads it from ``+model_params=PATH`` and stops when a
-parameter is missing. Its ports:
+from block runs at that corner, each a plain deck under bench/ (model_core, model_noise,
+model_gct, model_wake). The model reads it from ``+model_params=PATH`` and stops when a parameter
+is missing. The tt file that the logic bench reads is model/semper_gain_model_tt.txt, and row
+model_table holds each fresh tt run within 1 % of it. Its ports:
 
 .. list-table::
    :header-rows: 1
@@ -381,13 +412,47 @@ Its task ``response(f, vc, s21_db, s11_db, nf_db)`` gives the settled figures at
 model through the sequencer and checks, among its 1578 checks, that the gain never rises above the
 code-0 gain before the ramp starts.
 
+The model is held to runs that it does not compose. The model bench also runs the whole circuit
+at every code (S21 at 2.3 GHz and the worst S11 over the band) and the noise bench, and the
+model_wake bench runs the wake bench at a 1 ns step, for the settled supply current and the wake
+delay, from enable until vctrl stays within one LSB of code 31. Its supply current is the core's
+operating point, so it agrees with the wake bench's to the fourth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst over the corners
+   * - model against the transistors, S21 at 2.3 GHz, every code (model_agreement)
+     - at most 1 dB
+     - 0.017 dB (ss_cold)
+   * - NF at code 31 against the noise bench, 2.1, 2.3 and 2.5 GHz (model_nf)
+     - at most 0.2 dB
+     - 0.0031 dB (ff_hot)
+   * - worst S11 over the band against the transistors, every code (model_s11)
+     - at most 0.2 dB
+     - 0.0003 dB (tt)
+   * - supply current at code 31 against the wake bench (model_supply)
+     - at most 10 %
+     - 0.0011 % (ss_cold)
+   * - wake delay against the wake bench (model_wake_delay)
+     - at most 10 %
+     - 4.27 % (ss_hot), 1722 ns against 1799 ns
+   * - a fresh tt parameter file against model/semper_gain_model_tt.txt (model_table)
+     - at most 1 %
+     - 0 % (tt)
+
+The figures are from the model and model_wake benches of the CI run. The model's wake delay runs 1645 to 1746 ns over the corners, 2.8 to 4.3 %
+shorter than the wake bench's.
+
 Not met
 -------
 
 - IIP3 misses its stretch limit, as above, after three recorded attempts.
 - The sequencer's power-down estimate is above the plan's 3 uA share.
 - The drawn core loses 1.42 to 1.82 dB of S21 against its schematic, against the plan's 1 dB, after
-  three recorded attempts; NF loses under 0.5 dB as planned (README, extraction table).
-- The wake rows against static gains (design review R30) and the low-power variant are not built.
+  three recorded attempts. NF loses under 0.5 dB as planned (README, extraction table).
+- The low-power variant is not built.
 
 Each stands in signoff/pending with its figures and reason.

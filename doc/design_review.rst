@@ -358,13 +358,15 @@ rows, their figures from the clean-clone CI run named in the README.
        steps the request) against the macro at code 31. Windows of 10 periods, each amplitude
        a fit to the simulated points (R40, R41).
      - Rows wake_hold_envelope and wake_ramp_envelope, with known-answer tests that plant a
-       spike, met at every corner (CI). The first two rows stay as they were.
+       spike, met at every corner in the clean-clone CI run of commit e8624af: 0.034 dB at the
+       lowest (ff_cold) and 0.052 dB (ss_cold). The first two rows stay as they were.
    * - R31
      - high
      - No string tap can bring vctrl near 0.12 V, because the replica alone drops 0.18 to 0.43 V.
      - At code 31 the GCT filter's input switches from vctrl to 2 uA in 65 kohm inside the DAC,
        through a decoder of kit cells that power-down overrides.
-     - Row vctrl_floor reads that node: 0.118 V (ff_cold) at the lowest corner (CI). Row monotonic, met.
+     - Row vctrl_floor reads that node: 0.116 V (ff_cold) at the lowest corner (CI run of commit
+       e8624af, with the chip reference stand-in that every bench now shares). Row monotonic, met.
        The wake_vctrl row's LSB (span over 31) now spans the low level and grew to 17 to 23 mV, so
        its error is also given in mV in the datasheet: 5.4 mV at most, under the string's
        smallest step at every corner.
@@ -476,7 +478,7 @@ and by the runs that built them.
        signoff voids the run. So a static run cannot simply follow the wake in the same deck.
      - The harness puts the co-simulation inside an ``.if`` on sequencer_on, with fixed pins in
        its other branch, so alterparam and reset bring the deck's static run up without it.
-     - The two envelope rows, met (CI). Note on the wake envelope against static runs.
+     - The two envelope rows. Note on the wake envelope against static runs.
    * - R42
      - medium
      - The model's NF, S11, supply current and wake delay were printed and judged by nothing, and
@@ -484,21 +486,22 @@ and by the runs that built them.
      - Rows model_nf (against the noise bench at 2.1, 2.3 and 2.5 GHz), model_s11,
        model_supply and model_wake_delay (against the wake bench, which the model bench runs
        itself). A planted slip solves S21 from Y rather than its transpose.
-     - The four rows, met (CI). The fault fails model_agreement (CI).
+     - The four rows, met at every corner, and the fault caught by model_agreement (clean-clone CI
+       run of commit e8624af, the datasheet's model section).
    * - R43
      - low
      - The logic bench never ran the flow's final netlist, with its clock gate cell, buffers and
        hold fixes.
      - The flow bench runs the logic bench and the reset test on 6_final.v with the kit's cell
        models after routing.
-     - Rows flow_netlist_logic and flow_netlist_reset, met (CI).
+     - Rows flow_netlist_logic and flow_netlist_reset, met (CI run of commit e8624af).
    * - R44
      - low
      - The tt parameter table that the logic bench reads was refreshed by hand and had drifted
        5.0 % (core_y) from a fresh tt run, since it was made before the blocks were drawn.
      - The table moved beside the model, was refreshed, and row model_table holds a fresh tt run
        within 1 % of it.
-     - Row model_table, met (CI).
+     - Row model_table, met (CI run of commit e8624af).
    * - R45
      - high
      - With the project's Gear integration a 2.3 GHz tone loses gain to the method itself, by an
@@ -507,4 +510,4 @@ and by the runs that built them.
        margin read -0.16 or +0.12 dB by the steps alone.
      - The envelope decks set the trapezoidal method and steps of at most 10 ps in the waking and
        the static run alike: within about 0.03 dB of .sp at tt (note on the wake envelope).
-     - The two envelope rows (CI).
+     - The two envelope rows, met at every corner (R30).
