@@ -287,8 +287,8 @@ Wake-up
 When enable rises the synchroniser releases pd on the third clock edge. vcas comes down from VDD
 to its level (4 pF against about 8.5 kohm, near 35 ns), the stage currents settle to 1 % within 1 us, vctrl falls from VDD to
 its code-0 level, and after 16 cycles at code 0 the code ramps one step a cycle. vctrl carries a
-10 pF capacitor, which with the DAC replica's 1/gm makes a pole of about 85 ns (the model's DAC
-time constants are 91 to 141 ns), so vctrl comes down to its code-0 level from above and is still
+10 pF capacitor, which with the DAC replica's 1/gm makes a pole of about 85 ns (the model bench's
+DAC time constants are 58.7 to 83.4 ns in the CI run), so vctrl comes down to its code-0 level from above and is still
 falling when the hold ends, and the ramp reaches the output smoothed. At code 31 the GCT filter's
 input moves to the fixed low level. vctrl is within 1 LSB of code 31 1.65 to 1.75 us after enable
 in the model, and 2 us after enable in the wake bench the error is at most 0.203 LSB (ss_cold).
@@ -443,8 +443,8 @@ operating point, so it agrees with the wake bench's to the fourth digit.
      - at most 1 %
      - 0 % (tt)
 
-The figures are from the model and model_wake benches of the CI run. The model's wake delay runs 1645 to 1746 ns over the corners, 2.8 to 4.3 %
-shorter than the wake bench's.
+The figures are from the model and model_wake benches of the CI run. The model's wake delay runs
+1645 to 1746 ns over the corners, 2.8 to 4.3 % shorter than the wake bench's.
 
 Not met
 -------

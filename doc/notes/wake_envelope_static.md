@@ -44,3 +44,11 @@ after linearize had put the output on the 0.2 ns print grid, which samples the t
 period. On a stand-in of constant gain that reads above 1 (known-answer test
 envelope_ratio_constant_gain, a listed known miss, since the row stays as it is). The new rows fit a cosine, a sine and a constant to the simulated points of each
 window, which reads every stand-in exactly.
+
+Two slips in the harness were met on the way. The first hold selector was written
+`{1 - pd_held}*v(pd_bridge)`, and ngspice put the expression in without parentheses, so pd read
+1 - v(pd_bridge). The known-answer stand-ins then stayed asleep through the hold and the ramp
+(margins near 50 dB), and the selector is now `(1 - {pd_held})*v(pd_bridge)`. The model bench's
+first run of bench/wake.sp lost the sequencer, because the harness names the co-simulation's
+image through $ROOT and the bench had put the root in for the deck alone. It now writes a copy of
+any included file that names $ROOT into the run folder with the root put in.
