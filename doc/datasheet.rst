@@ -38,7 +38,12 @@ Pins
      - 50 ohm output, AC-coupled through 10 pF
    * - IREF
      - in
-     - 50 uA sunk from the chip's reference. The pin draws nothing in power-down
+     - 50 uA sunk from the chip's reference, which must hold 50 uA over temperature and supply
+       as the reference stand-in does. Every bias current and the supply current follow IREF in
+       proportion, so a drift of the reference moves the trimmed supply current by the same
+       fraction. In power-down the pin draws only the reference switch's leakage, 0.32 uA at
+       ff_hot (powerdown bench, trim 15, ``signoff sim`` at ff_hot on commit 8c9d783), which is
+       part of the 2.71 uA power-down figure
    * - TRIM[3:0]
      - in
      - bias trim, 2 % steps from 84 to 114 % of nominal, 8 is nominal
@@ -159,9 +164,13 @@ ends of the mu sweep the amplifier is unilateral and the ports see the DC blocks
 is 1/abs(S22) or 1/abs(S11) of a nearly lossless reactance and sits just above 1 at every code. In
 band it is far larger.
 
-The trim is set once at test. The one-trim rows search it at 1.20 V on each mismatch sample and
-then read the supply current at 1.08 and 1.32 V with the same code, the reference stand-in held
-at 1.20 V, because the chip's reference is not on the macro's supply.
+The trim is set once at test. The one-trim rows search it at 1.20 V on each mismatch sample, at the
+corner's own temperature, and then read the supply current at 1.08 and 1.32 V with the same code,
+the reference stand-in held at 1.20 V, because the chip's reference is not on the macro's supply.
+The stand-in mirrors an ideal 50 uA source, so it does not drift. A chip reference that drifts moves
+the trimmed current by the same fraction (IREF in the pin table): of the rows' 8.317 to 8.659 mA, a
+reference 2.9 % low takes the lowest sample to 8.075 mA, and one 3.1 % high takes the highest to
+8.925 mA.
 
 .. include:: tables/package.rst
 

@@ -511,3 +511,9 @@ and by the runs that built them.
      - The envelope decks set the trapezoidal method and steps of at most 10 ps in the waking and
        the static run alike: within about 0.03 dB of .sp at tt (note on the wake envelope).
      - The two envelope rows, met at every corner (R30).
+   * - R46
+     - low
+     - The datasheet left IREF's drift unstated, said the pin draws nothing in power-down
+       (0.32 uA at ff_hot) and folded the stand-in's mismatch unsaid into the spread before trim.
+     - The pin table, one-trim paragraph and spread row say so.
+     - Datasheet.

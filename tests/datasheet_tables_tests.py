@@ -69,7 +69,7 @@ def test_known_answer(folder):
 
 def test_percent_and_only(folder):
     results, _ = dt.tables(dt.Run(spec(folder)), "run")
-    spread = cells(results, "spread before trim, sigma over mean (%)")[1:6]
+    spread = cells(results, "spread before trim, sigma over mean, including the reference stand-in's own mismatch (%)")[1:6]
     down = cells(results, "power-down current, VDD and IREF pin (uA)")[1:6]
     ok = spread == ["1.00", "2.00", "3.00", "4.00", "5.00"] and down == ["", "", "", "2.72", ""]
     return ok, f"spread {spread}, power-down {down} (expected 1 to 5 %, and 2.72 at ff_hot only)"
