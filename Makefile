@@ -29,10 +29,11 @@ codes: merged
 	@test "$$(wc -l < build/codes.table)" -eq 32 || { echo "codes: expected 32 codes in the table"; exit 1; }
 	@grep -E '^(range_db|least_step_db|s11_max_db|gain_min_code) =' build/signoff/semper_gain.sim.codes/spec/codes/tt/run.log
 
-# one bench at one corner
-sim: rtl merged
+# one bench at one corner; the names are checked before the layouts are drawn and extracted
+sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	@$(MAKE) --no-print-directory rtl merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # datasheet plots under doc/ from a signoff run's logs; SPEC names another output folder,

@@ -13,7 +13,7 @@ from bench_runner import BENCH, BUILD, CASES, FIGURES, ROOT, SetupError, run_ben
 from twoport import HOLD, PAD_6DB, PAD_10DB, UNEQUAL, Z0, db, mu, parallel, series_element, tee_pad
 
 KNOWN_MISSES = CASES / "known_misses.txt"
-WORKERS = 2
+WORKERS = 8
 T0 = 290.0
 KELVIN = 273.15
 
