@@ -36,11 +36,11 @@ The bias fault now fails the power-down row (one corner, a short transient) in p
 function_typical, whose wake run at tt was the longest single run of the fault phase.
 
 The clean-clone run of commit 2da8aa8 took 7181 s on the machine of a later session, with nothing
-else running, against 5373 s for commit e8624af, whose circuits and benches were the same. The
-ramp bench alone ran 2,485 to 3,397 s a corner there, against 1,990 to 2,390 s. A list schedule of that run's own bench times over 8 workers, in the order signoff
-starts them, gives 6131 s for the rows against the 6112 s measured, and three other orders of the project's
-rows, longest first among them, give 6131 to 6666 s, since the rows' 49,000 s of ngspice time
-fills the 8 workers to the end. So
-only less simulation shortens the rows. Outside signoff, the measurement tests now run 8 decks
-at a time instead of 2 (390 s to 122 s), and `make sim` checks the bench and corner names before
-it draws and extracts the layouts, so the two refusals that test-make checks take no time.
+else running, against 5373 s for commit e8624af, whose circuits and benches were the same. The ramp
+bench alone ran 2,485 to 3,397 s a corner there, against 1,990 to 2,390 s. A list schedule of that
+run's own bench times over 8 workers, in the order signoff starts them, gives 6131 s for the rows
+against the 6112 s measured, and three other orders of the project's rows, longest first among them,
+give 6131 to 6666 s, since the rows' 49,000 s of ngspice time fills the 8 workers to the end. So
+only less simulation shortens the rows. Outside signoff, the measurement tests now run 8 decks at a
+time instead of 2 (390 s to 122 s), and `make sim` checks the bench and corner names before it draws
+and extracts the layouts, so the two refusals that test-make checks take no time.
