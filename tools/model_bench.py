@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
@@ -282,11 +283,14 @@ def wake_transient(directory, exposed):
     return max(tau1, tau3), tau_dac
 
 
-def transistor_codes(directory, netlist):
-    """S21 at 2.3 GHz and the worst S11 over the band at every code, whole circuit."""
-    rows = records(run_bench(directory, "model_transistors", netlist), "transistor", 3)
-    if sorted(int(r[0]) for r in rows) != list(range(CODES)):
-        raise ModelBenchError("model_transistors: not every code was run")
+def transistor_codes(directory, netlist, first, last):
+    """S21 at 2.3 GHz and the worst S11 over the band at codes FIRST to LAST, whole circuit."""
+    name = f"model_transistors_{first}"
+    text = run_deck(directory, name, prepared("model_transistors", netlist, directory,
+                                              {"code_first": first, "code_last": last}))
+    rows = records(text, "transistor", 3)
+    if sorted(int(r[0]) for r in rows) != list(range(first, last + 1)):
+        raise ModelBenchError(f"{name}: not every code from {first} to {last} was run")
     return {int(k): (s21, s11) for k, s21, s11 in rows}
 
 
@@ -467,12 +471,30 @@ def main(arguments):
     exposed.write_text(exposed_text)
     (directory / "semper_gain_split.sp").write_text(split_top((ROOT / "circuit" / "semper_gain.sp").read_text()))
 
-    core = core_four_port(directory, exposed)
+    # Every ngspice run below is independent of the others, so they run side by side, one thread
+    # each. That shortens the planted faults aimed at the model, which signoff runs one or two
+    # corners at a time.
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        core_run = pool.submit(core_four_port, directory, exposed)
+        noise_run = pool.submit(core_noise, directory, exposed, FREQ_POINTS)
+        gct_run = pool.submit(gct_sweep, directory, gct_lines, FREQ_POINTS)
+        wake_run = pool.submit(wake_transient, directory, exposed)
+        if arguments == ["--wake"]:
+            bench_run = pool.submit(wake_bench, directory, netlist)
+        else:
+            halves = [pool.submit(transistor_codes, directory, netlist, first, last)
+                      for first, last in ((0, CODES // 2 - 1), (CODES // 2, CODES - 1))]
+            nf_run = pool.submit(noise_bench, directory, netlist)
+        core, noise = core_run.result(), noise_run.result()
+        (vc_grid, gct), (tau_bias, tau_dac) = gct_run.result(), wake_run.result()
+        if arguments == ["--wake"]:
+            bench = bench_run.result()
+        else:
+            transistors = {**halves[0].result(), **halves[1].result()}
+            nf_bench = nf_run.result()
+
     if len(core["freq_hz"]) != FREQ_POINTS:
         raise ModelBenchError(f"model_core ran {len(core['freq_hz'])} frequency points, the model reads {FREQ_POINTS}")
-    noise = core_noise(directory, exposed, FREQ_POINTS)
-    vc_grid, gct = gct_sweep(directory, gct_lines, FREQ_POINTS)
-    tau_bias, tau_dac = wake_transient(directory, exposed)
     parameters = directory / "model_params.txt"
     write_parameters(parameters, corner, vdd, temp, core, noise, vc_grid, gct, tau_bias, tau_dac)
     response, wake = run_model(directory, parameters)
@@ -481,7 +503,6 @@ def main(arguments):
     # With --wake, the model's wake against the wake bench, which no fault aims at, since the
     # bench's transient is long.
     if arguments == ["--wake"]:
-        bench = wake_bench(directory, netlist)
         print(f"wake_bench wake_delay_ns {bench['wake_delay_ns']:.1f} idd_ma {bench['idd_ma']:.4f}")
         show(wake_figures(wake, bench))
         return
@@ -491,8 +512,6 @@ def main(arguments):
         if not TABLE.is_file():
             raise ModelBenchError(f"the tt table {TABLE.relative_to(ROOT)} is missing")
         drift = table_drift_pct(parameters.read_text(), TABLE.read_text())
-    transistors = transistor_codes(directory, netlist)
-    nf_bench = noise_bench(directory, netlist)
     for k in range(CODES):
         mid = min(response[k], key=lambda row: abs(row[0] - 2.3e9))
         print(f"code {k} model_s21_db {mid[2]:.3f} transistor_s21_db {transistors[k][0]:.3f} "

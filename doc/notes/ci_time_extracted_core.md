@@ -44,3 +44,9 @@ give 6131 to 6666 s, since the rows' 49,000 s of ngspice time fills the 8 worker
 only less simulation shortens the rows. Outside signoff, the measurement tests now run 8 decks at a
 time instead of 2 (390 s to 122 s), and `make sim` checks the bench and corner names before it draws
 and extracts the layouts, so the two refusals that test-make checks take no time.
+
+The planted faults run after the rows, and the two aimed at the model took 510 and 534 s there,
+because signoff runs a fault's corners two at a time and the model bench ran its seven ngspice
+decks one after another, the 32 codes of the whole circuit (about 95 s a corner) the longest.
+The bench now runs them side by side, the codes in two halves, and its tt figures
+(`make sim BENCH=model CORNER=tt`) match the CI run of 2da8aa8 line for line.
