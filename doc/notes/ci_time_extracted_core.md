@@ -50,3 +50,8 @@ because signoff runs a fault's corners two at a time and the model bench ran its
 decks one after another, the 32 codes of the whole circuit (about 95 s a corner) the longest.
 The bench now runs them side by side, the codes in two halves, and its tt figures
 (`make sim BENCH=model CORNER=tt`) match the CI run of 2da8aa8 line for line.
+
+On that machine a ramp corner took up to 57 of the 60 minutes that signoff allowed it, and a
+second clean-clone run (of commit c58c205), which shared the machine with two other runs, lost
+the ramp and the packaged kick at ss_cold to their time limits. The ramp bench may now run 90
+minutes a corner, and the tone and packaged kick benches 45, in signoff/semper_gain.toml.
