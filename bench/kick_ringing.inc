@@ -1,4 +1,7 @@
 * Ringing after the input kick at every code, read at the load
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
 .control
 set noaskquit
 let decay_all = vector(32)*0

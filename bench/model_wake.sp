@@ -27,6 +27,10 @@ rc1 cs1 code1 1k
 rc0 cs0 code0 1k
 .save v(vctrl) i(l.xdut.xls.lcoil) i(l.xdut.xld2.lcoil) i(vsupply)
 
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
+
 .control
 set noaskquit
 tran 1n $&t_stop 0 2n

@@ -12,6 +12,10 @@ vemf emf 0 dc 0 ac 1
 rsource emf rfin 50
 rload rfout 0 50
 
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
+
 .control
 set noaskquit
 let gain_a = vector(2)*0 - 1e3

@@ -10,6 +10,10 @@ rsource rfin 0 50
 rload rfout 0 50
 .csparam vdd_value={vdd}
 
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
+
 .control
 set noaskquit
 let idd_all = vector(16)*0

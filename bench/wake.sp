@@ -24,6 +24,10 @@ rload rfout 0 50
 .save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply)
 .save i(l.xdut.xls.lcoil) i(l.xdut.xld1.lcoil) i(l.xdut.xld2.lcoil)
 
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
+
 .control
 set noaskquit
 tran $&print_step 3.1u

@@ -36,6 +36,10 @@ rload rfout 0 50
 * within 0.03 dB of .sp, and the same bound holds in both runs (note on the wake envelope).
 .option method=trap
 
+* KLU in place of ngspice's default sparse solver: the same figures in half the time on the
+* extracted netlists (note on CI time)
+.option klu
+
 .control
 set noaskquit
 tran 0.2n $&t_stop 0 10p

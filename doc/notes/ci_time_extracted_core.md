@@ -55,3 +55,25 @@ On that machine a ramp corner took up to 57 of the 60 minutes that signoff allow
 second clean-clone run (of commit c58c205), which shared the machine with two other runs, lost
 the ramp and the packaged kick at ss_cold to their time limits. The ramp bench may now run 90
 minutes a corner, and the tone and packaged kick benches 45, in signoff/semper_gain.toml.
+
+The stop's clean-clone run of commit 6b9e101 did not end within CI's 7200 s. The cost was
+not the transistors alone. `rusage` on a 40 ns piece of the ramp deck at tt (the run folder of
+`signoff sim ... wake_ramp --corner tt`, tone from 10 ns) gave 58.9 s of analysis with ngspice's
+default sparse solver, of which 26.6 s was LU factorisation and 27.8 s loading the devices: the
+extracted DAC's 1,393 and the bias generator's 314 wiring capacitors make a matrix that the
+default solver factors slowly. With `.option klu` the same piece took 27.1 s (2.0 s factorising),
+with the same 4,679 time points and 12,174 Newton iterations and the tone's fitted components and
+vctrl the same to eight digits. The codes bench at tt took 53 s in place of 105 s, with range_db
+26.4528 and s11_max_db -11.9256 from both. Every whole-circuit deck except the two noise decks
+(bench/noise.sp, bench/model_noise.sp) now sets `.option klu`, since ngspice 45 refuses a noise
+analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"); the DAC loop's
+AC deck, on the DAC alone, is left as it was.
+
+`signoff sim` of every changed bench at tt with KLU (and powerdown at ff_hot) printed the figures
+of the CI run of commit e8624af to the digits of the results table: S21 15.929 dB, range 26.453 dB,
+ringing 1.17e-4, tone hold margin 0.1172 dB, ramp margin 0.0825 dB, IIP3 -17.88 dBm, trim 8.424
+to 8.580 mA, power-down 2.7111 uA, and the model's rows. The one figure that moved is wake_hold,
+whose margin is a fraction of a microvolt: 0.86 uV at tt in that CI run and 1.23 uV with KLU,
+and at ff_cold, its lowest corner, 0.092 uV with the default solver, 0.238 uV with KLU and
+0.124 uV with KLU at reltol 1e-5 (the bench's ff_cold run folder, edited by hand). The row's
+margin is thus of the size of the integration's own error, and positive in all three runs.
