@@ -78,7 +78,8 @@ First review (R1 to R14)
        commit 3e098fb) with every bench at every corner on the extracted core, 150 trim samples,
        the model, logic and flow benches and the fault reruns, under the aim of 30 minutes. It
        was 4141 s while the extracted core was simulated finger by finger (note on CI time on
-       the extracted core).
+       the extracted core). With the drawn DAC and bias generator in every run it is over the
+       aim again: 2742 s for commit 31f9285, whose decks solve with KLU (pending as ci_time).
    * - R8
      - low
      - mu was checked at five codes only, missing the codes where the GCT turns on.

@@ -77,3 +77,9 @@ whose margin is a fraction of a microvolt: 0.86 uV at tt in that CI run and 1.23
 and at ff_cold, its lowest corner, 0.092 uV with the default solver, 0.238 uV with KLU and
 0.124 uV with KLU at reltol 1e-5 (the bench's ff_cold run folder, edited by hand). The row's
 margin is thus of the size of the integration's own error, and positive in all three runs.
+
+The clean-clone run of commit 31f9285, the first with KLU, took 2742 s with nothing else running
+(2423 s for semper_gain's rows, 134 s for its faults), every configuration at SIGNOFF PASS. A ramp
+corner took 1,091 to 1,158 s there, against 2,485 to 3,397 s in the run of 2da8aa8, and the rows
+printed the envelope margins of that run (ramp 0.0522 dB at ss_cold, tone hold 0.0340 dB at
+ff_cold) and a wake_hold margin of 0.238 uV at ff_cold, its lowest corner.
