@@ -69,14 +69,16 @@ vctrl the same to eight digits. The codes bench at tt took 53 s in place of 105 
 analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"); the DAC loop's
 AC deck, on the DAC alone, is left as it was.
 
-`signoff sim` of every changed bench at tt with KLU (and powerdown at ff_hot) printed the figures
-of the CI run of commit e8624af to the digits of the results table: S21 15.929 dB, range 26.453 dB,
-ringing 1.17e-4, tone hold margin 0.1172 dB, ramp margin 0.0825 dB, IIP3 -17.88 dBm, trim 8.424
-to 8.580 mA, power-down 2.7111 uA, and the model's rows. The one figure that moved is wake_hold,
-whose margin is a fraction of a microvolt: 0.86 uV at tt in that CI run and 1.23 uV with KLU,
-and at ff_cold, its lowest corner, 0.092 uV with the default solver, 0.238 uV with KLU and
-0.124 uV with KLU at reltol 1e-5 (the bench's ff_cold run folder, edited by hand). The row's
-margin is thus of the size of the integration's own error, and positive in all three runs.
+`signoff sim` of every changed bench at tt with KLU (and powerdown at ff_hot) printed the figures of
+the CI run of commit e8624af to the digits of the results table: S21 15.929 dB, range 26.453 dB,
+ringing 1.17e-4 (a kick run with klu in signoff's options line, the same option), tone hold margin
+0.1172 dB, ramp margin 0.0825 dB, IIP3 -17.88 dBm, power-down 2.7111 uA and the model's agreement
+rows; trim read 8.424 to 8.580 mA over its 30 samples at tt (the table: 8.423 to 8.580 over all
+150). Two figures moved: the model's table drift read 0.0004 % against 0 before, and wake_hold's
+margin is a fraction of a microvolt: 0.86 uV at tt in the e8624af run and 1.23 uV with KLU, and at
+ff_cold, its lowest corner, 0.092 uV with the default solver, 0.238 uV with KLU and 0.124 uV with
+KLU at reltol 1e-5 (copies of the bench's ff_cold run folder with the option line changed). The
+row's margin is thus of the size of the integration's own error, and positive in all three runs.
 
 The clean-clone run of commit 31f9285, the first with KLU, took 2742 s with nothing else running
 (2423 s for semper_gain's rows, 134 s for its faults), every configuration at SIGNOFF PASS. A ramp
