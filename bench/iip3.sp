@@ -17,8 +17,8 @@ vtone2 s2 s1 dc 0 sin(0 {vtone*two_tone} 2.40e9)
 rsource s2 rfin 50
 rload rfout 0 50
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

@@ -21,8 +21,8 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 vport3 cha 0 dc 0 ac 0 portnum 3 z0 50
 vport4 chb 0 dc 0 ac 0 portnum 4 z0 50
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

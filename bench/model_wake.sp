@@ -27,8 +27,8 @@ rc1 cs1 code1 1k
 rc0 cs0 code0 1k
 .save v(vctrl) i(l.xdut.xls.lcoil) i(l.xdut.xld2.lcoil) i(vsupply)
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

@@ -13,8 +13,8 @@ rload rfout_port 0 50
 * 1 A of AC current into the macro's VDD against its VSS, so V(vdd, vss) is the impedance
 iprobe vss vdd dc 0 ac 1
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

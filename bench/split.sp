@@ -12,8 +12,8 @@ vemf emf 0 dc 0 ac 1
 rsource emf rfin 50
 rload rfout 0 50
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

@@ -24,8 +24,8 @@ rload rfout 0 50
 .save v(rfout) v(xdut.vctrl) v(pd) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply)
 .save i(l.xdut.xls.lcoil) i(l.xdut.xld1.lcoil) i(l.xdut.xld2.lcoil)
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

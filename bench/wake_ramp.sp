@@ -36,8 +36,8 @@ rload rfout 0 50
 * within 0.03 dB of .sp, and the same bound holds in both runs (note on the wake envelope).
 .option method=trap
 
-* KLU in place of ngspice's default sparse solver, which spent half of each run factorising
-* the matrix of the extracted netlists (note on CI time)
+* KLU in place of ngspice's default sparse solver, which spent about half of the ramp and
+* codes runs at tt factorising the extracted netlists' matrix (note on CI time)
 .option klu
 
 .control

@@ -216,8 +216,8 @@ is not met or not built.
   at code 0 at every corner, crossing and mismatch sample.
 - CI takes longer than the aim of 30 minutes: 2742 s on a clean clone of commit 31f9285 on this
   machine (7181 s for commit 2da8aa8, before the whole-circuit decks solved with KLU). The envelope
-  rows run a tone through the wake and the ramp at a 10 ps step bound, the ramp for 18 to 19
-  minutes a corner in that run.
+  rows run a tone through the wake and the ramp at a 10 ps step bound, the ramp for 1,091 to
+  1,158 s a corner in that run.
 - The low-power variant semper_gain_lp is not built.
 - The sequencer's power-down estimate, 3.62 uA at the fast corner, is above the plan's share of
   3 uA. The two synchroniser flip-flops' clock pins take 3.1 uA of it (doc/notes/flow.md).
